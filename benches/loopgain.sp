@@ -1,0 +1,47 @@
+* loopgain: core as a unity-gain follower, loop gain by double injection
+*==============================================================================
+* loopgain.sp    Follower loop gain into cload at vcm
+*==============================================================================
+.param vdd=1.8 cload=2.5e-12 vcm=0.3
+.param cside={sqrt(cload/2e-15) - 0.15}                        $ MIM side in um, 2 fF/um^2
+.include spice/capnull_core.spice
+
+* Supply, bias and input
+vsup vdd 0 {vdd}
+vsrc src 0 dc {vcm}
+rsrc src inp 10k
+vset set 0 {vcm}                                               $ set point, read by .control
+xbias vdd 0 pb nb capnull_bias
+xcore vdd 0 inp ld pb nb drv capnull_core
+xload ld 0 sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
+
+* Probe between the output and inn; both injections keep DC and loading
+vprobe ld drv dc 0 ac 1
+iprobe 0 drv dc 0 ac 0
+
+.control
+set num_threads=1
+save all
+op
+let idd = -i(vsup)
+print idd v(drv)
+if (idd < 100e-6) or (abs(v(drv) - v(set)) > 0.05)
+  echo "loopgain: operating point not reached"
+  quit 1
+end
+
+* Voltage injection
+ac dec 40 1 1g
+let tv = -v(drv)/v(ld)
+
+* Current injection
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1 1g
+let forward = -i(vprobe)
+let ti = (1 - forward)/forward
+let tv = ac1.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop.dat t
+.endc
+.end

@@ -1,0 +1,117 @@
+* rz_track: replica-biased MOS Rz and a fixed poly Rz against 1/gm6
+*==============================================================================
+* rz_track.sp    MOS and poly Rz times gm6 at 0.85 V out
+*==============================================================================
+
+.param vdd=1.8
+
+*------------------------------------------------------------------------------
+* Reference branch with a fixed poly Rz
+*------------------------------------------------------------------------------
+
+.subckt comp_poly out1 vout vss
+xcc vout plate sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3   $ same Cc as capnull_comp
+xrz plate out1 vss sky130_fd_pr__res_high_po w=5.73 l=4.51    $ 1/gm6 at tt_1v8_27
+.ends comp_poly
+
+*------------------------------------------------------------------------------
+* Supply and bias
+*------------------------------------------------------------------------------
+
+vsupply vdd   0    {vdd}
+vsensea vdd   vdda 0
+vsensec vdd   vddc 0
+xbias   vdd   0    pb nb capnull_bias
+
+*------------------------------------------------------------------------------
+* out1 servo
+*------------------------------------------------------------------------------
+* The servo sets out1 so that stage A sinks exactly its own load current with
+* vout held at 0.85 V. Its 1 F hold keeps the loop out of the AC analysis.
+
+hservo  sense 0     vholda 1e8
+rservo  sense bias1 1g
+cservo  bias1 0     1
+
+*------------------------------------------------------------------------------
+* Three stages at one operating point
+*------------------------------------------------------------------------------
+
+vdrivea out1a bias1 dc 0 ac 1
+xstagea vdda  0     out1a pb vouta capnull_stage2
+vholda  vouta 0     0.85
+
+vdriveb out1b bias1 dc 0 ac 1
+xstageb vdd   0     out1b pb voutb capnull_stage2
+xcomp   vddc  0     out1b voutb pb capnull_comp
+vholdb  voutb 0     0.85
+
+vdrivep out1p bias1 dc 0 ac 1
+xstagep vdd   0     out1p pb voutp capnull_stage2
+xpoly   out1p voutp 0 comp_poly
+vholdp  voutp 0     0.85
+
+*------------------------------------------------------------------------------
+* Analysis
+*------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+set opgood = 0
+set acgood = 0
+
+* operating point
+op
+let vgs6     = v(bias1)
+let istage   = i(vsensea)
+let iresid   = abs(i(vholda))
+let ireplica = i(vsensec)
+let vgate    = v(xcomp.rzgate)
+let vsource  = v(vdd) - vgate
+echo "operating point: vgs6 $&vgs6 V, stage $&istage A, servo residual $&iresid A"
+echo "operating point: replica $&ireplica A, rz gate $&vgate V, replica source vsd $&vsource V"
+if istage > 50e-6
+  if iresid < 1e-3*istage
+    if vgs6 > 0.3
+      set opgood = 1
+    end
+  end
+end
+if $opgood = 0
+  echo "rz_track: no valid operating point (bias off or out1 servo not settled)"
+end
+
+* gm6 at 10 kHz, Rz at 1 MHz
+* Below about 100 kHz the junction conductance at the branch midpoint adds to
+* Re(Z), so the branch is read at 1 MHz, well below its own RC corner.
+ac dec 1 10k 1meg
+let iheld   = i(vholda)
+let idrivea = i(vdrivea)
+let idriveb = i(vdriveb)
+let idrivep = i(vdrivep)
+let gm6     = -real(iheld[0])
+let rz      = real(1/(idrivea[2] - idriveb[2]))
+let rzpoly  = real(1/(idrivea[2] - idrivep[2]))
+echo "small signal: gm6 $&gm6 S, rz $&rz ohm, poly rz $&rzpoly ohm"
+if gm6 > 1e-4
+  if rz > 10
+    if rzpoly > 10
+      set acgood = 1
+    end
+  end
+end
+if $acgood = 0
+  echo "rz_track: gm6 or rz measurement failed"
+end
+
+* figures
+if $opgood = 1
+  if $acgood = 1
+    let rz_gm6      = rz*gm6
+    let rz_gm6_poly = rzpoly*gm6
+    print rz_gm6 rz_gm6_poly
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,42 @@
+* settle: 0.1% settling of output steps in the channel
+*==============================================================================
+* settle.sp    Channel step response, vstep around vmid
+*==============================================================================
+.param vdd=1.8 vstep=0.5 vmid=0.85
+.param vlow={(vmid - vstep/2)/2} vhigh={(vmid + vstep/2)/2}
+.include spice/capnull_core.spice
+.include spice/capnull.spice
+.include benches/adc_load.spice
+
+* Supply ramp, then one rising and one falling input step with 1 ns edges
+vsup vdd 0 pwl(0 0 1u {vdd})
+vsrc src 0 pwl(0 {vlow} 20u {vlow} 20.001u {vhigh} 25u {vhigh} 25.001u {vlow})
+rsrc src vin 10k                                               $ rail divider
+xdut vdd 0 vin vout capnull
+xadc vdd 0 vout adc_load
+vtol tol 0 {0.001*vstep}                                       $ settling band, read by .control
+
+.control
+set num_threads=1
+save v(vout) v(tol)
+tran 0.5n 30u 15u 1n
+
+* Final values at the end of each step
+meas tran vtop    avg v(vout) from=24.5u to=25u
+meas tran vbottom avg v(vout) from=29.5u to=30u
+let band = v(tol)[0]
+
+* Last exit from the band after each edge
+let error_rise = abs(v(vout) - vtop) - band
+let error_fall = abs(v(vout) - vbottom) - band
+meas tran t_rise when error_rise=0 cross=last from=20u to=24.5u
+meas tran t_fall when error_fall=0 cross=last from=25u to=29.5u
+let ts_rise = (t_rise - 20u)*1e9
+let ts_fall = (t_fall - 25u)*1e9
+let ts_ns = ts_rise
+if ts_fall > ts_rise
+  let ts_ns = ts_fall
+end
+print ts_ns ts_rise ts_fall vtop vbottom
+.endc
+.end

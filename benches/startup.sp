@@ -1,0 +1,66 @@
+* startup: channel start-up on a supply ramp, then a 50 mV droop
+*==============================================================================
+* startup.sp    Start-up time and ring after a supply droop
+*==============================================================================
+.param vdd=1.8 tramp=1e-6
+.param tup={10u + tramp} tdroop={tup + 30u}
+.include spice/capnull_core.spice
+.include spice/capnull.spice
+.include benches/adc_load.spice
+
+* Supply: ramp from zero, settle, droop by 50 mV for 10 us with 100 ns edges
+vsup vdd 0 pwl(0 0 10u 0 {tup} {vdd} {tdroop} {vdd} {tdroop + 0.1u} {vdd - 0.05}
++ {tdroop + 10u} {vdd - 0.05} {tdroop + 10.1u} {vdd})
+vsrc src 0 dc 0.425
+rsrc src vin 10k                                               $ rail divider
+xdut vdd 0 vin vout capnull
+xadc vdd 0 vout adc_load
+
+* Timing marks, read by .control
+vmark90 mark90 0 {10u + 0.9*tramp}
+vmarkd  markd  0 {tdroop}
+
+.control
+set num_threads=1
+op
+let mark = v(mark90)
+set t90 = $&mark
+let mark = v(markd)
+set td = $&mark
+let mark = v(markd) + 14u
+set stop = $&mark
+save v(vout) v(vdd) v(xdut.xcore.out1) v(xdut.xcore.x3.rzgate) v(xdut.xcore.x1.tailgate)
+tran 10n $stop 0 10n
+
+* Supply at 90% to the output within 1% of 0.85 V, for good
+let error = abs(v(vout) - 0.85) - 0.0085
+meas tran error_end find error at=$td
+meas tran error_worst max error from=$t90 to=$td
+if error_end > 0
+  echo "startup: output not within 1% of 0.85 V before the droop"
+else
+  if error_worst < 0
+    let t_on_us = 0
+  else
+    meas tran t_in when error=0 cross=last from=$t90 to=$td
+    let t_on_us = (t_in - $t90)*1e6
+  end
+  print t_on_us
+end
+
+* Rz gate drive when the tail turns on, against its final value
+let rz_drive = v(xdut.xcore.x3.rzgate) - v(xdut.xcore.out1)
+let tail_drive = v(vdd) - v(xdut.xcore.x1.tailgate)
+meas tran t_tail when tail_drive=0.35 rise=1
+meas tran vdd_tail_on find v(vdd) at=t_tail
+meas tran rz_drive_on find rz_drive at=t_tail
+meas tran rz_drive_final find rz_drive at=$td
+print vdd_tail_on rz_drive_on rz_drive_final
+
+* Output disturbance over the droop and its recovery
+meas tran vmax max v(vout) from=$td to=$stop
+meas tran vmin min v(vout) from=$td to=$stop
+let ring_mv = (vmax - vmin)*1000
+print ring_mv
+.endc
+.end

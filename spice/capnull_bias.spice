@@ -1,0 +1,47 @@
+*==============================================================================
+* capnull_bias.spice    Constant-gm bias with start-up
+*==============================================================================
+.subckt capnull_bias vdd vss pb nb
+
+*------------------------------------------------------------------------------
+* Beta multiplier
+*------------------------------------------------------------------------------
+* nb diode
+xm1   nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ the W=2 L=1 unit itself
+* K = 4 side
+xm2a  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ unit copy, K = 4
+xm2b  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ unit copy, K = 4
+xm2c  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ unit copy, K = 4
+xm2d  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ unit copy, K = 4
+xrs   src  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=27                                          $ 13.2 kohm, 5 uA at tt
+csrc  src  vss  10f
+
+* cascodes on the K side
+xm2ca pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ one per unit of M2
+xm2cb pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ one per unit of M2
+xm2cc pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ one per unit of M2
+xm2cd pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ one per unit of M2
+
+* PMOS mirror
+xm4   pb   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=1   nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ the W=8 L=1 unit itself
+xm3   m3d  pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=1   nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matches M4
+xm3c  nb   pcas m3d  vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.5 nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ holds M3 near 0.35 V of Vsd
+
+*------------------------------------------------------------------------------
+* Cascode bias
+*------------------------------------------------------------------------------
+xm8   ncas pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=1   nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ unit copy, 5 uA
+xm9   ncas ncas vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 1/10 of the unit, ncas near 1.05 V
+* Feed pcas from ncas, never from nb. With pcas fed from nb, M3c stays off
+* while nb is low and the start-up kick cannot reach nb.
+xm10  pcas ncas vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ copies M9, 5 uA
+xm11  pcas pcas vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=2   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 1/16 of the unit, pcas about 1.5 V below vdd
+
+*------------------------------------------------------------------------------
+* Start-up
+*------------------------------------------------------------------------------
+xm5   kick nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ unit, overrides M6 once nb is up
+xm6   kick nb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, under 0.25 uA once running
+xm7   pb   kick vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pulls pb down with 15 to 35 uA
+
+.ends capnull_bias

@@ -1,0 +1,8 @@
+# Stage 1: tail reference sink off by short-channel scaling
+
+A reference sink of W = 2 um, L = 2 um meant for 2.5 uA carried 3.2 uA, because the nb unit is
+drawn at L = 1 um and the two lengths do not scale as W/L. The tail rose to 38 uA and pushed the
+fold sinks into triode.
+
+Fix: the reference carries one whole nb unit (5 uA) into a 16/1 pfet, and the tail is six times
+that reference (96/1, 30 uA).
