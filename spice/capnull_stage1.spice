@@ -64,9 +64,9 @@ xloada loada mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.6 nf=2
 xloadb loadb mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.6 nf=2
 +     ad=5.8   as=5.8   pd=41.16 ps=41.16          $ 12 um2 keeps the doublet high
 xcaspa out1 biasp loada vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2
-+     ad=4.64  as=4.64  pd=33.16 ps=33.16
++     ad=4.64  as=4.64  pd=33.16 ps=33.16          $ out1 up to 0.85 V saturated
 xcaspb mirror biasp loadb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2
-+     ad=4.64  as=4.64  pd=33.16 ps=33.16
++     ad=4.64  as=4.64  pd=33.16 ps=33.16          $ out1 up to 0.85 V saturated
 cmirror mirror vss 10f
 cout1 out1 vss 10f
 
@@ -99,9 +99,9 @@ xdetb detmid detmid vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.3
 xcmpn cmpgate detmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ 0.3 copy, same L as xdetb
 xcmpd cmpgate cmpgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-+     ad=0.58  as=0.58  pd=4.58  ps=4.58
++     ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1:1 mirror of the copy
 xcmpp enable cmpgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-+     ad=0.58  as=0.58  pd=4.58  ps=4.58
++     ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1:1 mirror of the copy
 xcmpk enable nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=6
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ trips near 0.45 of the copy
 
