@@ -7,3 +7,5 @@ and ss_1v7_m40 had not started by 12 us.
 Fix: the injector (M7) pulls pb to vss. The cascode bias pcas was then moved off nb (M10 copies
 M9 from ncas, which pb feeds), because with pcas fed from nb the M3 cascode stayed off and the
 block hung with the kick on and 34 to 91 uA flowing.
+
+Figures from the bias block's own transient test decks (schematic, all five corners), which are not kept in the project.

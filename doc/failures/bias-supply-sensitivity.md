@@ -3,3 +3,5 @@
 Without cascodes the unit current moved 3.7% between 1.7 and 1.9 V. Cascodes at L = 0.5 um on
 M2 and M3 bring this to 0.4 to 1.1%. The cascoded M3 sits near 0.35 V of Vsd against 1.13 V on
 M4, which cut the current by 16%, so Rs was shortened from l = 31 um to l = 27 um.
+
+Figures from the bias block's own DC test decks (schematic), which are not kept in the project.

@@ -6,3 +6,5 @@ sized from the measured branch, not from the channel formula.
 
 The branch is read at 1 MHz. Below about 100 kHz the junction conductance at the Rz and Cc
 midpoint inflates Re(Z) (608 ohm at 10 kHz).
+
+Figures from the rz_track bench at tt_1v8_27 while it was written (schematic).

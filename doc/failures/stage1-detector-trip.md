@@ -8,3 +8,5 @@ detector current.
 The tail also leaked 0.3 uA from 0.8 V of supply on the 100 us ramp, because the pfet clamp
 cannot conduct below its threshold while the reference sink still pulls the tail gate down. An
 nfet switch in series with the reference sink, driven by the comparator, fixed it.
+
+Figures from stage 1's own supply-ramp test decks with an ideal bias (schematic), not kept in the project.

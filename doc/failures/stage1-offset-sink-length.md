@@ -8,3 +8,5 @@ mirror, input-referred.
 Attempt: the sinks were drawn at W = 24 um, L = 2 um to halve their mismatch. Mirrored from the
 L = 1 um nb unit they carried more current, the channel drew 288 uA instead of 265 uA, and the
 offset sigma rose to 3.74 mV. The sinks went back to 12/1. The offset row stays open.
+
+Both offset figures are `signoff sim signoff/capnull.toml offset --corner tt_1v8_27` (schematic, 100 samples), the second with the 24/2 sinks in place.

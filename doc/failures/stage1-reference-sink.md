@@ -6,3 +6,5 @@ fold sinks into triode.
 
 Fix: the reference carries one whole nb unit (5 uA) into a 16/1 pfet, and the tail is six times
 that reference (96/1, 30 uA).
+
+Figures from stage 1's own test decks with an ideal bias (schematic), which are not kept in the project.
