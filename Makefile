@@ -7,7 +7,7 @@ SHELL       := /bin/bash
 
 CONFIG  := signoff/capnull.toml
 CORNER  ?= tt_1v8_27
-BENCHES := transfer dcgain loopgain channel_loop thd settle offset idd startup noise rz_track
+BENCHES := transfer dcgain loopgain channel_loop thd settle offset idd startup noise rz_track adc_switch
 BENCH   ?= $(BENCHES)
 PYTHON  ?= python3
 

@@ -1,6 +1,6 @@
 * channel_loop: loop gain of the gain-of-2 channel, broken at inn
 *==============================================================================
-* channel_loop.sp    Channel loop gain with the divider and ADC load
+* channel_loop.sp    Channel loop gain and closed-loop response
 *==============================================================================
 .param vdd=1.8 vin=0.425
 .include spice/capnull_core.spice
@@ -8,13 +8,19 @@
 
 * Supply, bias and input
 vsup vdd 0 {vdd}
-vsrc src 0 dc {vin}
+vsrc src 0 dc {vin} ac 0
 rsrc src inp 10k
 vset set 0 {2*vin}                                             $ expected output, read by .control
 xbias vdd 0 pb nb capnull_bias
 xcore vdd 0 inp inn pb nb vout capnull_core
 xdiv  vout fb 0 capnull_divider
 xadc  vdd 0 vout adc_load
+
+* Wire load estimates, as in the channel
+cw_pb  pb  0 20f
+cw_nb  nb  0 15f
+cw_fb  fb  0 10f
+cw_vin inp 0 10f
 
 * Probe between the divider tap and inn
 vprobe inn fb dc 0 ac 1
@@ -44,5 +50,21 @@ let ti = (1 - forward)/forward
 let tv = ac1.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
 wrdata loop.dat t
+
+* Closed loop at vout and the capacitor, since the loop gain is the same at both
+alter iprobe acmag=0
+alter vsrc acmag=1
+ac dec 40 1 1g
+meas ac gain_vout find vdb(vout) at=10
+meas ac gain_cap  find vdb(xadc.top) at=10
+meas ac max_vout  max vdb(vout)
+meas ac max_cap   max vdb(xadc.top)
+meas ac f3_vout   when vdb(vout)={gain_vout - 3} fall=1
+meas ac f3_cap    when vdb(xadc.top)={gain_cap - 3} fall=1
+let bw_vout_mhz  = f3_vout/1e6
+let bw_cap_mhz   = f3_cap/1e6
+let peak_vout_db = max_vout - gain_vout
+let peak_cap_db  = max_cap - gain_cap
+print bw_vout_mhz bw_cap_mhz peak_vout_db peak_cap_db
 .endc
 .end

@@ -16,6 +16,12 @@ xcore vdd 0 inp inn pb nb vout capnull_core
 xdiv  vout fb 0 capnull_divider
 xadc  vdd 0 vout adc_load
 
+* Wire load estimates, as in the channel
+cw_pb  pb  0 20f
+cw_nb  nb  0 15f
+cw_fb  fb  0 10f
+cw_vin inp 0 10f
+
 * DC servo from the divider tap to inn; its corner is far below the sweep
 rservo fb inn 1g
 cservo inn 0 1

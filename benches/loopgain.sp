@@ -3,7 +3,9 @@
 * loopgain.sp    Follower loop gain into cload at vcm
 *==============================================================================
 .param vdd=1.8 cload=2.5e-12 vcm=0.3
-.param cside={sqrt(cload/2e-15) - 0.15}                        $ MIM side in um, 2 fF/um^2
+* The MIM is sized at the kit's low cap corner (1.78 fF/um^2, 0.055 um edge),
+* so it holds at least cload at every corner: 2.82 pF nominal, 3.16 pF high.
+.param cside={sqrt(cload/1.78e-15) - 0.055}                    $ MIM side in um
 .include spice/capnull_core.spice
 
 * Supply, bias and input

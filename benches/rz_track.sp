@@ -1,17 +1,24 @@
 * rz_track: replica-biased MOS Rz and a fixed poly Rz against 1/gm6
 *==============================================================================
-* rz_track.sp    MOS and poly Rz times gm6 at 0.85 V out
+* rz_track.sp    MOS and poly Rz times gm6 at an output level
 *==============================================================================
 
-.param vdd=1.8
+.param vdd=1.8 vout=0.85
+
+* The bench measures the schematic blocks. signoff drops these copies while
+* the blocks are listed, and the includes keep the bench running once a drawn
+* core takes their place in the cell list.
+.include spice/capnull_bias.spice
+.include spice/capnull_stage2.spice
+.include spice/capnull_comp.spice
 
 *------------------------------------------------------------------------------
 * Reference branch with a fixed poly Rz
 *------------------------------------------------------------------------------
 
 .subckt comp_poly out1 vout vss
-xcc vout plate sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3   $ same Cc as capnull_comp
-xrz plate out1 vss sky130_fd_pr__res_high_po w=5.73 l=4.51    $ 1/gm6 at tt_1v8_27
+xcc vout plate sky130_fd_pr__cap_mim_m3_1 w=22.7 l=22.7   $ same Cc as capnull_comp
+xrz plate out1 vss sky130_fd_pr__res_high_po w=6.65 l=4.51    $ 1/gm6 at tt_1v8_27
 .ends comp_poly
 
 *------------------------------------------------------------------------------
@@ -27,7 +34,7 @@ xbias   vdd   0    pb nb capnull_bias
 * out1 servo
 *------------------------------------------------------------------------------
 * The servo sets out1 so that stage A sinks exactly its own load current with
-* vout held at 0.85 V. Its 1 F hold keeps the loop out of the AC analysis.
+* its output held at vout. Its 1 F hold keeps the loop out of the AC analysis.
 
 hservo  sense 0     vholda 1e8
 rservo  sense bias1 1g
@@ -39,17 +46,17 @@ cservo  bias1 0     1
 
 vdrivea out1a bias1 dc 0 ac 1
 xstagea vdda  0     out1a pb vouta capnull_stage2
-vholda  vouta 0     0.85
+vholda  vouta 0     {vout}
 
 vdriveb out1b bias1 dc 0 ac 1
 xstageb vdd   0     out1b pb voutb capnull_stage2
-xcomp   vddc  0     out1b voutb pb capnull_comp
-vholdb  voutb 0     0.85
+xcomp   vddc  0     out1b voutb pb ready capnull_comp
+vholdb  voutb 0     {vout}
 
 vdrivep out1p bias1 dc 0 ac 1
 xstagep vdd   0     out1p pb voutp capnull_stage2
 xpoly   out1p voutp 0 comp_poly
-vholdp  voutp 0     0.85
+vholdp  voutp 0     {vout}
 
 *------------------------------------------------------------------------------
 * Analysis
@@ -82,16 +89,18 @@ if $opgood = 0
 end
 
 * gm6 at 10 kHz, Rz at 1 MHz
+* Rz is read as the branch's transfer admittance, the current that Cc carries
+* into the held output, since that is what cancels the zero. The admittance at
+* out1 also holds Mz's gate capacitance into the replica, which grows with Mz.
 * Below about 100 kHz the junction conductance at the branch midpoint adds to
 * Re(Z), so the branch is read at 1 MHz, well below its own RC corner.
 ac dec 1 10k 1meg
 let iheld   = i(vholda)
-let idrivea = i(vdrivea)
-let idriveb = i(vdriveb)
-let idrivep = i(vdrivep)
+let iheldb  = i(vholdb)
+let iheldp  = i(vholdp)
 let gm6     = -real(iheld[0])
-let rz      = real(1/(idrivea[2] - idriveb[2]))
-let rzpoly  = real(1/(idrivea[2] - idrivep[2]))
+let rz      = real(1/(iheldb[2] - iheld[2]))
+let rzpoly  = real(1/(iheldp[2] - iheld[2]))
 echo "small signal: gm6 $&gm6 S, rz $&rz ohm, poly rz $&rzpoly ohm"
 if gm6 > 1e-4
   if rz > 10

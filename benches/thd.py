@@ -3,7 +3,8 @@
 # thd.py    Total harmonic distortion of a coherent record
 #==============================================================================
 """A record whose length is not a whole number of input periods is refused,
-since its leakage would pass for distortion.
+since its leakage would pass for distortion. Each probe gets its own figure,
+and thd_db is the worst of them.
 """
 
 import argparse
@@ -21,6 +22,7 @@ class ThdError(Exception):
 
 
 HARMONICS = 9
+DEFAULT_PROBES = ("vout", "cap")
 
 
 def load(path):
@@ -68,9 +70,35 @@ def thd_db(values, cycles, harmonics=HARMONICS):
     return 10 * math.log10(power / fundamental**2)
 
 
+def worst(figures):
+    """Probe and figure of the highest THD, the least linear of the probes."""
+    if not figures:
+        raise ThdError("no record to judge")
+    name = max(figures, key=lambda probe: figures[probe])
+    return name, figures[name]
+
+
+def probes(records, folder):
+    """Map each probe name to its record, from NAME=PATH or from the run folder."""
+    if not records:
+        if not folder:
+            raise ThdError("no record given and SIGNOFF_DIR is not set")
+        return {name: os.path.join(folder, f"thd_{name}.dat") for name in DEFAULT_PROBES}
+
+    paths = {}
+    for record in records:
+        name, _, path = record.partition("=")
+        if not name.isidentifier() or not path:
+            raise ThdError(f"record {record!r} is not NAME=PATH")
+        if name in paths:
+            raise ThdError(f"probe {name} given twice")
+        paths[name] = path
+    return paths
+
+
 def main(argv):
-    parser = argparse.ArgumentParser(description="THD of a coherent record")
-    parser.add_argument("record", nargs="?")
+    parser = argparse.ArgumentParser(description="THD of coherent records, one for each probe")
+    parser.add_argument("records", nargs="*", metavar="NAME=PATH")
     parser.add_argument("--fin", type=float, default=None)
     args = parser.parse_args(argv[1:])
 
@@ -81,20 +109,24 @@ def main(argv):
             print("thd.py: no --fin and SIGNOFF_FIN is not set", file=sys.stderr)
             return 2
         fin = float(text)
-    path = args.record
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("thd.py: no record given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "thd.dat")
 
+    # Every record is read before anything is printed
     try:
-        values, cycles = coherent_record(*load(path), fin)
-        result = thd_db(values, cycles)
+        paths = probes(args.records, os.environ.get("SIGNOFF_DIR"))
+        figures = {}
+        for name, path in paths.items():
+            try:
+                values, cycles = coherent_record(*load(path), fin)
+                figures[name] = thd_db(values, cycles)
+            except ThdError as error:
+                raise ThdError(f"probe {name}: {error}")
+        _, result = worst(figures)
     except ThdError as error:
         print(f"thd.py: {error}", file=sys.stderr)
         return 1
+
+    for name, figure in figures.items():
+        print(f"thd_{name}_db = {figure:.3f}")
     print(f"thd_db = {result:.3f}")
     return 0
 

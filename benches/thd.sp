@@ -1,6 +1,6 @@
 * thd: distortion of the channel at full swing, coherent record
 *==============================================================================
-* thd.sp    Channel THD, vpp out at fin around vmid
+* thd.sp    Channel THD at vout and the sampling capacitor
 *==============================================================================
 .param vdd=1.8 vpp=1.0 fin=1e5 vmid=0.85
 .include spice/capnull_core.spice
@@ -28,9 +28,10 @@ let mark = v(tstart) + v(tspan)
 set stop = $&mark
 let mark = v(tspan)/4096
 set step = $&mark
-save v(vout)
+save v(vout) v(xadc.top)
 tran $step $stop $t0 $step
-linearize v(vout)
-wrdata thd.dat v(vout)
+linearize v(vout) v(xadc.top)
+wrdata thd_vout.dat v(vout)
+wrdata thd_cap.dat v(xadc.top)
 .endc
 .end

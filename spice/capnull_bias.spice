@@ -6,42 +6,51 @@
 *------------------------------------------------------------------------------
 * Beta multiplier
 *------------------------------------------------------------------------------
+* The unit current sets every bias in the channel, so its devices are large
+* (8 um2 nfets, 32 um2 pfets) and K = 8 puts about 0.1 V across Rs. With
+* 2 um2 devices and K = 4 the unit spread by 9% over mismatch.
+
 * nb diode
-xm1   nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ the W=2 L=1 unit itself
-* K = 4 side
-xm2a  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ unit copy, K = 4
-xm2b  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ unit copy, K = 4
-xm2c  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ unit copy, K = 4
-xm2d  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ unit copy, K = 4
-xrs   src  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=27                                          $ 13.2 kohm, 5 uA at tt
+xm1   nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ the W=4 L=2 unit itself
+
+* K = 8 side
+xm2a  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
+xm2b  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
+xm2c  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
+xm2d  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
+xm2e  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
+xm2f  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
+xm2g  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
+xm2h  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
+xrs   src  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=37.5                                          $ 5 uA at tt
 csrc  src  vss  10f
 
 * cascodes on the K side
-xm2ca pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ one per unit of M2
-xm2cb pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ one per unit of M2
-xm2cc pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ one per unit of M2
-xm2cd pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ one per unit of M2
+xm2ca pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two units of M2 each
+xm2cb pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two units of M2 each
+xm2cc pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two units of M2 each
+xm2cd pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two units of M2 each
 
 * PMOS mirror
-xm4   pb   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=1   nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ the W=8 L=1 unit itself
-xm3   m3d  pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=1   nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matches M4
-xm3c  nb   pcas m3d  vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.5 nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ holds M3 near 0.35 V of Vsd
+xm4   pb   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=2   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ the W=16 L=2 unit itself
+xm3   m3d  pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=2   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matches M4
+xm3c  nb   pcas m3d  vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5 nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ holds M3 near 0.35 V of Vsd
 
 *------------------------------------------------------------------------------
 * Cascode bias
 *------------------------------------------------------------------------------
-xm8   ncas pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=1   nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ unit copy, 5 uA
-xm9   ncas ncas vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 1/10 of the unit, ncas near 1.05 V
+xm8   ncas pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=2   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ unit copy, 5 uA
+xm9   ncas ncas vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ 1/10 of the unit, ncas near 1.05 V
 * Feed pcas from ncas, never from nb. With pcas fed from nb, M3c stays off
 * while nb is low and the start-up kick cannot reach nb.
-xm10  pcas ncas vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ copies M9, 5 uA
-xm11  pcas pcas vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=2   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 1/16 of the unit, pcas about 1.5 V below vdd
+xm10  pcas ncas vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ copies M9, 5 uA
+xm11  pcas pcas vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=2   nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 1/16 of the unit, pcas about 1.5 V below vdd
 
 *------------------------------------------------------------------------------
 * Start-up
 *------------------------------------------------------------------------------
-xm5   kick nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ unit, overrides M6 once nb is up
-xm6   kick nb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, under 0.25 uA once running
-xm7   pb   kick vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pulls pb down with 15 to 35 uA
+xm5   kick nb   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit, overrides M6 once nb is up
+xm6   kick nb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak, under 0.25 uA once running
+xm7   pb   kick vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulls pb down with 15 to 35 uA
 
 .ends capnull_bias

@@ -2,25 +2,45 @@
 * capnull_comp.spice    Miller compensation with replica-biased Rz
 *==============================================================================
 
-.subckt capnull_comp vdd vss out1 vout pb
+.subckt capnull_comp vdd vss out1 vout pb ready
 
 * Miller capacitor
-xcc vout plate sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3   $ 1.1 pF
+xcc vout plate sky130_fd_pr__cap_mim_m3_1 w=22.7 l=22.7   $ 1.05 pF
 
 * Rz
 * Mz and Ma sit in an isolated p-well (deep n-well), so each body is tied to
 * its own source here. With the bodies at vss the Rz gate needs 1.63 V at
 * ss_1v7_m40 and the replica source drops out of saturation.
-xmz plate rzgate out1 out1 sky130_fd_pr__nfet_01v8 w=43.2 l=0.3 nf=18
-+   ad=12.528 as=12.528 pd=96.84 ps=96.84         $ 18 fingers of Ma, Rz = 1/gm6
+xmz plate rzgate out1 out1 sky130_fd_pr__nfet_01v8 w=45.6 l=0.3 nf=19
++   ad=13.224 as=13.224 pd=102.22 ps=102.22       $ 19 fingers of Ma, Rz = 1/gm6
 
 * Rz gate replica
-xmr rzgate pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3
-+   ad=6.96 as=6.96 pd=49.74 ps=49.74             $ 3 bias units, 15 uA
+xmr rzgate pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=3
++   ad=13.92 as=13.92 pd=97.74 ps=97.74           $ 3 bias units, 15 uA
 xma rzgate rzgate foot foot sky130_fd_pr__nfet_01v8 w=2.4 l=0.3 nf=1
 +   ad=0.696 as=0.696 pd=5.38 ps=5.38             $ one Mz finger, sets the Rz gate
-xmb foot foot vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1
-+   ad=2.9 as=2.9 pd=20.58 ps=20.58               $ M6 / 10 at 1/10 current, Vgs = Vgs6
+xmb foot foot vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.3 nf=1
++   ad=2.436 as=2.436 pd=17.38 ps=17.38           $ M6 / 12 at 1/12 current, Vgs = Vgs6
+
+*------------------------------------------------------------------------------
+* Rz ready
+*------------------------------------------------------------------------------
+* ready rises once the replica carries half its current, so the Rz gate is
+* read where it is made. It falls again only below a third of it. The sense
+* copies Mb whole, since a half-size copy lost 31% of its current in one of
+* 30 mismatch samples at ss_1v7_m40 and never tripped.
+xsense rdyb foot vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.3 nf=1
++   ad=2.436 as=2.436 pd=17.38 ps=17.38           $ copy of Mb, the replica current
+xpull  rdyb pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1
++   ad=6.96 as=6.96 pd=48.58 ps=48.58             $ 1.5 bias units, trips at half
+xhyst  hyst foot vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.3 nf=1
++   ad=1.218 as=1.218 pd=8.98 ps=8.98             $ Mb / 2 more once ready
+xhsw   rdyb ready hyst vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1
++   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvp  ready rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ long, to limit crossover current
+xinvn  ready rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
++   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wiring
 cgate rzgate vss 10f                              $ estimate

@@ -4,9 +4,9 @@
 
 .subckt capnull_core vdd vss inp inn pb nb vout
 
-x1 vdd vss inp inn pb nb out1 capnull_stage1
+x1 vdd vss inp inn pb nb out1 ready capnull_stage1
 x2 vdd vss out1 pb vout       capnull_stage2
-x3 vdd vss out1 vout pb       capnull_comp
+x3 vdd vss out1 vout pb ready capnull_comp
 
 * Wire load estimates
 cw_out1 out1 vss 10f                                           $ stage 1 to M6, Rz

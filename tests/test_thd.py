@@ -83,28 +83,95 @@ def test_wrong_frequency_fails():
         thd.coherent_record(t, v, FIN * 1.1)
 
 
+def figures(stdout):
+    pairs = (line.split(" = ") for line in stdout.strip().splitlines())
+    return {name: float(value) for name, value in pairs}
+
+
 def test_script_round_trip(tmp_path):
     t, v = record({3: (-62.0, 0.7)})
     path = tmp_path / "thd.dat"
     write(path, t, v)
-    result = run(path, "--fin", str(FIN))
+    result = run(f"vout={path}", "--fin", str(FIN))
     assert result.returncode == 0
-    name, value = result.stdout.strip().split(" = ")
-    assert name == "thd_db"
-    assert float(value) == pytest.approx(-62.0, abs=0.05)
+    printed = figures(result.stdout)
+    assert set(printed) == {"thd_vout_db", "thd_db"}
+    assert printed["thd_vout_db"] == pytest.approx(-62.0, abs=0.05)
+    assert printed["thd_db"] == printed["thd_vout_db"]
 
 
-@pytest.mark.parametrize("name", ["thd_garbled.dat", "missing.dat"])
+#------------------------------------------------------------------------------
+# Worst of vout and the capacitor
+#------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vout, cap, probe", [(-50.0, -70.0, "vout"), (-70.0, -50.0, "cap")])
+def test_worst_of_two(vout, cap, probe):
+    assert thd.worst({"vout": vout, "cap": cap}) == (probe, -50.0)
+    assert thd.worst({"cap": cap, "vout": vout}) == (probe, -50.0)
+
+
+@pytest.mark.parametrize("vout, cap", [(-81.0, -44.0), (-44.0, -81.0)])
+def test_script_prints_both_and_worst(tmp_path, vout, cap):
+    for name, level in (("vout", vout), ("cap", cap)):
+        t, v = record({2: (level - 3.0, 0.2), 3: (level - 3.0, -1.1)})
+        write(tmp_path / f"thd_{name}.dat", t, v)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--fin", str(FIN)], capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    # two equal harmonics each 3 dB below the level sum to it
+    expected_vout = 10 * math.log10(2 * 10 ** ((vout - 3.0) / 10))
+    expected_cap = 10 * math.log10(2 * 10 ** ((cap - 3.0) / 10))
+    assert printed["thd_vout_db"] == pytest.approx(expected_vout, abs=0.05)
+    assert printed["thd_cap_db"] == pytest.approx(expected_cap, abs=0.05)
+    assert printed["thd_db"] == pytest.approx(-44.0, abs=0.05)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(thd.ThdError):
+        thd.worst({})
+
+
+#------------------------------------------------------------------------------
+# Bad input
+#------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["thd_garbled.dat", "thd_empty.dat", "missing.dat"])
 def test_bad_input_fails(name):
-    result = run(CASES / name, "--fin", str(FIN))
+    result = run(f"vout={CASES / name}", "--fin", str(FIN))
     assert result.returncode != 0
     assert "thd_db" not in result.stdout
+
+
+@pytest.mark.parametrize("name", ["thd_garbled.dat", "thd_empty.dat", "missing.dat"])
+def test_bad_capacitor_record_fails(tmp_path, name):
+    t, v = record({3: (-70.0, 0.0)})
+    write(tmp_path / "thd_vout.dat", t, v)
+    result = run(f"vout={tmp_path / 'thd_vout.dat'}", f"cap={CASES / name}", "--fin", str(FIN))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "probe cap" in result.stderr
+
+
+@pytest.mark.parametrize("records", [["thd_garbled.dat"], ["=thd_garbled.dat"], ["vout="],
+                                     ["vout=a.dat", "vout=b.dat"]])
+def test_bad_record_argument_fails(records):
+    result = run(*records, "--fin", str(FIN))
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_missing_folder_fails():
+    result = subprocess.run([sys.executable, str(SCRIPT), "--fin", str(FIN)], capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin"})
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_no_frequency_fails(tmp_path):
     t, v = record({3: (-60.0, 0.0)})
     path = tmp_path / "thd.dat"
     write(path, t, v)
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, str(SCRIPT), f"vout={path}"], capture_output=True, text=True,
                             env={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0

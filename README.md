@@ -110,6 +110,12 @@ and the bias starts by itself on a supply ramp before a transient measurement. P
 and UGF come from a double-injection loop-gain probe read by benches/margin.py, and THD from a
 coherent 4096-point record read by benches/thd.py.
 
+The track switch is an nfet_01v8 whose gate the ADC's bootstrap holds one supply above the
+input, and the adc_switch bench records its resistance at 0.3, 0.85 and 1.4 V. The thd, settle
+and channel_loop benches read both vout and the capacitor's top plate. The thd and settling
+rows take the worse of the two, and channel_loop adds the closed-loop bandwidth and peaking at
+each.
+
 The targets layout, extract, model, sweeps and datasheet are not built yet and fail with a
 message saying so.
 
