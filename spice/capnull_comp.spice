@@ -42,7 +42,4 @@ xinvp  ready rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 xinvn  ready rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 +   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wiring
-cgate rzgate vss 10f                              $ estimate
-
 .ends capnull_comp

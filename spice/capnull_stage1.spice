@@ -40,7 +40,6 @@ xm1r  tailgate inp refdrain vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=7
 +     ad=16.24 as=16.24 pd=116.06 ps=116.06        $ pair density at 5 uA
 xrefsink refswitch nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
 +     ad=1.16  as=1.16  pd=8.58  ps=8.58           $ one nb unit
-ctailgate tailgate vss 5f
 
 *------------------------------------------------------------------------------
 * Fold sinks and NMOS cascodes
@@ -55,8 +54,6 @@ xcasna out1 biasn folda vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
 +     ad=4.64  as=4.64  pd=33.16 ps=33.16          $ low Vdsat for out1 down to 0.5 V
 xcasnb mirror biasn foldb vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
 +     ad=4.64  as=4.64  pd=33.16 ps=33.16          $ low Vdsat for out1 down to 0.5 V
-cfolda folda vss 10f
-cfoldb foldb vss 10f
 
 *------------------------------------------------------------------------------
 * PMOS cascode mirror load
@@ -69,8 +66,6 @@ xcaspa out1 biasp loada vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4
 +     ad=9.28  as=9.28  pd=66.32 ps=66.32          $ out1 up to 0.85 V saturated
 xcaspb mirror biasp loadb vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4
 +     ad=9.28  as=9.28  pd=66.32 ps=66.32          $ out1 up to 0.85 V saturated
-cmirror mirror vss 10f
-cout1 out1 vss 10f
 
 *------------------------------------------------------------------------------
 * Cascode biases
