@@ -11,21 +11,22 @@ BENCHES := transfer dcgain loopgain channel_loop thd settle offset idd startup n
 BENCH   ?= $(BENCHES)
 PYTHON  ?= python3
 
-.PHONY: bench test pytest signoff pending layout extract model sweeps datasheet
+.PHONY: bench test pytest signoff pending layout extract crossings model sweeps datasheet
 
 #------------------------------------------------------------------------------
 # Benches, one corner
 #------------------------------------------------------------------------------
-# Every block is still a schematic, so every figure is tagged so. A bench
-# whose row is missed still prints its figures, and make returns non-zero.
+# The core and the bias are drawn, so the benches simulate their extracted
+# netlists, and every figure is tagged so. A bench whose row is missed still
+# prints its figures, and make returns non-zero.
 
-TAG := sed -E -e '/^Not a sign-off/d' -e '/^row /d' \
-         -e 's/: /:\n    /' -e 's/, /  (schematic)\n    /g' -e 's/=/ = /g' -e '/ = /s/$$/  (schematic)/'
+tag = sed -E -e '/^Not a sign-off/d' -e '/^row /d' \
+        -e 's/: /:\n    /' -e 's/, /  ($(1))\n    /g' -e 's/=/ = /g' -e '/ = /s/$$/  ($(1))/'
 
-bench:
+bench: layout
 	@status=0; \
 	for bench in $(BENCH); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) | $(TAG) || status=1; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) | $(call tag,extracted) || status=1; \
 	done; \
 	exit $$status
 
@@ -38,7 +39,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \
@@ -49,10 +50,46 @@ pending:
 	@sed 's/^/  /' signoff/pending
 
 #------------------------------------------------------------------------------
+# Layout
+#------------------------------------------------------------------------------
+# The layout script needs the klayout module, which only $(PYTHON_EXE) has.
+
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE is not set (a Python with the klayout module)" >&2; exit 1; }
+	$(PYTHON_EXE) layout/capnull_core.py
+	$(PYTHON_EXE) layout/capnull_bias.py
+
+extract: layout
+	signoff extract signoff/capnull_core.toml capnull_core capnull_bias
+
+#------------------------------------------------------------------------------
+# Crossings of the corner ranges
+#------------------------------------------------------------------------------
+# Each block's shortest bench at the corners that pull process, supply,
+# temperature and the passives apart, outside CI. The mismatch rows keep their
+# own corners in make test, so these runs take no samples. The saturation
+# margins are read on the schematic, whose device names the probes carry.
+
+CROSSINGS        := signoff/crossings/capnull_crossings.toml
+MARGINS          := signoff/crossings/capnull_margins.toml
+CROSSING_CORNERS := ss_1v7_m40,ff_1v7_105,ss_1v7_105_rclow,ss_1v7_m40_rclow,ff_1v9_m40_rchigh,ff_1v9_105_rchigh
+CROSSING_BENCHES := transfer loopgain startup rz_track settle
+
+crossings: layout
+	@status=0; \
+	signoff sim $(MARGINS) op_margin --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+	  --out build/crossings/op_margin | $(call tag,schematic) || status=1; \
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+	    --out build/crossings/$$bench || status=1; \
+	done; \
+	exit $$status
+
+#------------------------------------------------------------------------------
 # Not built yet
 #------------------------------------------------------------------------------
 # These targets stand in signoff/pending until their parts exist.
 
-layout extract model sweeps datasheet:
+model sweeps datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1

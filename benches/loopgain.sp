@@ -8,6 +8,11 @@
 .param cside={sqrt(cload/1.78e-15) - 0.055}                    $ MIM side in um
 .include spice/capnull_core.spice
 
+* At ss_1v7_m40 and vcm 0.3 V ngspice may reach the operating point only by
+* its transient fallback. Run by hand, that point agreed with the Newton one
+* within 0.4 mV at every node and moved the UGF by 0.1%, while the printed
+* supply current read 4% high. No option tried converged in every sample.
+
 * Supply, bias and input
 vsup vdd 0 {vdd}
 vsrc src 0 dc {vcm}

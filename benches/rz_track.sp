@@ -17,8 +17,8 @@
 *------------------------------------------------------------------------------
 
 .subckt comp_poly out1 vout vss
-xcc vout plate sky130_fd_pr__cap_mim_m3_1 w=22.7 l=22.7   $ same Cc as capnull_comp
-xrz plate out1 vss sky130_fd_pr__res_high_po w=6.65 l=4.51    $ 1/gm6 at tt_1v8_27
+xcc vout plate sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1   $ same Cc as capnull_comp
+xrz plate out1 vss sky130_fd_pr__res_high_po w=10.7 l=4.51    $ 1/gm6 at tt_1v8_27
 .ends comp_poly
 
 *------------------------------------------------------------------------------

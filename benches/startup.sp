@@ -31,7 +31,8 @@ let mark = v(markd) - 2u
 set tfinal = $&mark
 let mark = v(markd) + 14u
 set stop = $&mark
-save v(vout) v(vdd) v(xdut.xcore.out1) v(xdut.xcore.x3.rzgate) v(xdut.xcore.x1.tailgate)
+* Inner nets of the drawn core, named as its extraction names them
+save v(vout) v(vdd) v(xdut.xcore.out1) v(xdut.xcore.x3_rzgate) v(xdut.xcore.x1_tailgate)
 tran 10n $stop 0 10n
 
 * Supply at 90% to the output within 1% of its own final value, for good
@@ -55,8 +56,8 @@ else
 end
 
 * Rz gate drive when the tail turns on, against its final value
-let rz_drive = v(xdut.xcore.x3.rzgate) - v(xdut.xcore.out1)
-let tail_drive = v(vdd) - v(xdut.xcore.x1.tailgate)
+let rz_drive = v(xdut.xcore.x3_rzgate) - v(xdut.xcore.out1)
+let tail_drive = v(vdd) - v(xdut.xcore.x1_tailgate)
 meas tran t_tail when tail_drive=0.35 rise=1
 meas tran vdd_tail_on find v(vdd) at=t_tail
 meas tran rz_drive_on find rz_drive at=t_tail

@@ -10,8 +10,9 @@ The first architecture (a PMOS pair with PMOS cascodes over an NMOS mirror, gm6 
 Six faults were found and fixed before any transistor was drawn. The table below keeps each
 failing case, its severity, the fix and the run that now covers it, with the figure measured.
 
-Every figure comes from the schematic, with junction areas and estimated wire loads, in the
-sign-off run ``signoff run signoff/capnull.toml`` of 2026-12-25 unless the row says otherwise.
+Every figure in this table comes from the schematic, with junction areas and estimated wire
+loads, in the sign-off run of the first channel on transistors, before the repairs of
+section 2.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +71,152 @@ sign-off run ``signoff run signoff/capnull.toml`` of 2026-12-25 unless the row s
        there, with Mz's gate drive at 1.11 V against 0.80 V when settled. A 50 mV droop at 1.7 V
        moves the output by 2.20 mV peak to peak at ss_1v7_m40 and 2.31 mV at ss_1v7_105.
 
-2 Departures From the Plan
+2 Review of the First Circuit
+=============================
+
+The first channel on transistors was reviewed again, device by device, with operating points
+at the ends of the input range, the startup bench under mismatch and the benches' own loads.
+Ten faults were found (R1 to R10). Each was fixed before the core was drawn, except R5, which
+needed the crossing runs. The figures in the last column come from the extracted core and
+bias in the sign-off run ``signoff run signoff/capnull.toml`` of 2026-12-25, or from the run
+named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure now
+   * - R1
+     - The bias-good detector's trip spread with mismatch (tail on at 1.52 to 1.70 V, 30
+       samples at ss_1v7_m40). In three samples a 50 mV droop at 1.7 V turned stage 1 off and
+       the output fell to about 1 mV.
+     - High
+     - The detector was removed. The compensation reports ready from the replica itself: a
+       copy of Mb senses the replica current against 1.5 bias units, trips at half of it and
+       releases at a third. A gate capacitor on its node was added after the review of
+       section 3. The startup band is taken about the run's own final output.
+     - startup_mismatch_on and startup_mismatch_ring at ss_1v7_m40, 100 us ramp, 30 samples:
+       t_on_us 0 in every sample, ring_mv 2.24 to 2.67. The tail turns on at 1.48 to 1.52 V
+       of supply.
+   * - R2
+     - offset_sigma 3.31 mV against 3 mV.
+     - High
+     - Contributions measured first, by a 1 mV gate shift on one side of each group at
+       tt_1v8_27 times the kit's sigma of Vth: pair 1.69, fold sinks 1.14, mirror loads 1.44,
+       NMOS cascodes 0.24, PMOS cascodes 0.13 mV. The fold sinks became 7 nb units of 4/2 at the
+       unit's L (35 uA against a 30 uA tail), and the mirror loads 4.3/1 in strong inversion.
+     - offset_sigma 2.55 mV at tt_1v8_27, 100 samples. The mirror loads were widened later
+       to keep them saturated at the crossings, which raised their share, so the 2.6 mV aim
+       holds only just.
+   * - R3
+     - UGF 21.8 MHz at ss_1v7_105 left 9% before layout.
+     - High
+     - Larger bias devices (R8) and stage 2 at 36 bias units (180 uA), giving 23.07 MHz at
+       ss_1v7_105 on the schematic before drawing. Stage 2 later grew to 58 units (290 uA)
+       and Cc shrank to 1.0 pF for the crossing phase margin of R5.
+     - ugf 23.47 MHz at ss_1v7_m40 (worst corner), phase_margin 58.6 deg at ff_1v9_m40 (worst
+       corner), extracted.
+   * - R4
+     - The fixed poly Rz tracked 1/gm6 as well as the MOS Rz.
+     - Medium
+     - Both measured at 0.3, 0.85 and 1.4 V out at every corner and crossing. The poly Rz wins
+       at most points, because the constant-gm bias ties gm6 to the same poly. The row keeps
+       its limits.
+     - rz_tracking 0.861 (ss_1v7_m40, 1.4 V) to 1.205 (ff_1v9_105, 0.3 V), with the poly Rz at
+       0.942 to 1.040 in the same run. The MOS Rz is nearer 1 at 3 of the 15 points of the
+       sign-off corners and 2 of the 18 of the crossings (crossings note, section 4).
+   * - R5
+     - The bias's pcas sink xm10 sat in triode, and stage 1's biasp sink was at the edge when
+       hot.
+     - Low
+     - Crossing runs made. xm10 became an nb unit with a start-up device, M9 was widened,
+       the mirror loads were widened and the biasp diode shortened. The follower's phase
+       margin at ss_1v7_m40 with the passives low then missed (53.6 deg), and stage 2 was
+       enlarged for it.
+     - ``make crossings``: every device but the pair replica keeps +0.011 V or more, and every
+       row is met at every crossing. The narrowest is that phase margin, 55.7 deg.
+   * - R6
+     - A deck run by hand without ``set ngbehavior=hsa`` gave other figures.
+     - Medium
+     - Every bench is run through ``signoff sim``.
+     - The Makefile's bench and crossings targets.
+   * - R7
+     - The bench's ADC tracked through a transmission gate with a dead zone at 1.7 V.
+     - High
+     - A bootstrapped nfet track switch. thd, settle and channel_loop read vout and the
+       capacitor's top plate, and each row takes the worse.
+     - adc_switch 0.066 to 0.158 kOhm over the output range and corners. thd -77.6 dB
+       (ss_1v7_m40), settling 126 ns (ss_1v7_105), channel_pm 76.2 deg (ff_1v9_m40), each the
+       worst corner.
+   * - R8
+     - UGF spread 18.0 to 26.7 MHz over 20 samples at ss_1v7_105, following the bias current.
+     - High
+     - Beta multiplier with 8 um2 nfets, 32 um2 pfets and K = 8, about 0.1 V across Rs.
+     - ugf_mismatch, 30 samples at each slow corner, extracted: 21.20 MHz at least at
+       ss_1v7_105 and 20.15 MHz at ss_1v7_m40, where the spread is wider. The row was extended
+       to ss_1v7_m40 for that reason.
+   * - R9
+     - The follower's MIM load followed the cap corner, and two channel benches left out the
+       wire loads.
+     - Low
+     - The MIM is sized at the low cap corner, and every channel bench uses the channel
+       netlist.
+     - phase_margin, ugf, channel_pm and dc_gain as above.
+   * - R10
+     - rz_track leaned on the cell list, and the replica fault patched only a schematic.
+     - Medium
+     - rz_track includes its blocks. The replica fault patches the layout script and the
+       schematic together, so LVS still matches.
+     - The faults check of the sign-off run: with the fault, rz_tracking reads 1.376 to 1.943
+       and fails at every point.
+
+3 Review of the Rz-Ready Interlock
+==================================
+
+The new interlock is a change of architecture, so it was given to one fresh reviewer with the
+requirement and the circuit alone. About 350 runs were made on the schematic: ramps of 1 us to
+10 ms, a nearly stalled supply, droops of 50 and 200 mV, brown-out to 1.2 V and back, ramp-down
+and restart, and input steps, at eleven corners with crossings and skewed process, most with
+30 mismatch samples. Ready never fell while the supply was at or above 1.65 V, and no latch-off
+was seen. Two faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure now
+   * - I1
+     - The ring through the 50 mV droop reached 13.1 mV at ss_1v7_m40 with the passives low
+       (6 of 30 samples over 10 mV), and 15.4 mV at ss_1v7_105 with the passives low. The ring
+       was the same with the interlock removed. Stage 1 lost headroom there.
+     - Moderate
+     - The mirror loads were widened and the biasp diode shortened (R5).
+     - ``make crossings``: ring 1.6 to 2.6 mV at every crossing, extracted.
+   * - I2
+     - Ready chattered at its trip, below the supply range: at fs_1v7_m40 on the 100 us ramp
+       in 9 of 30 samples (up to 11 edges), on a 1 ms ramp in 17 of 30. A kick on pb through
+       the stage-2 load's Cgd overran the hysteresis.
+     - Minor
+     - A 1 pF gate capacitor from rdyb to vdd.
+     - The reviewer's supply deck at fs_1v7_m40, 30 samples, run again with the enlarged
+       stage 2: exactly three ready edges in every sample, trip at 1.534 to 1.587 V, release
+       at 1.482 to 1.528 V.
+
+The trip and release were also recomputed from the device sizes. The replica trips at 1.097
+of the pull-up's current against 1.0 by design, because the sense runs at a lower Vds than
+Mb, and releases at 0.718 against 0.667, with 52 to 54 mV of hysteresis in supply. The worst
+release over the samples run was 1.539 V, 161 mV below the supply range. The interlock moved
+the loop's phase margin by at most 0.03 deg.
+
+4 Departures From the Plan
 ==========================
 
 Three sizes of the plan were not reached, and the design was changed around them.
@@ -80,13 +226,7 @@ Three sizes of the plan were not reached, and the design was changed around them
   Rz gate instead.
 - Stage 1 draws about 72 uA, not 50 uA, because the pair needs 15 uA a side for gm1 of
   0.24 mS (gm/Id near 16 at L = 0.15 um), as measured in the stage's own test decks with an
-  ideal bias. The channel still draws 0.265 mA at tt_1v8_27.
+  ideal bias. The channel draws 0.303 mA at tt_1v8_27 (supply_current, extracted core and bias).
 - The constant-gm bias moves its unit current from -30% (ss_1v7_m40) to +44% (ff_1v9_105) in
   the bias block's own test decks, so stage 2 runs from 110 to 224 uA over the corners (rz_track operating points).
 
-3 Runs Not Yet Made
-===================
-
-The blocks' shortest benches have not been run at the crossings of the ranges (slow and cold,
-fast and hot at low supply, passives against transistors). No layout exists, so no figure above
-is extracted. Both stand in signoff/pending.

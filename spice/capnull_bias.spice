@@ -23,7 +23,6 @@ xm2f  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as
 xm2g  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
 xm2h  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
 xrs   src  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=37.5                                          $ 5 uA at tt
-csrc  src  vss  10f
 
 * cascodes on the K side
 xm2ca pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two units of M2 each
@@ -40,11 +39,12 @@ xm3c  nb   pcas m3d  vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5 nf=1 ad=4.64   as
 * Cascode bias
 *------------------------------------------------------------------------------
 xm8   ncas pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=2   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ unit copy, 5 uA
-xm9   ncas ncas vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ 1/10 of the unit, ncas near 1.05 V
-* Feed pcas from ncas, never from nb. With pcas fed from nb, M3c stays off
-* while nb is low and the start-up kick cannot reach nb.
-xm10  pcas ncas vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ copies M9, 5 uA
-xm11  pcas pcas vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=2   nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 1/16 of the unit, pcas about 1.5 V below vdd
+xm9   ncas ncas vss  vss  sky130_fd_pr__nfet_01v8 w=0.6  l=2   nf=1 ad=0.174  as=0.174  pd=1.78   ps=1.78   $ ncas near 0.96 V, keeps M2c out of triode at 8 uA
+* pcas is sunk by an nb unit, since a copy of M9 needs 0.4 V and pcas sits only
+* 0.3 V above vss at 1.7 V. While nb is low, M12 pulls pcas down from the kick
+* so that M3c conducts and the kick can reach nb.
+xm10  pcas nb   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ nb unit, 5 uA
+xm11  pcas pcas vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 1/8 of the unit, pcas about 1.37 V below vdd
 
 *------------------------------------------------------------------------------
 * Start-up
@@ -52,5 +52,6 @@ xm11  pcas pcas vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=2   nf=1 ad=0.29   as
 xm5   kick nb   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit, overrides M6 once nb is up
 xm6   kick nb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak, under 0.25 uA once running
 xm7   pb   kick vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulls pb down with 15 to 35 uA
+xm12  pcas kick vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ turns M3c on with the kick
 
 .ends capnull_bias

@@ -5,22 +5,22 @@
 .subckt capnull_comp vdd vss out1 vout pb ready
 
 * Miller capacitor
-xcc vout plate sky130_fd_pr__cap_mim_m3_1 w=22.7 l=22.7   $ 1.05 pF
+xcc vout plate sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1   $ 1.0 pF
 
 * Rz
 * Mz and Ma sit in an isolated p-well (deep n-well), so each body is tied to
 * its own source here. With the bodies at vss the Rz gate needs 1.63 V at
 * ss_1v7_m40 and the replica source drops out of saturation.
-xmz plate rzgate out1 out1 sky130_fd_pr__nfet_01v8 w=45.6 l=0.3 nf=19
-+   ad=13.224 as=13.224 pd=102.22 ps=102.22       $ 19 fingers of Ma, Rz = 1/gm6
+xmz plate rzgate out1 out1 sky130_fd_pr__nfet_01v8 w=74.4 l=0.3 nf=31
++   ad=21.576 as=21.576 pd=166.78 ps=166.78       $ 31 fingers of Ma, Rz = 1/gm6
 
 * Rz gate replica
 xmr rzgate pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=3
 +   ad=13.92 as=13.92 pd=97.74 ps=97.74           $ 3 bias units, 15 uA
 xma rzgate rzgate foot foot sky130_fd_pr__nfet_01v8 w=2.4 l=0.3 nf=1
 +   ad=0.696 as=0.696 pd=5.38 ps=5.38             $ one Mz finger, sets the Rz gate
-xmb foot foot vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.3 nf=1
-+   ad=2.436 as=2.436 pd=17.38 ps=17.38           $ M6 / 12 at 1/12 current, Vgs = Vgs6
+xmb foot foot vss vss sky130_fd_pr__nfet_01v8 w=8.3 l=0.3 nf=1
++   ad=2.407 as=2.407 pd=17.18 ps=17.18           $ M6 / 19.3 at 1/19.3 current, Vgs = Vgs6
 
 *------------------------------------------------------------------------------
 * Rz ready
@@ -29,14 +29,21 @@ xmb foot foot vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.3 nf=1
 * read where it is made. It falls again only below a third of it. The sense
 * copies Mb whole, since a half-size copy lost 31% of its current in one of
 * 30 mismatch samples at ss_1v7_m40 and never tripped.
-xsense rdyb foot vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.3 nf=1
-+   ad=2.436 as=2.436 pd=17.38 ps=17.38           $ copy of Mb, the replica current
+*
+* When stage 1 turns on, vout slews and kicks pb through Cgd of M7, which
+* made ready chatter for up to 3 us at its trip. The gate capacitor on rdyb
+* holds it through the kick. It returns to vdd, so rdyb starts high and
+* ready low on a supply ramp.
+xsense rdyb foot vss vss sky130_fd_pr__nfet_01v8 w=8.3 l=0.3 nf=1
++   ad=2.407 as=2.407 pd=17.18 ps=17.18           $ copy of Mb, the replica current
 xpull  rdyb pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1
 +   ad=6.96 as=6.96 pd=48.58 ps=48.58             $ 1.5 bias units, trips at half
-xhyst  hyst foot vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.3 nf=1
-+   ad=1.218 as=1.218 pd=8.98 ps=8.98             $ Mb / 2 more once ready
+xhyst  hyst foot vss vss sky130_fd_pr__nfet_01v8 w=4.15 l=0.3 nf=1
++   ad=1.2035 as=1.2035 pd=8.88 ps=8.88             $ Mb / 2 more once ready
 xhsw   rdyb ready hyst vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1
 +   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcrdy  vdd rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=10 nf=1
++   ad=3.48 as=3.48 pd=24.58 ps=24.58             $ 1 pF gate to vdd, rides out pb kicks
 xinvp  ready rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 +   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ long, to limit crossover current
 xinvn  ready rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1

@@ -58,10 +58,10 @@ xcasnb mirror biasn foldb vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
 *------------------------------------------------------------------------------
 * PMOS cascode mirror load
 *------------------------------------------------------------------------------
-xloada loada mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=1 nf=1
-+     ad=1.247 as=1.247 pd=9.18  ps=9.18           $ strong inversion, low gm for offset
-xloadb loadb mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=1 nf=1
-+     ad=1.247 as=1.247 pd=9.18  ps=9.18           $ strong inversion, low gm for offset
+xloada loada mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=1 nf=4
++     ad=3.741 as=3.741 pd=28.12 ps=28.12        $ saturated at every corner, ABBA fingers
+xloadb loadb mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=1 nf=4
++     ad=3.741 as=3.741 pd=28.12 ps=28.12        $ saturated at every corner, ABBA fingers
 xcaspa out1 biasp loada vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4
 +     ad=9.28  as=9.28  pd=66.32 ps=66.32          $ out1 up to 0.85 V saturated
 xcaspb mirror biasp loadb vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4
@@ -76,8 +76,8 @@ xbiasndio biasn biasn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.75
 +     ad=0.145 as=0.145 pd=1.58  ps=1.58           $ moderate inversion tracks the cascode
 xbiaspsnk biasp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ quarter nb unit
-xbiaspdio biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6
-+     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ load Vsd 0.3 to 0.45 V
+xbiaspdio biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5
++     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ short enough to keep the sink saturated hot
 
 *------------------------------------------------------------------------------
 * Start-up interlock

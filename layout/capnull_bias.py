@@ -1,0 +1,206 @@
+#==============================================================================
+# capnull_bias.py    Layout of the capnull constant-gm bias
+#==============================================================================
+
+import argparse
+import os
+
+import klayout.db as db
+
+from devices import *
+
+#------------------------------------------------------------------------------
+# Device sizes
+#------------------------------------------------------------------------------
+# w is the total width over all fingers, as in the schematic.
+
+DEVICES = {
+    # beta multiplier
+    "m1":      dict(kind="nfet", w=4.0,  l=2.00, nf=1),
+    "m2half":  dict(kind="nfet", w=16.0, l=2.00, nf=4),     # four of the eight M2 units
+    "m2c":     dict(kind="nfet", w=16.0, l=0.50, nf=4),     # M2ca to M2cd
+    "m4":      dict(kind="pfet", w=16.0, l=2.00, nf=1),
+    "m3":      dict(kind="pfet", w=16.0, l=2.00, nf=1),
+    "m3c":     dict(kind="pfet", w=16.0, l=0.50, nf=1),
+    # cascode bias
+    "m8":      dict(kind="pfet", w=16.0, l=2.00, nf=1),
+    "m9":      dict(kind="nfet", w=0.6,  l=2.00, nf=1),
+    "m10":     dict(kind="nfet", w=4.0,  l=2.00, nf=1),
+    "m11":     dict(kind="pfet", w=2.0,  l=2.00, nf=1),
+    # start-up
+    "m5":      dict(kind="nfet", w=4.0,  l=2.00, nf=1),
+    "m6":      dict(kind="pfet", w=0.42, l=10.0, nf=1),
+    "m7":      dict(kind="nfet", w=0.42, l=1.00, nf=1),
+    "m12":     dict(kind="nfet", w=0.42, l=1.00, nf=1),
+}
+
+# End dummies of the beta multiplier, one M1 unit each
+DEVICES["dummy"] = dict(DEVICES["m1"])
+
+RESISTORS = {
+    "rs": dict(w=0.69, l=37.5),
+}
+
+Mos.sizes = DEVICES
+
+#------------------------------------------------------------------------------
+# Floor plan (um)
+#------------------------------------------------------------------------------
+# The beta multiplier's nmos row sits over Rs, which lies straight in its own
+# p-tap ring. M1 takes the middle of the eight M2 units, with a dummy unit at
+# each end.
+
+RES_GAP     = 1.20            # resistor poly to its ring
+RING_GAP    = 1.00            # resistor ring to the nmos ring
+SOURCE_BUS  = (0.30, 0.90)    # src over the M2 units, above their diffusion's bottom
+SPLIT_BUS   = (1.30, 1.90)    # m2d over the M2 units and the cascodes
+CASCODE_BUS = (2.40, 3.00)    # pb over the cascode drains
+MIRROR_BUS  = (1.00, 1.60)    # m3d from M3 to M3c
+PMOS_OFFSET = -1.50           # pmos row off the centre, keeps its posts clear of the nmos posts
+
+TRACKS = ["nb", "pb", "ncas", "pcas", "kick"]
+
+NMOS = [("dummy_left", "dummy", None), ("m2left", "m2half", "DSDSD"), ("m1", "m1", None),
+        ("m2right", "m2half", "DSDSD"), ("dummy_right", "dummy", None), ("m2c", "m2c", "DSDSD"),
+        ("m10", "m10", None), ("m5", "m5", None), ("m9", "m9", None), ("m7", "m7", None),
+        ("m12", "m12", None)]
+PMOS = [("m8", "m8", "DS"), ("mirror", {"A": "m4", "B": "m3"}, "ASB"), ("m3c", "m3c", None),
+        ("m11", "m11", None), ("m6", "m6", None)]
+
+
+def tie_dummy(canvas, mos, rail):
+    """Gate, source and drain of a dummy to the rail at height rail."""
+    for strip in mos.strips:
+        tie_gate(canvas, mos, strip)
+        drop(canvas, strip, rail)
+
+
+#------------------------------------------------------------------------------
+# Bias
+#------------------------------------------------------------------------------
+
+def draw_bias(canvas, x0, y0):
+    size = RESISTORS["rs"]
+    finger = max(Mos.size_of(devices, pattern)[2] for _, devices, pattern in NMOS)
+
+    # heights from the bottom
+    res_ring_top = y0 + 2 * TAP + 2 * RES_GAP + size["w"]
+    nmos_bottom = res_ring_top + RING_GAP
+    nmos_top = nmos_bottom + TAP + TAP_GAP + finger
+    channel = Channel(canvas, nmos_top + GATE_REACH + TAP_GAP + TAP, TRACKS)
+
+    # nmos row
+    n, x = nmos_row(canvas, NMOS, x0 + TAP + TAP_GAP, nmos_top)
+    nmos_right = x + TAP_GAP
+    nmos_ring = tap_ring(canvas, "ptap", db.DBox(x0, nmos_bottom, nmos_right + TAP, channel.bottom))
+    rail = nmos_ring["bottom"].top
+    for name in ("m1", "m10", "m5", "m9", "m7", "m12"):
+        for strip in n[name].strips_of("S"):
+            drop(canvas, strip, rail)
+    for name in ("dummy_left", "dummy_right"):
+        tie_dummy(canvas, n[name], rail)
+
+    # Rs under the row, its src head below the left M2 units
+    m2left, m1, m2right = n["m2left"], n["m1"], n["m2right"]
+    src_x = m2left.strips_of("S")[0].center().x
+    res_left = src_x + RES_SLOT_LONG / 2
+    res_ring = tap_ring(canvas, "ptap", db.DBox(res_left - RES_HEAD - RES_GAP - TAP, y0,
+                                                res_left + size["l"] + RES_HEAD + RES_GAP + TAP, res_ring_top))
+    res_y = (y0 + res_ring_top) / 2
+    src_head, vss_head = poly_resistor(canvas, res_left, res_y, size["w"], size["l"])
+    canvas.rect("m1", vss_head.right, vss_head.bottom, res_ring["right"].left, vss_head.top)
+    for fraction in (0.25, 0.75):
+        middle = res_ring["top"].left + fraction * res_ring["top"].width()
+        canvas.rect("m1", middle - TAP, res_ring["top"].bottom, middle + TAP, nmos_ring["bottom"].top)
+
+    # M2 units about M1
+    sources = m2left.strips_of("S") + m2right.strips_of("S")
+    source_bus = bus(canvas, sources, m2left.diff.bottom + SOURCE_BUS[0], m2left.diff.bottom + SOURCE_BUS[1])
+    channel.post("src", src_x, [(src_head.center().y, "m1"), (source_bus.center().y, "m2")])
+    m2c = n["m2c"]
+    bus(canvas, m2left.strips_of("D") + m2right.strips_of("D") + m2c.strips_of("S"),
+        m2left.diff.bottom + SPLIT_BUS[0], m2left.diff.bottom + SPLIT_BUS[1])
+    tie_gate(canvas, m1, m1.strips_of("D")[0])
+    canvas.rect("m1", m2left.gate.left, m2left.gate.bottom, m2right.gate.right, m2left.gate.top)
+    channel.gate_post(m2left, "nb", gap(m2left))
+
+    # cascodes
+    cascode_bus = m2c.bus("D", *CASCODE_BUS)
+    channel.gate_post(m2c, "ncas", gap(m2c))
+    channel.post("pb", m2c.strips_of("D")[1].center().x, [(cascode_bus.center().y, "m2")])
+
+    # nb units, ncas diode and the start-up pull-downs
+    for name, gate, drain in (("m10", "nb", "pcas"), ("m5", "nb", "kick"), ("m7", "kick", "pb"),
+                              ("m12", "kick", "pcas")):
+        channel.gate_post(n[name], gate, gap(n[name]))
+        channel.strip_post(n[name], n[name].strips_of("D")[0], drain)
+    tie_gate(canvas, n["m9"], n["m9"].strips_of("D")[0])
+    channel.gate_post(n["m9"], "ncas", gap(n["m9"]))
+
+    # pmos row
+    pmos_ring_bottom = channel.top + NWELL_MARGIN
+    pmos_base = pmos_ring_bottom + TAP + TAP_GAP + GATE_REACH
+    pmos_width = sum(Mos.size_of(devices, pattern)[3] + ROW_GAP for _, devices, pattern in PMOS)
+    pmos_left = snap((x0 + nmos_ring["right"].right - pmos_width) / 2) - TAP - TAP_GAP + PMOS_OFFSET
+    p, x = pmos_row(canvas, PMOS, pmos_left + TAP + TAP_GAP, pmos_base)
+    pmos_top = max(mos.diff.top for mos in p.values()) + TAP_GAP
+    pmos_box = db.DBox(pmos_left, pmos_ring_bottom, x + TAP_GAP + TAP, pmos_top + TAP)
+    pmos_ring = tap_ring(canvas, "ntap", pmos_box)
+    canvas.box("nwell", grow(pmos_box, NWELL_MARGIN))
+    for name in ("m8", "mirror", "m11", "m6"):
+        for strip in p[name].strips_of("S"):
+            drop(canvas, strip, pmos_ring["top"].bottom)
+
+    # M8 beside the M4 diode and M3
+    m8, mirror, m3c = p["m8"], p["mirror"], p["m3c"]
+    tie_gate(canvas, mirror, mirror.strips_of("A")[0])
+    canvas.rect("m1", m8.gate.left, m8.gate.bottom, mirror.gate.right, m8.gate.top)
+    channel.gate_post(m8, "pb", gap(m8))
+    channel.strip_post(m8, m8.strips_of("D")[0], "ncas")
+    bus(canvas, mirror.strips_of("B") + m3c.strips_of("S"), mirror.diff.bottom + MIRROR_BUS[0],
+        mirror.diff.bottom + MIRROR_BUS[1])
+    channel.gate_post(m3c, "pcas", gap(m3c))
+    channel.strip_post(m3c, m3c.strips_of("D")[0], "nb")
+
+    # pcas diode and the start-up pull-up
+    m11, m6 = p["m11"], p["m6"]
+    tie_gate(canvas, m11, m11.strips_of("D")[0])
+    channel.gate_post(m11, "pcas", gap(m11))
+    channel.gate_post(m6, "nb", gap(m6))
+    channel.strip_post(m6, m6.strips_of("D")[0], "kick")
+
+    channel.draw()
+
+    ports = {
+        "vss": ("m1", nmos_ring["bottom"].center()),
+        "vdd": ("m1", pmos_ring["top"].center()),
+    }
+    for net in ("pb", "nb"):
+        layer, y = channel.tracks[net]
+        ports[net] = (layer, db.DPoint(min(channel.reach[net]) + 0.5, y))
+    return ports
+
+
+def build():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("capnull_bias")
+    canvas = Canvas(layout, cell)
+    ports = draw_bias(canvas, 0.0, 0.0)
+    for name, (layer, point) in ports.items():
+        canvas.label(layer, name, point.x, point.y)
+    return layout
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the capnull bias.")
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+    path = os.path.join(args.out, "capnull_bias.gds")
+    build().write(path)
+    print(path)
+
+
+if __name__ == "__main__":
+    main()

@@ -30,75 +30,102 @@ The channel holds its own constant-gm bias, the amplifier core and the feedback 
 
 ## 2 Blocks
 
-Each block is one hand-written SPICE subcircuit in spice/. The table gives the ports in their
-order and the supply current at tt_1v8_27. The currents of stage 2 and the compensation are
-the operating point printed by the rz_track bench, and the channel's is the idd bench, both in
-the sign-off run below. Those of the bias and stage 1 come from the test decks used while the
-blocks were designed (schematic), which are not part of the sign-off run.
+Each block is one hand-written SPICE subcircuit in spice/. The core and the bias are also drawn
+by klayout.db scripts in layout/, and every sign-off figure simulates their extracted
+netlists. The divider stays a schematic. The table gives the ports in their order.
 
-| Block | Ports | Function | Current |
+| Block | Ports | Function |
+|---|---|---|
+| capnull_bias | vdd vss pb nb | Beta multiplier (K = 8, cascoded, 5 uA unit) with a res_high_po Rs and a start-up branch that turns off |
+| capnull_stage1 | vdd vss inp inn pb nb out1 ready | PMOS pair (4 x 40/0.15 a side), NMOS fold and cascodes, wide-swing PMOS cascode mirror, tail held off until ready |
+| capnull_stage2 | vdd vss out1 pb vout | M6 (160/0.3) at gm/Id near 20, PMOS load of 58 bias units (290 uA) |
+| capnull_comp | vdd vss out1 vout pb ready | Cc = 1.0 pF MIM in series with a triode Mz of 31 fingers, gate from a replica of stage 2, and the Rz-ready comparator |
+| capnull_divider | vout fb vss | Rf = Rg = 50 kOhm, four 12.5 kOhm units each, 0.2 pF lead capacitor across Rf |
+| capnull_core | vdd vss inp inn pb nb vout | Stage 1, stage 2 and the compensation, drawn as one cell |
+| capnull | vdd vss vin vout | The channel |
+
+Mz and its replica Ma sit in isolated p-wells, with each body tied to its own source, so the
+Rz gate fits under 1.7 V at ss_1v7_m40. Stage 1 stays off until the replica carries half its
+current, so the loop never runs with Rz open. The interlock has about 50 mV of hysteresis and
+trips 100 mV or more below the supply range in every mismatch sample run.
+
+## 3 Layout
+
+The layout scripts write build/gds/capnull_core.gds and build/gds/capnull_bias.gds, which are
+not committed. The core holds a two-dimensional common-centroid input pair (ABBA over BAAB)
+with dummies and its own guard ring, interdigitated fold sinks and mirror loads, guard rings
+around the NMOS and PMOS groups, Mz and Ma in their own p-wells in deep n-well, and Cc with its
+top plate on vout. The figures come from `signoff run signoff/capnull_core.toml` of
+2026-12-25, which passes DRC (KLayout and Magic) and LVS on both cells.
+
+| Cell | Area | Wiring capacitance | Devices |
 |---|---|---|---|
-| capnull_bias | vdd vss pb nb | Beta multiplier (K = 4, cascoded) with a res_high_po Rs and a start-up branch that turns off | 19.9 uA |
-| capnull_stage1 | vdd vss inp inn pb nb out1 | PMOS pair at L = 0.15 um, NMOS fold and cascodes, wide-swing PMOS cascode mirror, bias-good detector that holds the tail off until Rz conducts | 72 uA (ideal bias) |
-| capnull_stage2 | vdd vss out1 pb vout | M6 (100/0.3) at gm/Id near 20, PMOS load of 30 bias units | 156 uA |
-| capnull_comp | vdd vss out1 vout pb | Cc = 1.1 pF MIM in series with a triode Mz, gate from a replica of stage 2 at one tenth of its current | 15.2 uA |
-| capnull_divider | vout fb vss | Rf = Rg = 50 kOhm, four 12.5 kOhm units each, 0.2 pF lead capacitor across Rf | 8.5 uA at 0.85 V |
-| capnull_core | vdd vss inp inn pb nb vout | Stage 1, stage 2 and the compensation | none of its own |
-| capnull | vdd vss vin vout | The channel | 0.265 mA |
+| capnull_core | 13164 um2 | 1433 fF | 40 |
+| capnull_bias | 2277 um2 | 168 fF | 25 |
 
-Mz and its replica Ma sit in an isolated p-well, with each body tied to its own source, so the
-Rz gate fits under 1.7 V at ss_1v7_m40.
+![capnull_core layout](doc/capnull_core_layout.png)
 
-## 3 Results
+## 4 Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas and
-estimated wire loads, in the sign-off run `signoff run signoff/capnull.toml` of 2026-12-25. The
-corners are tt_1v8_27, ss_1v7_m40, ss_1v7_105, ff_1v9_m40 and ff_1v9_105. Each row gives the
-typical figure and the worst over the corners with the corner where it occurs.
+Every figure below comes from the sign-off run `signoff run signoff/capnull.toml` of
+2026-12-25, with the core and the bias extracted from their layouts and the divider as a
+schematic. The corners are tt_1v8_27, ss_1v7_m40, ss_1v7_105, ff_1v9_m40 and ff_1v9_105. Each
+row gives the typical figure and the worst over the corners, with its corner.
 
 | Row | Limit | tt_1v8_27 | Worst (corner) | Status |
 |---|---|---|---|---|
-| Closed-loop gain, 0.15 to 0.70 V in | 1.98 to 2.02 | 1.99988 | 1.99979 (ff_1v9_105) | met |
-| Open-loop DC gain at 0.85 V out | >= 66 dB | 90.4 dB | 83.3 dB (ff_1v9_105) | met |
-| Phase margin, 2.5 pF follower, vcm 0.3 and 0.7 V | >= 55 deg | 65.1 deg | 61.9 deg (ff_1v9_m40) | met |
-| Unity-gain frequency, 2.5 pF follower | >= 20 MHz | 28.4 MHz | 21.8 MHz (ss_1v7_105) | met |
-| Phase margin of the gain-of-2 loop, vin 0.15 to 0.70 V | >= 55 deg | 83.2 deg | 79.7 deg (ff_1v9_m40) | met |
-| Start-up, 1 us and 100 us supply ramps | <= 10 us | 0.03 us | 5.17 us (ss_1v7_m40, 100 us ramp) | met |
-| THD, 1.0 Vpp out at 100 kHz | <= -60 dB | -89.1 dB | -83.1 dB (ss_1v7_m40) | met |
-| Settling of a 0.5 V step to 0.1% | <= 250 ns | 95.5 ns | 165.9 ns (ss_1v7_m40) | met |
-| Input offset, sigma of 100 fixed-seed samples | <= 3 mV | 3.31 mV | (typical only) | missed |
-| Supply current at mid-scale | <= 1 mA | 0.265 mA | (typical only) | met |
-| Input noise, 10 Hz to 1 MHz, .noise estimate (stretch) | <= 60 uVrms | 75.4 uVrms | 88.0 uVrms (ss_1v7_105) | missed |
+| Closed-loop gain, 0.15 to 0.70 V in | 1.98 to 2.02 | 1.99988 | 1.99981 (ff_1v9_105) | met, extracted |
+| Open-loop DC gain at 0.85 V out | >= 66 dB | 91.7 dB | 85.5 dB (ff_1v9_105) | met, extracted |
+| Phase margin, 2.5 pF follower, vcm 0.3 and 0.7 V | >= 55 deg | 63.3 deg | 58.6 deg (ff_1v9_m40) | met, extracted |
+| Unity-gain frequency, 2.5 pF follower | >= 20 MHz | 29.9 MHz | 23.5 MHz (ss_1v7_m40) | met, extracted |
+| Phase margin of the gain-of-2 loop, vin 0.15 to 0.70 V | >= 55 deg | 80.7 deg | 76.2 deg (ff_1v9_m40) | met, extracted |
+| Start-up, 1 us and 100 us supply ramps | <= 10 us | 0.26 us | 0.40 us (ss_1v7_m40, 1 us ramp) | met, extracted |
+| THD, 1.0 Vpp out at 100 kHz | <= -60 dB | -82.8 dB | -77.6 dB (ss_1v7_m40) | met, extracted |
+| Settling of a 0.5 V step to 0.1% | <= 250 ns | 93.5 ns | 126.0 ns (ss_1v7_105) | met, extracted |
+| Input offset, sigma of 100 fixed-seed samples | <= 3 mV | 2.55 mV | (typical only) | met, extracted |
+| Supply current at mid-scale | <= 1 mA | 0.416 mA | (typical only) | met, extracted |
+| Input noise, 10 Hz to 1 MHz, .noise estimate (stretch) | <= 60 uVrms | 51.3 uVrms | 60.8 uVrms (ss_1v7_105) | missed, extracted |
 | Model UGF error against the transistors | <= 15% | | | not built |
 | Model SFDR, 0.3 to 1.4 V out (stretch) | >= 70 dB | | | not built |
-| Rz times gm6 (the project's own row) | 0.8 to 1.25 | 0.993 | 0.895 (ss_1v7_m40) | met |
 
-For comparison, a fixed res_high_po Rz sized to 1/gm6 at tt gives Rz times gm6 of 0.94 to 1.04
-in the same run. The constant-gm bias sets gm6 through its own res_high_po Rs, so the poly
-resistor tracks nearly as well as the MOS Rz in this channel.
+The project's own rows are in the table below, from the same run.
 
-The UGF at the slow corners leaves under 10% of margin before layout parasitics are added.
-Every open item, with its figure and reason, is listed in signoff/pending.
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Rz times gm6 at 0.3, 0.85 and 1.4 V out | 0.8 to 1.25 | 0.861 (ss_1v7_m40) to 1.205 (ff_1v9_105) | met, schematic stage 2 and compensation |
+| Start-up on the 100 us ramp, 30 samples at ss_1v7_m40 | <= 10 us | 0 us in every sample | met, extracted |
+| Ring through a 50 mV droop, 30 samples at ss_1v7_m40 | <= 10 mV | 2.24 to 2.67 mV | met, extracted |
+| Follower UGF, 30 samples at ss_1v7_105 and ss_1v7_m40 | >= 20 MHz | 20.15 MHz at least (ss_1v7_m40) | met, extracted |
 
-## 4 Tools
+For comparison, a fixed res_high_po Rz sized to 1/gm6 at tt gives Rz times gm6 of 0.942 to
+1.040 in the same run. The constant-gm bias sets gm6 through its own res_high_po Rs, so the
+poly resistor tracks 1/gm6 closely in this channel. The MOS Rz follows M6 over the output range
+instead, and is nearer 1 at 3 of the 15 points. doc/crossings.md gives the crossings of the
+corner ranges, where every row is met, and every open item stands in signoff/pending.
 
-The project needs ngspice 45, the SKY130 PDK under PDK_ROOT, Python 3 with NumPy, and
-`signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
-signoff/pending. .ci/run installs pytest and NumPy.
+## 5 Tools
 
-## 5 Use
+The project needs ngspice 45, the SKY130 PDK under PDK_ROOT, KLayout with its Python module
+(PYTHON_EXE names that Python), Magic and Netgen, Python 3 with NumPy, and `signoff`, the
+project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending. .ci/run
+installs pytest and NumPy, checks the tools and runs `make test`. On 2026-12-25 it took
+TIME_CI on this machine.
+
+## 6 Use
 
 `make bench` runs the benches through `signoff sim` at one corner and prints each figure
-tagged with its source (schematic, extracted or model).
+tagged with its source.
 
 ```
 make bench CORNER=ss_1v7_m40
 make bench CORNER=ff_1v9_105 BENCH=loopgain
 ```
 
-`make test` runs the extractor tests, then `signoff run` on every configuration in signoff/,
-and prints signoff/pending.
+`make layout` draws both cells and `make extract` writes their netlists to build/extracted/.
+`make test` runs the extractor tests, draws the layout, runs `signoff run` on every
+configuration in signoff/ and prints signoff/pending. `make crossings` runs each block's
+shortest bench at the crossings of the corner ranges, outside CI.
 
 ```
 make test
@@ -111,15 +138,15 @@ and UGF come from a double-injection loop-gain probe read by benches/margin.py, 
 coherent 4096-point record read by benches/thd.py.
 
 The track switch is an nfet_01v8 whose gate the ADC's bootstrap holds one supply above the
-input, and the adc_switch bench records its resistance at 0.3, 0.85 and 1.4 V. The thd, settle
-and channel_loop benches read both vout and the capacitor's top plate. The thd and settling
-rows take the worse of the two, and channel_loop adds the closed-loop bandwidth and peaking at
-each.
+input, and the adc_switch bench records its resistance at 0.3, 0.85 and 1.4 V (0.066 to 0.158
+kOhm over the corners). The thd, settle and channel_loop benches read both vout and the
+capacitor's top plate, and the thd and settling rows take the worse of the two.
 
-The targets layout, extract, model, sweeps and datasheet are not built yet and fail with a
-message saying so.
+The targets model, sweeps and datasheet are not built yet and fail with a message saying so.
 
-## 6 Documents
+## 7 Documents
 
-- doc/design_review.rst: the review of the architecture, with the run and figure for each fault.
+- doc/design_review.rst: the reviews of the architecture, the first circuit and the start-up
+  interlock, with the run and figure for each fault.
+- doc/crossings.md: the runs at the crossings of the corner ranges.
 - doc/failures/: each design failure met so far, with its cause and fix.
