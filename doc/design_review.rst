@@ -105,8 +105,9 @@ named in the row.
    * - R2
      - offset_sigma 3.31 mV against 3 mV.
      - High
-     - Contributions measured first, by a 1 mV gate shift on one side of each group at
-       tt_1v8_27 times the kit's sigma of Vth: pair 1.69, fold sinks 1.14, mirror loads 1.44,
+     - Contributions measured first on the schematic, by a 1 mV gate shift on one side of
+       each group at tt_1v8_27 (``signoff sim`` of a scratch offset deck) times the kit's
+       sigma of Vth: pair 1.69, fold sinks 1.14, mirror loads 1.44,
        NMOS cascodes 0.24, PMOS cascodes 0.13 mV. The fold sinks became 7 nb units of 4/2 at the
        unit's L (35 uA against a 30 uA tail), and the mirror loads 4.3/1 in strong inversion.
      - offset_sigma 2.55 mV at tt_1v8_27, 100 samples. The mirror loads were widened later
@@ -221,12 +222,14 @@ the loop's phase margin by at most 0.03 deg.
 
 Three sizes of the plan were not reached, and the design was changed around them.
 
-- Vgs6 stays at 0.66 V at tt_1v8_27 and 0.71 V at ss_1v7_m40, above the plan's 0.6 V. A wider
-  M6 would load out1 far more. The isolated p-well of Mz and Ma takes the body effect out of the
-  Rz gate instead.
+- Vgs6 stays at 0.66 V at tt_1v8_27 and 0.71 V at ss_1v7_m40 (rz_track of the first circuit,
+  schematic), above the plan's 0.6 V. The isolated p-well of Mz and Ma takes the body effect
+  out of the Rz gate instead.
 - Stage 1 draws about 72 uA, not 50 uA, because the pair needs 15 uA a side for gm1 of
   0.24 mS (gm/Id near 16 at L = 0.15 um), as measured in the stage's own test decks with an
-  ideal bias. The channel draws 0.303 mA at tt_1v8_27 (supply_current, extracted core and bias).
+  ideal bias (schematic). With stage 2 at 290 uA the channel draws 0.416 mA at tt_1v8_27
+  (supply_current in the sign-off run, extracted core and bias).
 - The constant-gm bias moves its unit current from -30% (ss_1v7_m40) to +44% (ff_1v9_105) in
-  the bias block's own test decks, so stage 2 runs from 110 to 224 uA over the corners (rz_track operating points).
+  the bias block's own test decks (schematic), so stage 2 of the first circuit ran from 110 to
+  224 uA over the corners (rz_track operating points, schematic).
 

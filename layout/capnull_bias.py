@@ -2,9 +2,6 @@
 # capnull_bias.py    Layout of the capnull constant-gm bias
 #==============================================================================
 
-import argparse
-import os
-
 import klayout.db as db
 
 from devices import *
@@ -181,26 +178,5 @@ def draw_bias(canvas, x0, y0):
     return ports
 
 
-def build():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("capnull_bias")
-    canvas = Canvas(layout, cell)
-    ports = draw_bias(canvas, 0.0, 0.0)
-    for name, (layer, point) in ports.items():
-        canvas.label(layer, name, point.x, point.y)
-    return layout
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Draw the capnull bias.")
-    parser.add_argument("--out", default="build/gds")
-    args = parser.parse_args()
-    os.makedirs(args.out, exist_ok=True)
-    path = os.path.join(args.out, "capnull_bias.gds")
-    build().write(path)
-    print(path)
-
-
 if __name__ == "__main__":
-    main()
+    write_cell("capnull_bias", lambda canvas: draw_bias(canvas, 0.0, 0.0))

@@ -2,9 +2,6 @@
 # capnull_core.py    Layout of the capnull amplifier core
 #==============================================================================
 
-import argparse
-import os
-
 import klayout.db as db
 
 from devices import *
@@ -484,26 +481,5 @@ def draw_core(canvas):
     return ports
 
 
-def build():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("capnull_core")
-    canvas = Canvas(layout, cell)
-    ports = draw_core(canvas)
-    for name, (layer, point) in ports.items():
-        canvas.label(layer, name, point.x, point.y)
-    return layout
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Draw the capnull core.")
-    parser.add_argument("--out", default="build/gds")
-    args = parser.parse_args()
-    os.makedirs(args.out, exist_ok=True)
-    path = os.path.join(args.out, "capnull_core.gds")
-    build().write(path)
-    print(path)
-
-
 if __name__ == "__main__":
-    main()
+    write_cell("capnull_core", draw_core)

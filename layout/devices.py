@@ -2,7 +2,9 @@
 # devices.py    Drawing functions shared by the capnull layouts
 #==============================================================================
 
+import argparse
 import math
+import os
 
 import klayout.db as db
 
@@ -592,3 +594,26 @@ def gap(mos):
 def link(canvas, left, right, y0, y1):
     """Metal1 between two strips of neighbouring devices."""
     canvas.rect("m1", left.center().x, y0, right.center().x, y1)
+
+
+#------------------------------------------------------------------------------
+# Top cell
+#------------------------------------------------------------------------------
+
+def write_cell(name, draw):
+    """Draw one top cell with its port labels and write it as GDS."""
+    parser = argparse.ArgumentParser(description=f"Draw {name}.")
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args()
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    for net, (layer, point) in draw(canvas).items():
+        canvas.label(layer, net, point.x, point.y)
+
+    os.makedirs(args.out, exist_ok=True)
+    path = os.path.join(args.out, f"{name}.gds")
+    layout.write(path)
+    print(path)

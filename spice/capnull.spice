@@ -9,6 +9,7 @@ xcore vdd vss vin fb pb nb vout       capnull_core
 xdiv  vout fb vss                     capnull_divider
 
 * Wire load estimates
+* The core and the bias are drawn, but the wiring between the blocks is not.
 cw_pb  pb  vss 20f                                             $ bias to every source
 cw_nb  nb  vss 15f
 cw_fb  fb  vss 10f                                             $ divider tap to inn

@@ -41,7 +41,7 @@ xpull  rdyb pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1
 xhyst  hyst foot vss vss sky130_fd_pr__nfet_01v8 w=4.15 l=0.3 nf=1
 +   ad=1.2035 as=1.2035 pd=8.88 ps=8.88             $ Mb / 2 more once ready
 xhsw   rdyb ready hyst vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1
-+   ad=0.58 as=0.58 pd=4.58 ps=4.58
++   ad=0.58 as=0.58 pd=4.58 ps=4.58               $ a switch, carries the hysteresis leg alone
 xcrdy  vdd rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=10 nf=1
 +   ad=3.48 as=3.48 pd=24.58 ps=24.58             $ 1 pF gate to vdd, rides out pb kicks
 xinvp  ready rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1

@@ -23,8 +23,8 @@ saturation probes name each device by its schematic instance. The table lists th
 | ff_1v9_105_rchigh | ff      | 1.9 V  | 105 C       | high        | fast transistors, high passives  |
 
 The constant-gm unit current scales as 1/Rs², so the low resistor corner raises every current
-in the channel. At ss_1v7_105_rclow the unit is 7.8 uA against 5.0 uA at tt_1v8_27, and the
-cascoded branches have the least headroom there.
+in the channel. At ss_1v7_105_rclow the unit is 7.8 uA against 5.0 uA at tt_1v8_27 (op_margin,
+schematic), and the cascoded branches have the least headroom there.
 
 ## 2 Saturation Margin
 
@@ -98,7 +98,9 @@ with it. The MOS Rz is nearer 1 at 2 of the 18 points (ss_1v7_m40 at 0.3 V and f
 
 ## 5 Mended
 
-Faults found at the crossings and mended are kept in doc/failures:
+Faults found at the crossings and mended are kept in doc/failures. The figures in the table
+were measured before each fix, by op_margin, settle and rz_track on the schematic, and the
+phase margin by loopgain with the core and bias extracted.
 
 | Fault                                                   | Block  | Failure note                     |
 |---------------------------------------------------------|--------|----------------------------------|

@@ -9,3 +9,6 @@ M9 from ncas, which pb feeds), because with pcas fed from nb the M3 cascode stay
 block hung with the kick on and 34 to 91 uA flowing.
 
 Figures from the bias block's own transient test decks (schematic, all five corners), which are not kept in the project.
+
+Later M10 became an nb unit with its own start-up device M12, because a copy of M9 sat in triode
+(bias-pcas-sink-triode.md).

@@ -10,3 +10,6 @@ cannot conduct below its threshold while the reference sink still pulls the tail
 nfet switch in series with the reference sink, driven by the comparator, fixed it.
 
 Figures from stage 1's own supply-ramp test decks with an ideal bias (schematic), not kept in the project.
+
+Later the detector was removed, and the compensation reports ready from the Rz replica itself
+(stage1-interlock-mismatch.md).

@@ -8,3 +8,5 @@ Fix: the reference carries one whole nb unit (5 uA) into a 16/1 pfet, and the ta
 that reference (96/1, 30 uA).
 
 Figures from stage 1's own test decks with an ideal bias (schematic), which are not kept in the project.
+
+Later the nb unit became 4/2, and the reference sink is one such unit at the same L.
