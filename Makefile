@@ -7,7 +7,7 @@ SHELL       := /bin/bash
 
 CONFIG  := signoff/capnull.toml
 CORNER  ?= tt_1v8_27
-BENCHES := transfer dcgain loopgain channel_loop thd settle offset idd startup noise rz_track adc_switch
+BENCHES := transfer dcgain loopgain channel_loop thd settle offset idd startup noise rz_track adc_switch model
 BENCH   ?= $(BENCHES)
 PYTHON  ?= python3
 
@@ -17,16 +17,22 @@ PYTHON  ?= python3
 # Benches, one corner
 #------------------------------------------------------------------------------
 # The core and the bias are drawn, so the benches simulate their extracted
-# netlists, and every figure is tagged so. A bench whose row is missed still
-# prints its figures, and make returns non-zero.
+# netlists, and every figure is tagged so. The model bench's figures are the
+# model's, but for the transistors' own follower UGF. A bench whose row is
+# missed still prints its figures, and make returns non-zero.
 
 tag = sed -E -e '/^Not a sign-off/d' -e '/^row /d' \
         -e 's/: /:\n    /' -e 's/, /  ($(1))\n    /g' -e 's/=/ = /g' -e '/ = /s/$$/  ($(1))/'
+model_tag = $(call tag,model) | sed -E '/ugf_transistors/s/\(model\)$$/(extracted)/'
 
 bench: layout
 	@status=0; \
 	for bench in $(BENCH); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) | $(call tag,extracted) || status=1; \
+	  if [ $$bench = model ]; then \
+	    signoff sim $(CONFIG) model --corner $(CORNER) | $(model_tag) || status=1; \
+	  else \
+	    signoff sim $(CONFIG) $$bench --corner $(CORNER) | $(call tag,extracted) || status=1; \
+	  fi; \
 	done; \
 	exit $$status
 
@@ -34,7 +40,7 @@ bench: layout
 # Tests and sign-off
 #------------------------------------------------------------------------------
 
-test: pytest signoff pending
+test: pytest signoff datasheet pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -86,10 +92,28 @@ crossings: layout
 	exit $$status
 
 #------------------------------------------------------------------------------
-# Not built yet
+# Verilog-A model
 #------------------------------------------------------------------------------
-# These targets stand in signoff/pending until their parts exist.
+# The model bench compiles its own copy in each run folder, so sign-off never
+# reads build/model.
 
-model sweeps datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+OSDI := build/model/capnull.osdi
+
+$(OSDI): model/capnull.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: layout $(OSDI)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/run | $(model_tag)
+
+sweeps: layout
+	$(PYTHON) model/sweeps.py -j 2
+
+#------------------------------------------------------------------------------
+# Datasheet
+#------------------------------------------------------------------------------
+# Read from the last signoff run of both configurations and from make sweeps,
+# so run those first. A missing input stops it.
+
+datasheet:
+	$(PYTHON) datasheet/datasheet.py

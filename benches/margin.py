@@ -4,7 +4,9 @@
 #==============================================================================
 """The loop gain T is defined so that the closed loop is A/(1+T). The phase margin
 is taken at every unity crossing of |T| and the worst is kept, and the unity-gain
-frequency is the lowest crossing.
+frequency is the lowest crossing. The phase is unwrapped from its low-frequency
+value near zero, and the margin is its distance to the nearer of -180 and +180
+degrees. A loop whose phase leads past 45 degrees has no margin to report.
 """
 
 import math
@@ -14,6 +16,9 @@ import sys
 import numpy as np
 
 import columns
+
+
+LEAD_LIMIT = 45.0
 
 
 class MarginError(Exception):
@@ -52,10 +57,18 @@ def margins(frequency, gain):
             share = level[i] / (level[i] - level[i + 1])
             at_logf = logf[i] + share * (logf[i + 1] - logf[i])
             at_phase = phase[i] + share * (phase[i + 1] - phase[i])
-            crossings.append((10 ** at_logf, 180.0 + at_phase))
+            crossings.append((10 ** at_logf, 180.0 - abs(at_phase)))
 
     if not crossings:
         raise MarginError("no unity crossing within the sweep")
+
+    # A phase that leads well past zero below the crossings comes from a
+    # right-half-plane pole of the open loop, where no phase margin applies.
+    last = max(f for f, _ in crossings)
+    lead = float(np.max(phase[frequency <= last]))
+    if lead > LEAD_LIMIT:
+        raise MarginError(f"the phase leads by {lead:.1f} deg below the unity crossing, "
+                          "so the open loop has a right-half-plane pole and no phase margin applies")
 
     ugf = min(f for f, _ in crossings)
     pm = min(p for _, p in crossings)

@@ -59,5 +59,15 @@ if ts_cap_ns > ts_vout_ns
 end
 print ts_ns ts_vout_ns ts_cap_ns
 print ts_vout_rise ts_vout_fall ts_cap_rise ts_cap_fall vtop vbottom
+
+* Step record for the datasheet
+* The lin-* vectors hold linearize to the step window at 5 ns, which keeps the
+* record near 100 kB.
+let lin-tstart = 19.5u
+let lin-tstop  = 30u
+let lin-tstep  = 5n
+linearize v(vout) v(xadc.top)
+set wr_singlescale
+wrdata settle_step.dat v(vout) v(xadc.top)
 .endc
 .end

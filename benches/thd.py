@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #==============================================================================
-# thd.py    Total harmonic distortion of a coherent record
+# thd.py    Distortion of a coherent record
 #==============================================================================
 """A record whose length is not a whole number of input periods is refused,
 since its leakage would pass for distortion. Each probe gets its own figure,
@@ -49,14 +49,19 @@ def coherent_record(times, values, fin):
     raise ThdError(f"record of {span:.6g} s is not a whole number of periods of {fin:g} Hz")
 
 
+def lines(values, cycles):
+    """Line amplitudes of the record and its fundamental."""
+    if 2 * cycles >= len(values):
+        raise ThdError("record has too few samples per period")
+    spectrum = np.abs(np.fft.rfft(values - np.mean(values))) / len(values)
+    if spectrum[cycles] <= 0:
+        raise ThdError("no fundamental in the record")
+    return spectrum, spectrum[cycles]
+
+
 def thd_db(values, cycles, harmonics=HARMONICS):
     count = len(values)
-    if 2 * cycles >= count:
-        raise ThdError("record has too few samples per period")
-    spectrum = np.abs(np.fft.rfft(values - np.mean(values))) / count
-    fundamental = spectrum[cycles]
-    if fundamental <= 0:
-        raise ThdError("no fundamental in the record")
+    spectrum, fundamental = lines(values, cycles)
 
     power = 0.0
     for order in range(2, harmonics + 1):
@@ -68,6 +73,16 @@ def thd_db(values, cycles, harmonics=HARMONICS):
     if power <= 0:
         return -math.inf
     return 10 * math.log10(power / fundamental**2)
+
+
+def sfdr_db(values, cycles):
+    """Fundamental over the largest other line of the spectrum, DC left out."""
+    spectrum, fundamental = lines(values, cycles)
+    spurs = np.delete(spectrum[1:], cycles - 1)
+    spur = float(np.max(spurs))
+    if spur <= 0:
+        return math.inf
+    return 20 * math.log10(fundamental / spur)
 
 
 def worst(figures):

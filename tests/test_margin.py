@@ -162,3 +162,28 @@ def test_no_signoff_dir_fails():
     env = {"PATH": "/usr/bin:/bin"}
     result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=env)
     assert result.returncode != 0
+
+
+# A right-half-plane pole, as Cc on the mirror's diode side makes one
+def right_half_pole(frequency, second=1e9):
+    s = 2j * np.pi * frequency
+    return 1000 / ((1 - s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second)))
+
+
+@pytest.mark.parametrize("second", [1e9, 3e6])
+def test_right_half_pole_fails(second):
+    f = sweep(points_per_decade=40)
+    with pytest.raises(margin.MarginError, match="right-half-plane pole"):
+        margin.margins(f, right_half_pole(f, second))
+
+
+def test_margin_past_minus_180_is_negative():
+    f = sweep(points_per_decade=200)
+    s = 2j * np.pi * f
+    gain = 1e4 / ((1 + s / (2 * np.pi * 1e2)) * (1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e5)))
+    pm, _ = margin.margins(f, gain)
+    expected = analytic_crossings(lambda x: 1e4 / ((1 + 2j * np.pi * x / (2 * np.pi * 1e2))
+                                                   * (1 + 2j * np.pi * x / (2 * np.pi * 1e4))
+                                                   * (1 + 2j * np.pi * x / (2 * np.pi * 1e5))), f)
+    assert expected[0][1] < 0
+    assert pm == pytest.approx(expected[0][1], abs=0.5)

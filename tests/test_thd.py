@@ -175,3 +175,32 @@ def test_no_frequency_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), f"vout={path}"], capture_output=True, text=True,
                             env={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
+
+
+#------------------------------------------------------------------------------
+# SFDR
+#------------------------------------------------------------------------------
+
+def test_sfdr_of_a_planted_third():
+    t, v = record({3: (-80.0, 0.3)}, cycles=31, count=65536)
+    values, cycles = thd.coherent_record(t, v, FIN)
+    assert thd.sfdr_db(values, cycles) == pytest.approx(80.0, abs=0.01)
+
+
+def test_sfdr_finds_the_largest_of_two_spurs():
+    for low, high in ((-90.0, -75.0), (-75.0, -90.0)):
+        t, v = record({2: (low, 0.0), 5: (high, 1.0)}, cycles=31, count=65536)
+        values, cycles = thd.coherent_record(t, v, FIN)
+        assert thd.sfdr_db(values, cycles) == pytest.approx(75.0, abs=0.01)
+
+
+def test_sfdr_sees_a_line_off_the_harmonics():
+    t, v = record({}, cycles=31, count=65536)
+    v = v + 0.5 * 10 ** (-70 / 20) * np.sin(2 * np.pi * FIN * 40 / 31 * t)
+    values, cycles = thd.coherent_record(t, v, FIN)
+    assert thd.sfdr_db(values, cycles) == pytest.approx(70.0, abs=0.01)
+
+
+def test_sfdr_of_too_short_a_record_fails():
+    with pytest.raises(thd.ThdError):
+        thd.sfdr_db(np.sin(np.linspace(0, 2 * np.pi, 8, endpoint=False)), 4)

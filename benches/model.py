@@ -1,0 +1,346 @@
+#!/usr/bin/env python3
+#==============================================================================
+# model.py    Verilog-A model from block benches, against the transistors
+#==============================================================================
+"""Command bench of signoff. It runs in $SIGNOFF_DIR with the corner's
+$SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. The stages and the
+compensation are simulated alone from their schematics, and the wiring of the
+drawn core is read from its extracted netlist.
+"""
+
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import margin
+import modelfit
+import thd
+from modelfit import FitError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+SOURCE = ROOT / "model" / "capnull.va"
+
+#------------------------------------------------------------------------------
+# Operating points and records
+#------------------------------------------------------------------------------
+# The follower levels are those of the ugf row. The channel record swings the
+# output over the ADC's range, with the parameters taken at its middle.
+
+FOLLOWER_LEVELS = (0.3, 0.7)
+OUTPUT_SPAN     = (0.3, 1.4)
+CHANNEL_MID     = 0.85
+CHANNEL_RECORD  = dict(fin=1e5, cycles=31, points=65536)
+READ_AT         = 1e6                     # capacitances and the Cc branch, Hz
+NGSPICE_MINUTES = 10
+
+
+class BenchError(Exception):
+    pass
+
+
+#------------------------------------------------------------------------------
+# Decks
+#------------------------------------------------------------------------------
+
+INSTANCE = re.compile(r"^(x\S+)\s+@(\S+)(?:\s+(\S+))?\s*$", re.IGNORECASE)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def instance(name, cell, suffix="", folder=ROOT / "spice"):
+    """Instance line that joins each port of `cell` to the net of its name.
+
+    The ports are read from the block's own schematic, so a block whose ports
+    change still gets its bench. vss is ground.
+    """
+    ports = modelfit.subckt_ports(pathlib.Path(folder) / f"{cell}.spice", cell)
+    nets = ["0" if port == "vss" else port + suffix for port in ports]
+    return f"{name} {' '.join(nets)} {cell}"
+
+
+def build_deck(template, folder, tag, parameters, header, netlist, card=None):
+    lines = (DECKS / template).read_text().splitlines()
+    title, body = lines[0], lines[1:]
+    deck = [title, f".include {header}", f".include {netlist}"]
+    if parameters:
+        deck.append(".param " + " ".join(f"{key}={value:.10g}" for key, value in parameters.items()))
+    if card:
+        deck.append(card)
+    for line in body:
+        match = INSTANCE.match(line)
+        if match:
+            line = instance(match.group(1), match.group(2), match.group(3) or "")
+        match = INCLUDE.match(line)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {ROOT / match.group(1)}"
+        deck.append(line)
+    path = folder / f"{template[:-3]}_{tag}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+PRINTED = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
+FAILURE = re.compile(r"\berror\b|singular matrix|timestep too small|doAnalyses", re.IGNORECASE)
+
+
+def run(deck, folder, outputs=()):
+    """Run one deck, and return the scalars that it printed."""
+    log = deck.with_suffix(".log")
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    try:
+        subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
+                       stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                       stderr=subprocess.STDOUT, timeout=60 * NGSPICE_MINUTES, check=True)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name}: ngspice ran out of its {NGSPICE_MINUTES} minutes")
+    except subprocess.CalledProcessError as failure:
+        raise BenchError(f"{deck.name}: ngspice exited with {failure.returncode}, see {log.name}")
+
+    text = log.read_text(errors="replace")
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"{deck.name}: {line.strip()}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise BenchError(f"{deck.name}: wrote no {output}")
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def needed(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"not printed: {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+#------------------------------------------------------------------------------
+# Block benches
+#------------------------------------------------------------------------------
+
+def stage2(context, level):
+    deck = build_deck("stage2.sp", context["folder"], f"{level:g}", {"vout_op": level},
+                      context["header"], context["netlist"])
+    values = run(deck, context["folder"], ["stage2_transfer.dat", "stage2_drive1.dat", "stage2_drive2.dat"])
+    v1_op, residual, current = needed(values, "v1_op", "iresid", "istage")
+    if current < 50e-6 or abs(residual) > 1e-3 * current:
+        raise BenchError(f"stage 2 at {level} V: no operating point ({current:g} A, servo residual {residual:g} A)")
+
+    folder = context["folder"]
+    vout, out1 = modelfit.read_transfer(folder / "stage2_transfer.dat")
+    frequency, (y11, y21) = modelfit.read_ac(folder / "stage2_drive1.dat", 2)
+    frequency2, (y12, y22) = modelfit.read_ac(folder / "stage2_drive2.dat", 2)
+    return {
+        "v1q":   v1_op,
+        "gm6":   modelfit.transconductance(frequency, y21),
+        "r2":    1.0 / modelfit.conductance(frequency2, y22),
+        "c2":    modelfit.capacitance(frequency2, y22 + y12, READ_AT),
+        "cf":    -modelfit.capacitance(frequency2, y12, READ_AT),
+        "cin2":  modelfit.capacitance(frequency, y11 + y12, READ_AT),
+        "i2":    current,
+        "transfer": (vout, out1),
+    }
+
+
+def stage1(context, vcm, v1_op):
+    deck = build_deck("stage1.sp", context["folder"], f"{vcm:g}", {"vcm": vcm, "v1_op": v1_op},
+                      context["header"], context["netlist"])
+    values = run(deck, context["folder"], ["stage1_gm.dat", "stage1_out.dat"])
+    current, sink, source = needed(values, "istage", "isink", "isource")
+    if current < 10e-6:
+        raise BenchError(f"stage 1 at {vcm} V: supply current {current:g} A, no bias")
+
+    folder = context["folder"]
+    frequency, (gm,) = modelfit.read_ac(folder / "stage1_gm.dat", 1)
+    frequency2, (output,) = modelfit.read_ac(folder / "stage1_out.dat", 1)
+    return {
+        "gm1": modelfit.transconductance(frequency, gm),
+        "r1":  1.0 / modelfit.conductance(frequency2, output),
+        "c1":  modelfit.capacitance(frequency2, output, READ_AT),
+        "isl": modelfit.slew_current(sink, source),
+        "i1":  current,
+    }
+
+
+def comp(context, v1_op, level):
+    deck = build_deck("comp.sp", context["folder"], f"{level:g}", {"v1_op": v1_op, "vout_op": level},
+                      context["header"], context["netlist"])
+    values = run(deck, context["folder"], ["comp_drive1.dat", "comp_drive2.dat"])
+    ready, current = needed(values, "vready", "istage")
+    if ready < context["vdd"] / 2:
+        raise BenchError(f"compensation at {level} V: ready is low ({ready:g} V), Rz gate not up")
+
+    folder = context["folder"]
+    frequency, (y11, y21) = modelfit.read_ac(folder / "comp_drive1.dat", 2)
+    frequency2, (y12, y22) = modelfit.read_ac(folder / "comp_drive2.dat", 2)
+    cc, rz = modelfit.series_branch(frequency2, y12, READ_AT)
+    return {
+        "cc":   cc,
+        "rz":   rz,
+        "cs1":  modelfit.capacitance(frequency, y11 + y12, READ_AT),
+        "cs2":  modelfit.capacitance(frequency2, y22 + y12, READ_AT),
+        "ic":   current,
+    }
+
+
+def parameters(context, vcm, level, cubic=None):
+    """Model card values at one operating point, from the three blocks alone."""
+    output = stage2(context, level)
+    first = stage1(context, vcm, output["v1q"])
+    compensation = comp(context, output["v1q"], level)
+    wire = context["wiring"]
+
+    a3 = 0.0
+    if cubic:
+        vout, out1 = output["transfer"]
+        _, a3 = modelfit.transfer_fit(vout, out1, level, *OUTPUT_SPAN)
+
+    return {
+        "gm1":  first["gm1"],
+        "r1":   first["r1"],
+        "c1":   first["c1"] + output["cin2"] + compensation["cs1"] + wire["c1"],
+        "isl":  first["isl"],
+        "gm6":  output["gm6"],
+        "r2":   output["r2"],
+        "c2":   output["c2"] + compensation["cs2"] + wire["c2"],
+        "cf":   output["cf"] + wire["cf"],
+        "cc":   compensation["cc"],
+        "rz":   compensation["rz"],
+        "a3":   a3,
+        "vmid": level,
+        "v1q":  output["v1q"],
+        "iq":   first["i1"] + output["i2"] + compensation["ic"],
+    }
+
+
+def card(values):
+    fields = " ".join(f"{key}={values[key]:.8g}" for key in
+                      ("gm1", "r1", "c1", "isl", "gm6", "r2", "c2", "cf", "cc", "rz", "a3", "vmid", "v1q", "iq"))
+    return f".model capnull_model capnull {fields}"
+
+
+#------------------------------------------------------------------------------
+# Loops and records
+#------------------------------------------------------------------------------
+
+def follower(context, vcm, model=None):
+    template = "follower_model.sp" if model else "follower.sp"
+    deck = build_deck(template, context["folder"], f"{vcm:g}", {"vcm": vcm},
+                      context["header"], context["netlist"], card(model) if model else None)
+    values = run(deck, context["folder"], ["follower_loop.dat"])
+    current, level = needed(values, "idd", "vdrv")
+    if abs(level - vcm) > 0.05:
+        raise BenchError(f"{deck.name}: follower output {level:g} V, not at {vcm} V")
+    try:
+        _, ugf = margin.margins(*margin.load(context["folder"] / "follower_loop.dat"))
+    except margin.MarginError as error:
+        raise BenchError(f"{deck.name}: {error}")
+    return ugf
+
+
+def channel_sfdr(context, model):
+    settings = dict(CHANNEL_RECORD, vlow=OUTPUT_SPAN[0], vhigh=OUTPUT_SPAN[1])
+    deck = build_deck("channel_model.sp", context["folder"], "sfdr", settings,
+                      context["header"], context["netlist"], card(model))
+    run(deck, context["folder"], ["channel_vout.dat", "channel_cap.dat"])
+    figures = {}
+    for probe in ("vout", "cap"):
+        try:
+            times, values = thd.load(context["folder"] / f"channel_{probe}.dat")
+            record, cycles = thd.coherent_record(times, values, settings["fin"])
+            if len(record) != settings["points"]:
+                raise thd.ThdError(f"record holds {len(record)} points, not {settings['points']}")
+            figures[probe] = thd.sfdr_db(record, cycles)
+        except thd.ThdError as error:
+            raise BenchError(f"channel record at {probe}: {error}")
+    return figures
+
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+
+UNITS = {"gm1": ("gm1_us", 1e6), "r1": ("r1_mohm", 1e-6), "c1": ("c1_ff", 1e15),
+         "isl": ("isl_ua", 1e6), "gm6": ("gm6_ms", 1e3), "r2": ("r2_kohm", 1e-3),
+         "c2": ("c2_ff", 1e15), "cf": ("cf_ff", 1e15), "cc": ("cc_pf", 1e12),
+         "rz": ("rz_ohm", 1), "a3": ("a3_per_v2", 1), "v1q": ("v1q_v", 1), "iq": ("iq_ma", 1e3)}
+
+
+def context_from_environment():
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set (run under signoff)")
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    return {"folder": folder, "header": header, "netlist": netlist, "vdd": vdd,
+            "corner": os.environ.get("SIGNOFF_CORNER", "")}
+
+
+def compile_model(folder):
+    target = folder / "capnull.osdi"
+    try:
+        subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], cwd=folder, check=True,
+                       stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
+                       timeout=300)
+    except (OSError, subprocess.SubprocessError) as failure:
+        raise BenchError(f"openvaf could not compile {SOURCE.name}: {failure}")
+    if not target.is_file():
+        raise BenchError(f"openvaf wrote no {target.name}")
+
+
+def main():
+    try:
+        context = context_from_environment()
+        (context["folder"] / ".spiceinit").write_text("set ngbehavior=hsa\n")
+        context["wiring"] = modelfit.wiring(context["netlist"], "capnull_core", aliases=("x3_plate",))
+        compile_model(context["folder"])
+
+        # Follower unity-gain frequency, model against transistors
+        followers = {}
+        errors = []
+        for vcm in FOLLOWER_LEVELS:
+            values = parameters(context, vcm, vcm)
+            model_ugf = follower(context, vcm, values)
+            transistor_ugf = follower(context, vcm)
+            errors.append(modelfit.ugf_error_pct(model_ugf, transistor_ugf))
+            followers[f"{vcm:g}"] = dict(values, ugf_model=model_ugf, ugf_transistors=transistor_ugf)
+            tag = f"{vcm:g}".replace(".", "v")
+            print(f"ugf_model_mhz_{tag} = {model_ugf / 1e6:.4f}")
+            print(f"ugf_transistors_mhz_{tag} = {transistor_ugf / 1e6:.4f}")
+
+        # Channel at mid-scale, full swing
+        values = parameters(context, CHANNEL_MID / 2, CHANNEL_MID, cubic=True)
+        sfdr = channel_sfdr(context, values)
+    except (BenchError, FitError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        return 1
+
+    # Channel card at the top level, the follower cards below it
+    report = dict(corner=context["corner"], **values, sfdr_db=min(sfdr.values()),
+                  ugf_error_pct=max(errors), followers=followers)
+    (context["folder"] / "model_params.json").write_text(json.dumps(report, indent=2) + "\n")
+    for key, (name, scale) in UNITS.items():
+        print(f"{name} = {values[key] * scale:.5g}")
+    for probe, figure in sfdr.items():
+        print(f"sfdr_{probe}_db = {figure:.3f}")
+    print(f"sfdr_db = {min(sfdr.values()):.3f}")
+    print(f"ugf_error_pct = {max(errors):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

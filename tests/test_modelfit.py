@@ -1,0 +1,195 @@
+#==============================================================================
+# test_modelfit.py    Model parameter extraction against known blocks
+#==============================================================================
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import model
+import modelfit
+from modelfit import FitError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+SCRIPT = pathlib.Path(__file__).parent.parent / "benches" / "model.py"
+
+FREQUENCY = np.logspace(3, 8, 51)
+OMEGA = 2 * np.pi * FREQUENCY
+
+
+def write_ac(path, *vectors):
+    with open(path, "w") as handle:
+        for index, frequency in enumerate(FREQUENCY):
+            fields = []
+            for vector in vectors:
+                fields += [frequency, vector[index].real, vector[index].imag]
+            handle.write(" ".join(f"{value:.12e}" for value in fields) + "\n")
+
+
+#------------------------------------------------------------------------------
+# Stage 2 transfer
+#------------------------------------------------------------------------------
+
+def inverse_transfer(vout, v1q=0.67, p1=-1 / 75, p2=2e-3, p3=-4e-3, vmid=0.85):
+    x = vout - vmid
+    return v1q + p1 * x + p2 * x**2 + p3 * x**3
+
+
+def test_cubic_term_and_operating_point():
+    vout = np.arange(0.25, 1.45 + 1e-9, 0.005)
+    v1q, a3 = modelfit.transfer_fit(vout, inverse_transfer(vout), 0.85, 0.3, 1.4)
+    assert v1q == pytest.approx(0.67, abs=1e-9)
+    assert a3 == pytest.approx(-4e-3 / (-1 / 75), rel=1e-6)
+
+
+def test_cubic_term_doubled_is_seen():
+    vout = np.arange(0.25, 1.45 + 1e-9, 0.005)
+    _, single = modelfit.transfer_fit(vout, inverse_transfer(vout), 0.85, 0.3, 1.4)
+    _, double = modelfit.transfer_fit(vout, inverse_transfer(vout, p3=-8e-3), 0.85, 0.3, 1.4)
+    assert double == pytest.approx(2 * single, rel=1e-6)
+
+
+def test_non_inverting_transfer_fails():
+    vout = np.arange(0.25, 1.45 + 1e-9, 0.005)
+    with pytest.raises(FitError, match="invert"):
+        modelfit.transfer_fit(vout, inverse_transfer(vout, p1=1 / 75), 0.85, 0.3, 1.4)
+
+
+def test_transfer_short_of_the_span_fails():
+    vout = np.arange(0.25, 1.2, 0.005)
+    with pytest.raises(FitError, match="span"):
+        modelfit.transfer_fit(vout, inverse_transfer(vout), 0.85, 0.3, 1.4)
+
+
+def test_out1_at_a_level():
+    vout = np.arange(0.25, 1.45 + 1e-9, 0.005)
+    assert modelfit.out1_at(vout, inverse_transfer(vout), 0.85) == pytest.approx(0.67, abs=1e-6)
+    with pytest.raises(FitError):
+        modelfit.out1_at(vout, inverse_transfer(vout), 1.6)
+    with pytest.raises(FitError, match="rise"):
+        modelfit.out1_at(vout[::-1], inverse_transfer(vout)[::-1], 0.85)
+
+
+#------------------------------------------------------------------------------
+# Small signal
+#------------------------------------------------------------------------------
+
+def test_output_resistance_and_capacitance(tmp_path):
+    admittance = 1 / 2.6e6 + 1j * OMEGA * 0.55e-12
+    write_ac(tmp_path / "out.dat", admittance)
+    frequency, (read,) = modelfit.read_ac(tmp_path / "out.dat", 1)
+    assert 1 / modelfit.conductance(frequency, read) == pytest.approx(2.6e6, rel=1e-3)
+    assert modelfit.capacitance(frequency, read, 1e6) == pytest.approx(0.55e-12, rel=1e-6)
+
+
+def test_capacitance_needs_a_sweep_point():
+    admittance = 1j * OMEGA * 1e-12
+    with pytest.raises(FitError, match="no point"):
+        modelfit.capacitance(FREQUENCY, admittance, 1.5e6)
+
+
+def test_transconductance_and_its_sign():
+    current = 5.67e-3 - 1j * OMEGA * 90e-15
+    assert modelfit.transconductance(FREQUENCY, current) == pytest.approx(5.67e-3)
+    assert modelfit.transconductance(FREQUENCY, current, drive=2.0) == pytest.approx(2.835e-3)
+    with pytest.raises(FitError, match="sign"):
+        modelfit.transconductance(FREQUENCY, -current)
+
+
+def test_series_branch():
+    y12 = -1 / (185 + 1 / (1j * OMEGA * 0.99e-12))
+    cc, rz = modelfit.series_branch(FREQUENCY, y12, 1e6)
+    assert cc == pytest.approx(0.99e-12, rel=1e-6)
+    assert rz == pytest.approx(185, rel=1e-6)
+
+
+def test_series_branch_of_the_wrong_sign_fails():
+    y12 = 1 / (185 + 1 / (1j * OMEGA * 0.99e-12))
+    with pytest.raises(FitError):
+        modelfit.series_branch(FREQUENCY, y12, 1e6)
+
+
+def test_slew_current():
+    assert modelfit.slew_current(-20e-6, 40e-6) == pytest.approx(30e-6)
+    assert modelfit.slew_current(-40e-6, 20e-6) == pytest.approx(30e-6)
+    with pytest.raises(FitError):
+        modelfit.slew_current(20e-6, 40e-6)
+
+
+def test_ac_record_with_two_vectors(tmp_path):
+    first = 1j * OMEGA * 1e-12
+    second = 5e-3 + 0 * OMEGA
+    write_ac(tmp_path / "two.dat", first, second)
+    frequency, (a, b) = modelfit.read_ac(tmp_path / "two.dat", 2)
+    assert np.allclose(frequency, FREQUENCY)
+    assert np.allclose(a, first) and np.allclose(b, second)
+
+
+def test_ac_record_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(FitError, match="not a number"):
+        modelfit.read_ac(CASES / "model_ac_garbled.dat", 1)
+    with pytest.raises(FitError, match="cannot read"):
+        modelfit.read_ac(tmp_path / "absent.dat", 1)
+    with pytest.raises(FitError, match="columns"):
+        write_ac(tmp_path / "one.dat", 1j * OMEGA)
+        modelfit.read_ac(tmp_path / "one.dat", 2)
+
+
+#------------------------------------------------------------------------------
+# Netlists
+#------------------------------------------------------------------------------
+
+def test_wiring_of_the_core():
+    wire = modelfit.wiring(CASES / "model_wiring.spice", "capnull_core", aliases=("x3_plate",))
+    assert wire["c1"] == pytest.approx(15e-15)
+    assert wire["c2"] == pytest.approx(120e-15)
+    assert wire["cf"] == pytest.approx(9e-15)
+
+
+def test_wiring_garbled_or_absent_fails():
+    with pytest.raises(FitError, match="not understood"):
+        modelfit.wiring(CASES / "model_wiring_garbled.spice", "capnull_core")
+    with pytest.raises(FitError, match="no complete subcircuit"):
+        modelfit.wiring(CASES / "model_wiring.spice", "capnull_stage9")
+    with pytest.raises(FitError, match="no wiring capacitance on fb"):
+        modelfit.wiring(CASES / "model_wiring.spice", "capnull_core", out1="fb")
+
+
+def test_spice_numbers():
+    assert modelfit.spice_number("10f") == pytest.approx(10e-15)
+    assert modelfit.spice_number("2.5e-15") == pytest.approx(2.5e-15)
+    assert modelfit.spice_number("1meg") == pytest.approx(1e6)
+    assert modelfit.spice_number("3m") == pytest.approx(3e-3)
+    with pytest.raises(FitError):
+        modelfit.spice_number("f10")
+
+
+def test_ports_over_a_continuation():
+    ports = modelfit.subckt_ports(CASES / "model_ports" / "capnull_stage1.spice", "capnull_stage1")
+    assert ports == ["vdd", "vss", "inp", "inn", "pb", "nb", "out1", "ready", "mirror"]
+
+
+def test_instance_joins_ports_by_name():
+    line = model.instance("xsteer", "capnull_stage1", "p", folder=CASES / "model_ports")
+    assert line == "xsteer vddp 0 inpp innp pbp nbp out1p readyp mirrorp capnull_stage1"
+
+
+#------------------------------------------------------------------------------
+# Figures and the command
+#------------------------------------------------------------------------------
+
+def test_ugf_error():
+    assert modelfit.ugf_error_pct(33e6, 30e6) == pytest.approx(10.0)
+    assert modelfit.ugf_error_pct(27e6, 30e6) == pytest.approx(10.0)
+    with pytest.raises(FitError):
+        modelfit.ugf_error_pct(-1.0, 30e6)
+
+
+def test_command_outside_signoff_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin"}, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr

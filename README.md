@@ -103,16 +103,44 @@ poly resistor tracks 1/gm6 closely in this channel. The MOS Rz follows M6 over t
 instead, and is nearer 1 at 3 of the 15 points. doc/crossings.md gives the crossings of the
 corner ranges, where every row is met, and every open item stands in signoff/pending.
 
-## 5 Tools
+## 5 Model
 
-The project needs ngspice 45, the SKY130 PDK under PDK_ROOT, KLayout with its Python module
-(PYTHON_EXE names that Python), Magic and Netgen, Python 3 with NumPy, and `signoff`, the
-project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending. .ci/run
-installs pytest and NumPy, checks the tools and runs `make test`. On 2026-12-25 it took
-3 min 22 s on a clean clone with an empty HOME, on 8 cores.
+model/capnull.va is the behavioural model of the core, in Verilog-A for OpenVAF. It has the
+core's ports less the bias (vdd, vss, inp, inn, vout), so the divider and the ADC load close its
+loop as they close the transistors'. Its equations are continuous-time, with no event
+functions.
 
-## 6 Use
+| Part | Equation |
+|---|---|
+| Stage 1 | i1 = isl tanh(gm1 vd / isl) out of out1, into r1 and c1 about v1q |
+| Compensation | cc in series with rz from vout to out1, and cf from out1 to vout |
+| Stage 2 | i2 = gm6 (v(out1) - v1q) + (x + a3 x^3) / r2 out of vout, with x = v(vout) - vmid, and c2 |
+| Supply | iq from vdd to vss |
+
+The slew rate is isl / cc, the DC gain gm1 r1 gm6 r2, and the zero residue is set by rz against
+1/gm6. The model bench (benches/model.py, the command bench `model` of signoff/capnull.toml)
+measures every parameter on one block alone at the corner of the run: stage 2 with a servo on
+out1 that holds its output (gm6, r2, c2, cf, the input capacitance, v1q and the DC transfer
+whose cubic gives a3), stage 1 with out1 held at v1q (gm1, r1, c1, and isl from the tail
+steered to each side), and the compensation between held out1 and vout (cc and rz from its
+transfer admittance, and its shunt capacitances). The wiring capacitance of the drawn core at
+out1 and vout is read from its extracted netlist and added. The same run then takes the
+follower loop gain of the model and of the extracted transistors, each into 2.5 pF, at 0.3 and
+0.7 V, and the model's 64k-point spectrum in the channel from 0.3 to 1.4 V output.
+
+The model carries only the distortion of stage 2's cubic term and the tanh. The transistors'
+THD row stays the figure for distortion.
+
+## 6 Tools
+
+The project needs ngspice 45, OpenVAF, the SKY130 PDK under PDK_ROOT, KLayout with its Python
+module (PYTHON_EXE names that Python), Magic and Netgen, Python 3 with NumPy and Matplotlib, and
+`signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
+signoff/pending. .ci/run installs pytest, NumPy and Matplotlib, checks the tools and runs
+`make test`. On 2026-12-25 it took 3 min 22 s on a clean clone with an empty HOME, on 8 cores.
+
+## 7 Use
 
 `make bench` runs the benches through `signoff sim` at one corner and prints each figure
 tagged with its source.
@@ -142,11 +170,27 @@ input, and the adc_switch bench records its resistance at 0.3, 0.85 and 1.4 V (0
 kOhm over the corners). The thd, settle and channel_loop benches read both vout and the
 capacitor's top plate, and the thd and settling rows take the worse of the two.
 
-The targets model, sweeps and datasheet are not built yet and fail with a message saying so.
+`make model` compiles model/capnull.va into build/model/ and runs the model bench at one
+corner, which prints the model's parameters, the follower UGF of the model and of the extracted
+transistors, and the model's SFDR. `make sweeps` runs the model bench at every corner and then,
+on each corner's card, the 64k-point spectrum at 1.0 Vpp and 100 kHz and the DC transfer from
+0.15 to 0.70 V in. It writes doc/sweeps/summary.csv (THD, SFDR, gain, gain error and INL, or
+the failure, of each corner), doc/sweeps/linearity.csv and the plots beside them. `make
+datasheet` writes doc/datasheet.md and its figures in doc/datasheet/ from the last `signoff
+run` of signoff/capnull.toml and signoff/capnull_core.toml and from doc/sweeps/, so it runs
+after `make test` and `make sweeps`. It stops with a message while any input is missing.
 
-## 7 Documents
+```
+make model CORNER=ss_1v7_m40
+make sweeps
+make datasheet
+```
+
+## 8 Documents
 
 - doc/design_review.rst: the reviews of the architecture, the first circuit and the start-up
   interlock, with the run and figure for each fault.
 - doc/crossings.md: the runs at the crossings of the corner ranges.
+- doc/datasheet.md: the datasheet, written by `make datasheet` and never edited by hand.
+- doc/sweeps/: the model's spectra and linearity, written by `make sweeps`.
 - doc/failures/: each design failure met so far, with its cause and fix.

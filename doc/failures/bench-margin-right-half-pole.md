@@ -1,0 +1,17 @@
+# Bench: phase margin of a loop with a right-half-plane pole
+
+With the planted fault that returns Cc to the mirror's diode side, the follower oscillates from
+rail to rail at about 9 MHz, yet the loopgain bench printed a phase margin of 318.8 deg at
+tt_1v8_27 and vcm 0.7 V, which the phase_margin row read as met. The run was `signoff sim
+signoff/capnull.toml loopgain --corner tt_1v8_27` on a copy with the fault patch applied
+(extracted core and bias). The faulted loop gain starts positive and real, but its phase rises
+to +90 deg and stands at +138.6 deg at the unity crossing, the mark of a right-half-plane pole
+made by the positive feedback through the mirror. The margin extractor added 180 deg to the
+unwrapped phase and so reported 318.8 deg.
+
+Fix: benches/margin.py now refuses a loop gain whose phase leads by more than 45 deg below its
+unity crossing, since no phase margin applies to an open loop with a right-half-plane pole, and
+it takes the margin as the distance to the nearer of -180 and +180 deg. Its tests add a loop
+with one right-half-plane pole, which must fail, and a three-pole loop whose margin is negative.
+The margin of every loop of the unpatched design is the same as before, since each of their
+phases lags at the crossing.
