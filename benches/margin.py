@@ -35,8 +35,8 @@ def load(path):
     return frequency, data[:, 1] + 1j * data[:, 2]
 
 
-def margins(frequency, gain):
-    """Return (phase margin in degrees, unity-gain frequency in Hz)."""
+def crossings(frequency, gain):
+    """Frequency, unwrapped phase and margin of every unity crossing of |T|."""
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     magnitude = np.abs(gain)
@@ -51,27 +51,39 @@ def margins(frequency, gain):
     level = np.log10(magnitude)
     logf = np.log10(frequency)
 
-    crossings = []
+    found = []
     for i in range(len(level) - 1):
         if (level[i] > 0) != (level[i + 1] > 0) or level[i + 1] == 0:
             share = level[i] / (level[i] - level[i + 1])
             at_logf = logf[i] + share * (logf[i + 1] - logf[i])
             at_phase = phase[i] + share * (phase[i + 1] - phase[i])
-            crossings.append((10 ** at_logf, 180.0 - abs(at_phase)))
+            found.append((10 ** at_logf, at_phase, 180.0 - abs(at_phase)))
 
-    if not crossings:
+    if not found:
         raise MarginError("no unity crossing within the sweep")
+    return found, phase
+
+
+def unity_gain_frequency(frequency, gain):
+    """The lowest unity crossing, which needs no phase margin to exist."""
+    found, _ = crossings(frequency, gain)
+    return min(f for f, _, _ in found)
+
+
+def margins(frequency, gain):
+    """Return (phase margin in degrees, unity-gain frequency in Hz)."""
+    found, phase = crossings(frequency, gain)
 
     # A phase that leads well past zero below the crossings comes from a
     # right-half-plane pole of the open loop, where no phase margin applies.
-    last = max(f for f, _ in crossings)
-    lead = float(np.max(phase[frequency <= last]))
+    last = max(f for f, _, _ in found)
+    lead = float(np.max(phase[np.asarray(frequency) <= last]))
     if lead > LEAD_LIMIT:
         raise MarginError(f"the phase leads by {lead:.1f} deg below the unity crossing, "
                           "so the open loop has a right-half-plane pole and no phase margin applies")
 
-    ugf = min(f for f, _ in crossings)
-    pm = min(p for _, p in crossings)
+    ugf = min(f for f, _, _ in found)
+    pm = min(margin for _, _, margin in found)
     return pm, ugf
 
 

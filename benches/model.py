@@ -240,11 +240,12 @@ def follower(context, vcm, model=None):
     current, level = needed(values, "idd", "vdrv")
     if abs(level - vcm) > 0.05:
         raise BenchError(f"{deck.name}: follower output {level:g} V, not at {vcm} V")
+    # Only the unity crossing is compared, so a loop with no phase margin to
+    # speak of still gives its figure.
     try:
-        _, ugf = margin.margins(*margin.load(context["folder"] / "follower_loop.dat"))
+        return margin.unity_gain_frequency(*margin.load(context["folder"] / "follower_loop.dat"))
     except margin.MarginError as error:
         raise BenchError(f"{deck.name}: {error}")
-    return ugf
 
 
 def channel_sfdr(context, model):

@@ -187,3 +187,17 @@ def test_margin_past_minus_180_is_negative():
                                                    * (1 + 2j * np.pi * x / (2 * np.pi * 1e5))), f)
     assert expected[0][1] < 0
     assert pm == pytest.approx(expected[0][1], abs=0.5)
+
+
+def test_unity_gain_frequency_of_a_right_half_pole():
+    f = sweep(points_per_decade=200)
+    ugf = margin.unity_gain_frequency(f, right_half_pole(f))
+    assert ugf == pytest.approx(1e3 * math.sqrt(1e6 - 1), rel=2e-3)
+
+
+def test_unity_gain_frequency_agrees_with_margins():
+    f = sweep(points_per_decade=40)
+    gain = two_pole_zero(f, 1e4, 1e3, 30e6, 60e6)
+    assert margin.unity_gain_frequency(f, gain) == margin.margins(f, gain)[1]
+    with pytest.raises(margin.MarginError, match="not positive"):
+        margin.unity_gain_frequency(f, -gain)

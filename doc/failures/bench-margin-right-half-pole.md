@@ -15,3 +15,11 @@ it takes the margin as the distance to the nearer of -180 and +180 deg. Its test
 with one right-half-plane pole, which must fail, and a three-pole loop whose margin is negative.
 The margin of every loop of the unpatched design is the same as before, since each of their
 phases lags at the crossing.
+
+The model bench then stopped on the faulted follower with that very message, so the model_ugf
+row gave no figure and the fault counted as not caught (`signoff run signoff/capnull.toml` in
+the clean-clone CI run). The model bench compares unity-gain frequencies only, and the lowest
+unity crossing of |T| exists whatever the phase does, so it now reads it with its own function,
+`unity_gain_frequency`, which keeps the sign and probe checks but not the phase-lead one. The
+faulted follower then gives 33.1 to 36.7% of error at tt_1v8_27, ss_1v7_m40 and ff_1v9_105
+(`signoff sim signoff/capnull.toml model` on a patched copy).
