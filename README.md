@@ -85,8 +85,8 @@ row gives the typical figure and the worst over the corners, with its corner.
 | Input offset, sigma of 100 fixed-seed samples | <= 3 mV | 2.55 mV | (typical only) | met, extracted |
 | Supply current at mid-scale | <= 1 mA | 0.416 mA | (typical only) | met, extracted |
 | Input noise, 10 Hz to 1 MHz, .noise estimate (stretch) | <= 60 uVrms | 51.3 uVrms | 60.8 uVrms (ss_1v7_105) | missed, extracted |
-| Model UGF error against the transistors | <= 15% | | | not built |
-| Model SFDR, 0.3 to 1.4 V out (stretch) | >= 70 dB | | | not built |
+| Model UGF error against the extracted transistors | <= 15% | 2.25% | 2.84% (ff_1v9_m40) | met, model |
+| Model SFDR, 0.3 to 1.4 V out (stretch) | >= 70 dB | 102.1 dB | 97.2 dB (ss_1v7_105) | met, model |
 
 The project's own rows are in the table below, from the same run.
 
@@ -128,8 +128,17 @@ out1 and vout is read from its extracted netlist and added. The same run then ta
 follower loop gain of the model and of the extracted transistors, each into 2.5 pF, at 0.3 and
 0.7 V, and the model's 64k-point spectrum in the channel from 0.3 to 1.4 V output.
 
-The model carries only the distortion of stage 2's cubic term and the tanh. The transistors'
-THD row stays the figure for distortion.
+In the sign-off run of the clean-clone CI on 2026-12-25, the model's follower UGF lies within
+1.8 to 2.8% of the extracted transistors' at every corner and both levels (23.5 to 39.8 MHz for
+the transistors), and its SFDR is 97.2 dB at worst (ss_1v7_105). The planted fault that returns
+Cc to the mirror's diode side of stage 1 changes no block, so of the model's parameters only
+c1 moves, by 2.7% of wiring at tt_1v8_27, while the transistors' follower gains a
+right-half-plane pole. The error then rises to 32.3 to 36.7% in the same run.
+
+The model carries only the distortion of stage 2's cubic term and the tanh, so `make sweeps`
+gives a THD of -98.2 dB at worst at 1.0 Vpp and 100 kHz (ss_1v7_105) and an INL within
+0.0022 mV over the output range. The transistors' THD row (-77.6 dB at worst) stays the figure
+for distortion.
 
 ## 6 Tools
 
@@ -138,7 +147,8 @@ module (PYTHON_EXE names that Python), Magic and Netgen, Python 3 with NumPy and
 `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending. .ci/run installs pytest, NumPy and Matplotlib, checks the tools and runs
-`make test`. On 2026-12-25 it took 3 min 22 s on a clean clone with an empty HOME, on 8 cores.
+`make test`. On 2026-12-25 it took 4 min 10 s on a clean clone with an empty HOME, on 8 cores,
+and both configurations ended SIGNOFF PASS.
 
 ## 7 Use
 

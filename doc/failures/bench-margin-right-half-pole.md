@@ -23,3 +23,5 @@ unity crossing of |T| exists whatever the phase does, so it now reads it with it
 `unity_gain_frequency`, which keeps the sign and probe checks but not the phase-lead one. The
 faulted follower then gives 33.1 to 36.7% of error at tt_1v8_27, ss_1v7_m40 and ff_1v9_105
 (`signoff sim signoff/capnull.toml model` on a patched copy).
+In the next clean-clone CI run the fault's rerun of model_ugf gave 32.3 to 36.7% at the five
+corners, and the fault counted as caught.
