@@ -70,7 +70,9 @@ top plate on vout. The figures come from `signoff run signoff/capnull_core.toml`
 Every figure below comes from the sign-off run `signoff run signoff/capnull.toml` of
 2026-12-25, with the core and the bias extracted from their layouts and the divider as a
 schematic. The corners are tt_1v8_27, ss_1v7_m40, ss_1v7_105, ff_1v9_m40 and ff_1v9_105. Each
-row gives the typical figure and the worst over the corners, with its corner.
+row gives the typical figure and the worst over the corners, with its corner. Extracted means
+that the core and the bias are extracted. Where a bench also holds the divider, signoff prints
+the row as met on the schematic, and doc/datasheet.md tags it schematic.
 
 | Row | Limit | tt_1v8_27 | Worst (corner) | Status |
 |---|---|---|---|---|
