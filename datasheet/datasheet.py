@@ -58,7 +58,6 @@ PORTS = {
 UNITS = {
     "gm1": "S", "gm6": "S", "r1": "Ohm", "r2": "Ohm", "rz": "Ohm", "c1": "F", "c2": "F",
     "cc": "F", "cf": "F", "isl": "A", "iq": "A", "vmid": "V", "v1q": "V", "a3": "1/V^2",
-    "sfdr_db": "dB", "ugf_error_pct": "%",
 }
 
 
@@ -386,8 +385,8 @@ def read_model_parameters(folder):
             raise DatasheetError(f"{path}: not a JSON object")
         numbers = {}
         for name, value in parameters.items():
-            # The follower cards are the bench's own, not the channel's
-            if name in ("corner", "followers"):
+            # The follower cards and the bench's figures are not parameters
+            if name in ("corner", "followers", "sfdr_db", "ugf_error_pct"):
                 continue
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise DatasheetError(f"{path}: {name} is not a number")
