@@ -232,20 +232,79 @@ def card(values):
 # Loops and records
 #------------------------------------------------------------------------------
 
+LOOPGAIN = ROOT / "benches" / "loopgain.sp"
+MODEL_PORTS = ("vdd", "vss", "inp", "inn", "vout")
+SET_HERE = ("vdd", "vcm")
+
+
+def follower_deck(lines, defined, header, netlist, vcm, model_card=None):
+    """The loopgain bench, taken as signoff takes a plain deck.
+
+    Its own vdd and vcm give way to the run's, and its includes of cells that
+    the run's netlist defines are dropped. With a model card, the model takes
+    the place of xbias and xcore, so both followers see the same source, load
+    and probe.
+    """
+    deck = [lines[0], f".include {header}", f".include {netlist}", f".param vcm={vcm:.10g}"]
+    if model_card:
+        deck.append(model_card)
+    replaced = {"param": 0, "xbias": 0, "xcore": 0, "control": 0}
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".param" and re.search(r"\b(vdd|vcm)=", line):
+            line = re.sub(r"\s(vdd|vcm)=[-+0-9.eE]+(?=\s|$)", "", line)
+            if re.search(r"\b(vdd|vcm)=", line):
+                raise BenchError(f"{LOOPGAIN.name}: cannot take over its line {line!r}")
+            replaced["param"] += 1
+            if line.strip().lower() == ".param":
+                continue
+        match = INCLUDE.match(line)
+        if match:
+            if pathlib.Path(match.group(1)).stem in defined:
+                continue
+            if not os.path.isabs(match.group(1)):
+                line = f".include {ROOT / match.group(1)}"
+        if model_card and keyword == "xbias":
+            replaced["xbias"] += 1
+            continue
+        if model_card and keyword == "xcore":
+            ports = modelfit.subckt_ports(ROOT / "spice" / "capnull_core.spice", "capnull_core")
+            if len(words) != len(ports) + 2:
+                raise BenchError(f"{LOOPGAIN.name}: xcore does not match the core's ports")
+            nets = dict(zip(ports, words[1:-1]))
+            line = "ncore " + " ".join(nets[port] for port in MODEL_PORTS) + " capnull_model"
+            replaced["xcore"] += 1
+        deck.append(line)
+        if model_card and keyword == ".control":
+            deck.append("pre_osdi capnull.osdi")
+            replaced["control"] += 1
+
+    wanted = {"param": 1} if not model_card else {"param": 1, "xbias": 1, "xcore": 1, "control": 1}
+    for key, count in wanted.items():
+        if replaced[key] != count:
+            raise BenchError(f"{LOOPGAIN.name}: expected one {key} line to take over, found {replaced[key]}")
+    return deck
+
+
 def follower(context, vcm, model=None):
-    template = "follower_model.sp" if model else "follower.sp"
-    deck = build_deck(template, context["folder"], f"{vcm:g}", {"vcm": vcm},
-                      context["header"], context["netlist"], card(model) if model else None)
-    values = run(deck, context["folder"], ["follower_loop.dat"])
-    current, level = needed(values, "idd", "vdrv")
-    if abs(level - vcm) > 0.05:
-        raise BenchError(f"{deck.name}: follower output {level:g} V, not at {vcm} V")
+    defined = set()
+    for line in context["netlist"].read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            defined.add(words[1])
+    deck = follower_deck(LOOPGAIN.read_text().splitlines(), defined, context["header"],
+                         context["netlist"], vcm, card(model) if model else None)
+    path = context["folder"] / f"follower{'_model' if model else ''}_{vcm:g}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    run(path, context["folder"], ["loop.dat"])
+
     # Only the unity crossing is compared, so a loop with no phase margin to
     # speak of still gives its figure.
     try:
-        return margin.unity_gain_frequency(*margin.load(context["folder"] / "follower_loop.dat"))
+        return margin.unity_gain_frequency(*margin.load(context["folder"] / "loop.dat"))
     except margin.MarginError as error:
-        raise BenchError(f"{deck.name}: {error}")
+        raise BenchError(f"{path.name}: {error}")
 
 
 def channel_sfdr(context, model):

@@ -59,17 +59,19 @@ def lines(values, cycles):
     return spectrum, spectrum[cycles]
 
 
+def harmonic_bin(order, cycles, count):
+    """Spectrum bin of a harmonic; those above Nyquist fold back."""
+    index = (order * cycles) % count
+    return count - index if index > count // 2 else index
+
+
 def thd_db(values, cycles, harmonics=HARMONICS):
     count = len(values)
     spectrum, fundamental = lines(values, cycles)
 
     power = 0.0
     for order in range(2, harmonics + 1):
-        # harmonics above Nyquist fold back
-        index = (order * cycles) % count
-        if index > count // 2:
-            index = count - index
-        power += spectrum[index] ** 2
+        power += spectrum[harmonic_bin(order, cycles, count)] ** 2
     if power <= 0:
         return -math.inf
     return 10 * math.log10(power / fundamental**2)

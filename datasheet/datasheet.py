@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import columns  # noqa: E402
 import margin  # noqa: E402
+import modelfit  # noqa: E402
 import thd  # noqa: E402
 
 TYPICAL       = "tt_1v8_27"
@@ -120,18 +121,23 @@ def read_table(path):
     return rows
 
 
+def read_csv(path, header):
+    """(line number, fields) of each record of a CSV file with exactly `header`."""
+    with open(path, newline="") as handle:
+        records = list(csv.reader(handle))
+    if not records or records[0] != header:
+        raise DatasheetError(f"{path}: header is not {','.join(header)}")
+    for number, record in enumerate(records[1:], 2):
+        if len(record) != len(header):
+            raise DatasheetError(f"{path}:{number}: expected {len(header)} fields, found {len(record)}")
+    return list(enumerate(records[1:], 2))
+
+
 def read_values(path):
     """(row, where, value, unit, netlist) of a sign-off values.csv."""
     path = require(path, "sign-off values")
-    with open(path, newline="") as handle:
-        records = list(csv.reader(handle))
-    if not records or records[0] != VALUES_HEADER:
-        raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
-
     values = []
-    for number, record in enumerate(records[1:], 2):
-        if len(record) != len(VALUES_HEADER):
-            raise DatasheetError(f"{path}:{number}: expected 5 fields, found {len(record)}")
+    for number, record in read_csv(path, VALUES_HEADER):
         row, where, text, unit, netlist = record
         try:
             value = float(text)
@@ -162,12 +168,10 @@ def run_date(run):
 
 
 def read_ports(cell):
-    path = require(ROOT / "spice" / f"{cell}.spice", "schematic")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise DatasheetError(f"{path}: no .subckt {cell}")
+    try:
+        return modelfit.subckt_ports(require(ROOT / "spice" / f"{cell}.spice", "schematic"), cell)
+    except modelfit.FitError as error:
+        raise DatasheetError(str(error))
 
 
 #------------------------------------------------------------------------------
@@ -278,20 +282,14 @@ def configured_source(bench_folder):
 
 def spectrum(values, cycles, harmonics=HARMONICS):
     """Bin numbers, levels in dBc and (order, bin, dBc) of each harmonic of a coherent record."""
-    count = len(values)
-    if 2 * cycles >= count:
-        raise DatasheetError("record has too few samples per period")
-    amplitude = np.abs(np.fft.rfft(values - np.mean(values)))
-    if amplitude[cycles] <= 0:
-        raise DatasheetError("no fundamental in the record")
-    with np.errstate(divide="ignore"):
-        level = 20 * np.log10(amplitude / amplitude[cycles])
-
+    try:
+        amplitude, fundamental = thd.lines(values, cycles)
+    except thd.ThdError as error:
+        raise DatasheetError(str(error))
+    level = 20 * np.log10(np.maximum(amplitude, 1e-30) / fundamental)
     marks = []
     for order in range(2, harmonics + 1):
-        index = (order * cycles) % count
-        if index > count // 2:
-            index = count - index
+        index = thd.harmonic_bin(order, cycles, len(values))
         marks.append((order, index, float(level[index])))
     return np.arange(len(level)), level, marks
 
@@ -344,14 +342,8 @@ def read_sweeps(folder):
 def read_sweeps_file(path):
     expected = ["corner", "vpp_v", "fin_hz", "points", "thd_db", "sfdr_db", "gain",
                 "gain_error_pct", "inl_mv", "status", "run"]
-    with open(path, newline="") as handle:
-        records = list(csv.reader(handle))
-    if not records or records[0] != expected:
-        raise DatasheetError(f"{path}: header is not {','.join(expected)}")
     rows = []
-    for number, record in enumerate(records[1:], 2):
-        if len(record) != len(expected):
-            raise DatasheetError(f"{path}:{number}: expected {len(expected)} fields, found {len(record)}")
+    for number, record in read_csv(path, expected):
         row = dict(zip(expected, record))
         if not row["status"]:
             raise DatasheetError(f"{path}:{number}: no status")
@@ -445,17 +437,16 @@ def characteristic_rows(specs, table_rows, values, run, extra_names=()):
         spec = by_about.get(entry["Row"])
         if spec is None:
             raise DatasheetError(f"table row {entry['Row']!r} is in no configuration")
+        # The worst figure and its point are the sign-off's own, from its table
         low, high = spec.get("min"), spec.get("max")
-        points = points_of(values, spec["name"])
-        typical = typical_point(points, low, high)
-        worst = worst_point(points, low, high)
-        if worst is None:
+        typical = typical_point(points_of(values, spec["name"]), low, high)
+        if not entry["Worst"]:
             typical_text = worst_text = NOT_MEASURED
             at_text = ""
         else:
             typical_text = number(typical[0]) if typical else f"not run at {TYPICAL}"
-            worst_text = number(worst[0])
-            at_text = where_text(worst[1])
+            worst_text = entry["Worst"]
+            at_text = where_text(entry["Where"])
         lines.append({
             "name": spec["name"],
             "origin": spec["origin"],
@@ -674,11 +665,13 @@ class Sheet:
         raise DatasheetError(f"row {name} is in no configuration")
 
     def worst_where(self, name):
-        spec = self.spec(name)
-        worst = worst_point(points_of(self.values, name), spec.get("min"), spec.get("max"))
-        if worst is None:
-            raise DatasheetError(f"row {name} has no figure in values.csv")
-        return worst
+        about = self.spec(name)["about"]
+        for entry in self.table:
+            if entry["Row"] == about:
+                if not entry["Worst"]:
+                    raise DatasheetError(f"row {name} has no figure in table.md")
+                return float(entry["Worst"]), entry["Where"]
+        raise DatasheetError(f"row {name} is not in table.md")
 
     def loop_curve(self, figures):
         value, where = self.worst_where("phase_margin")

@@ -193,3 +193,33 @@ def test_command_outside_signoff_fails(tmp_path):
                             env={"PATH": "/usr/bin:/bin"}, cwd=tmp_path)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+#------------------------------------------------------------------------------
+# The loopgain bench taken over
+#------------------------------------------------------------------------------
+
+LOOPGAIN = model.LOOPGAIN.read_text().splitlines()
+
+
+def test_transistor_follower_takes_the_run_levels():
+    deck = model.follower_deck(LOOPGAIN, {"capnull_core", "capnull_bias"}, "h.spice", "c.spice", 0.7)
+    text = "\n".join(deck)
+    assert deck[1:4] == [".include h.spice", ".include c.spice", ".param vcm=0.7"]
+    assert "vdd=" not in text and "vcm=0.3" not in text
+    assert "capnull_core.spice" not in text
+    assert any(line.startswith("xcore ") for line in deck)
+
+
+def test_model_follower_replaces_the_core():
+    deck = model.follower_deck(LOOPGAIN, {"capnull_core"}, "h.spice", "c.spice", 0.3,
+                               ".model capnull_model capnull gm1=1e-4")
+    assert "ncore vdd 0 inp ld drv capnull_model" in deck
+    assert not any(line.startswith(("xcore ", "xbias ")) for line in deck)
+    assert deck[deck.index(".control") + 1] == "pre_osdi capnull.osdi"
+
+
+def test_follower_without_a_core_line_fails():
+    lines = [line for line in LOOPGAIN if not line.startswith("xcore ")]
+    with pytest.raises(model.BenchError, match="xcore"):
+        model.follower_deck(lines, set(), "h.spice", "c.spice", 0.3, ".model capnull_model capnull")

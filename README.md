@@ -139,8 +139,9 @@ right-half-plane pole. The error then rises to 32.3 to 36.7% in the same run.
 
 The model carries only the distortion of stage 2's cubic term and the tanh, so `make sweeps`
 gives a THD of -98.2 dB at worst at 1.0 Vpp and 100 kHz (ss_1v7_105) and an INL within
-0.0022 mV over the output range. The transistors' THD row (-77.6 dB at worst) stays the figure
-for distortion.
+0.0022 mV over the output range. The transistors' THD row (-77.6 dB at worst, at ss_1v7_m40,
+on the extracted core and bias with the schematic divider, in the same sign-off run) stays the
+figure for distortion.
 
 ## 6 Tools
 
