@@ -17,7 +17,6 @@
 vsup vdd 0 {vdd}
 vsrc src 0 dc {vcm}
 rsrc src inp 10k
-vset set 0 {vcm}                                               $ set point, read by .control
 xbias vdd 0 pb nb capnull_bias
 xcore vdd 0 inp ld pb nb drv capnull_core
 xload ld 0 sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
@@ -32,7 +31,7 @@ save all
 op
 let idd = -i(vsup)
 print idd v(drv)
-if (idd < 100e-6) or (abs(v(drv) - v(set)) > 0.05)
+if (idd < 100e-6) or (abs(v(drv) - v(inp)) > 0.05)
   echo "loopgain: operating point not reached"
   quit 1
 end
