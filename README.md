@@ -131,7 +131,7 @@ follower loop gain of the model and of the extracted transistors, each into 2.5 
 0.7 V, and the model's 64k-point spectrum in the channel from 0.3 to 1.4 V output.
 
 In the sign-off run of the clean-clone CI on 2026-12-25, the model's follower UGF lies within
-1.8 to 2.8% of the extracted transistors' at every corner and both levels (23.5 to 39.8 MHz for
+1.8 to 2.8% of the extracted transistors' at every corner and both levels (23.5 to 40.0 MHz for
 the transistors), and its SFDR is 97.2 dB at worst (ss_1v7_105). The planted fault that returns
 Cc to the mirror's diode side of stage 1 changes no block, so of the model's parameters only
 c1 moves, by 2.7% of wiring at tt_1v8_27, while the transistors' follower gains a
@@ -150,7 +150,7 @@ module (PYTHON_EXE names that Python), Magic and Netgen, Python 3 with NumPy and
 `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending. .ci/run installs pytest, NumPy and Matplotlib, checks the tools and runs
-`make test`. On 2026-12-25 it took 4 min 10 s on a clean clone with an empty HOME, on 8 cores,
+`make test`. On 2026-12-25 it took 4 min 23 s on a clean clone with an empty HOME, on 8 cores,
 and both configurations ended SIGNOFF PASS.
 
 ## 7 Use

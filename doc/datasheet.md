@@ -62,8 +62,8 @@ The table gives the rows that the specification sets.
 | Closed-loop gain over 0.15 to 0.70 V in, typical corner | at least 1.98, at most 2.02 |  | 1.9999 | 1.9999 | tt_1v8_27 | schematic | met on the schematic |
 | Closed-loop gain over 0.15 to 0.70 V in | at least 1.98, at most 2.02 |  | 1.9999 | 1.9998 | ff_1v9_105 | schematic | met on the schematic |
 | Open-loop DC gain at 0.85 V out, loaded by the divider and the sampling load | at least 66 | dB | 91.749 | 85.518 | ff_1v9_105 vout=0.85 | schematic | met on the schematic |
-| Phase margin of the core as a unity-gain follower into 2.5 pF | at least 55 | deg | 63.281 | 58.59 | ff_1v9_m40 cload=2.5e-12 vcm=0.3 | extracted | met |
-| Unity-gain frequency of the core as a unity-gain follower into 2.5 pF | at least 20 | MHz | 29.933 | 23.474 | ss_1v7_m40 cload=2.5e-12 vcm=0.7 | extracted | met |
+| Phase margin of the core as a unity-gain follower into 2.5 pF | at least 55 | deg | 63.281 | 58.604 | ff_1v9_m40 cload=2.5e-12 vcm=0.3 | extracted | met |
+| Unity-gain frequency of the core as a unity-gain follower into 2.5 pF | at least 20 | MHz | 29.933 | 23.477 | ss_1v7_m40 cload=2.5e-12 vcm=0.7 | extracted | met |
 | Phase margin of the gain-of-2 loop with the divider and the sampling load | at least 55 | deg | 80.689 | 76.208 | ff_1v9_m40 vin=0.7 | schematic | met on the schematic |
 | Supply at 90% to output within 1% of 0.85 V, fast and slow supply ramps | at most 10 | us | 0.25578 | 0.40349 | ss_1v7_m40 tramp=1e-06 | schematic | met on the schematic |
 | THD at 1.0 Vpp out and 100 kHz in the gain-of-2 channel | at most -60 | dB | -82.754 | -77.62 | ss_1v7_m40 fin=100000.0 vmid=0.85 vpp=1.0 | schematic | met on the schematic |
@@ -94,7 +94,7 @@ The table gives the row of `signoff run signoff/capnull_core.toml` of 2026-12-25
 
 | Parameter | Limit | Unit | Typical (tt_1v8_27) | Worst | At | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Unity-gain frequency of the drawn core as a follower into 2.5 pF | at least 20 | MHz | 29.933 | 23.474 | ss_1v7_m40 cload=2.5e-12 vcm=0.7 | extracted | met |
+| Unity-gain frequency of the drawn core as a follower into 2.5 pF | at least 20 | MHz | 29.933 | 23.477 | ss_1v7_m40 cload=2.5e-12 vcm=0.7 | extracted | met |
 
 ## 5 Model Parameters
 
@@ -136,7 +136,7 @@ The model bench also takes a card at each follower level, and compares the follo
 
 ### 6.1 Follower Loop Gain
 
-The loop gain of the core as a unity-gain follower into 2.5 pF is shown at the corner and common-mode voltage of the lowest phase margin (58.59 deg).
+The loop gain of the core as a unity-gain follower into 2.5 pF is shown at the corner and common-mode voltage of the lowest phase margin (58.604 deg).
 
 ![Figure 2](datasheet/loop_gain.png)
 
