@@ -175,9 +175,9 @@ def comp(context, v1_op, level):
     deck = build_deck("comp.sp", context["folder"], f"{level:g}", {"v1_op": v1_op, "vout_op": level},
                       context["header"], context["netlist"])
     values = run(deck, context["folder"], ["comp_drive1.dat", "comp_drive2.dat"])
-    ready, current = needed(values, "vready", "istage")
-    if ready < context["vdd"] / 2:
-        raise BenchError(f"compensation at {level} V: ready is low ({ready:g} V), Rz gate not up")
+    rzok, current = needed(values, "vrzok", "istage")
+    if rzok < context["vdd"] / 2:
+        raise BenchError(f"compensation at {level} V: rzok is low ({rzok:g} V), Rz gate not up")
 
     folder = context["folder"]
     frequency, (y11, y21) = modelfit.read_ac(folder / "comp_drive1.dat", 2)

@@ -10,7 +10,7 @@
 vsup vdd 0 {vdd}
 vsrc src 0 dc 0.425 ac 1
 rsrc src vin 10k noisy=0                                       $ the rail divider's noise is not the IP's
-xdut vdd 0 vin vout capnull
+xdut vdd 0 vdd vin vout ready capnull
 xadc vdd 0 vout adc_load
 
 .control

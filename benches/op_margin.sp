@@ -11,7 +11,7 @@
 vsup vdd 0 {vdd}
 vsrc src 0 dc 0.15
 rsrc src vin 10k                                               $ rail divider
-xdut vdd 0 vin vout capnull
+xdut vdd 0 vdd vin vout ready capnull
 xadc vdd 0 vout adc_load
 
 .control

@@ -28,7 +28,7 @@ xrz plate out1 vss sky130_fd_pr__res_high_po w=10.7 l=4.51    $ 1/gm6 at tt_1v8_
 vsupply vdd   0    {vdd}
 vsensea vdd   vdda 0
 vsensec vdd   vddc 0
-xbias   vdd   0    pb nb capnull_bias
+xbias   vdd   0    vdd pb nb capnull_bias
 
 *------------------------------------------------------------------------------
 * out1 servo
@@ -50,7 +50,7 @@ vholda  vouta 0     {vout}
 
 vdriveb out1b bias1 dc 0 ac 1
 xstageb vdd   0     out1b pb voutb capnull_stage2
-xcomp   vddc  0     out1b voutb pb ready capnull_comp
+xcomp   vddc  0     vddc out1b voutb pb rzok capnull_comp
 vholdb  voutb 0     {vout}
 
 vdrivep out1p bias1 dc 0 ac 1

@@ -12,7 +12,7 @@
 vsup vdd 0 pwl(0 0 1u {vdd})
 vsrc src 0 pwl(0 {vlow} 20u {vlow} 20.001u {vhigh} 25u {vhigh} 25.001u {vlow})
 rsrc src vin 10k                                               $ rail divider
-xdut vdd 0 vin vout capnull
+xdut vdd 0 vdd vin vout ready capnull
 xadc vdd 0 vout adc_load
 vtol tol 0 {0.001*vstep}                                       $ settling band, read by .control
 

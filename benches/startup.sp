@@ -13,7 +13,7 @@ vsup vdd 0 pwl(0 0 10u 0 {tup} {vdd} {tdroop} {vdd} {tdroop + 0.1u} {vdd - 0.05}
 + {tdroop + 10u} {vdd - 0.05} {tdroop + 10.1u} {vdd})
 vsrc src 0 dc 0.425
 rsrc src vin 10k                                               $ rail divider
-xdut vdd 0 vin vout capnull
+xdut vdd 0 vdd vin vout ready capnull
 xadc vdd 0 vout adc_load
 
 * Timing marks, read by .control
@@ -32,7 +32,7 @@ set tfinal = $&mark
 let mark = v(markd) + 14u
 set stop = $&mark
 * Inner nets of the drawn core, named as its extraction names them
-save v(vout) v(vdd) v(xdut.xcore.out1) v(xdut.xcore.x3_rzgate) v(xdut.xcore.x1_tailgate)
+save v(vout) v(vdd) v(xdut.rzok) v(xdut.xcore.x1_tailgate)
 tran 10n $stop 0 10n
 
 * Supply at 90% to the output within 1% of its own final value, for good
@@ -55,14 +55,29 @@ else
   print t_on_us
 end
 
-* Rz gate drive when the tail turns on, against its final value
-let rz_drive = v(xdut.xcore.x3_rzgate) - v(xdut.xcore.out1)
+* Supply when the tail turns on
 let tail_drive = v(vdd) - v(xdut.xcore.x1_tailgate)
 meas tran t_tail when tail_drive=0.35 rise=1
 meas tran vdd_tail_on find v(vdd) at=t_tail
-meas tran rz_drive_on find rz_drive at=t_tail
-meas tran rz_drive_final find rz_drive at=$td
-print vdd_tail_on rz_drive_on rz_drive_final
+print vdd_tail_on
+
+* vout while the interlock holds stage 1 off
+* No device conducts below about 0.7 V of supply, where vout follows a fast
+* ramp through the junction and overlap capacitance of M7 (up to 0.1 V on the
+* 1 us ramp). The hold is read from 0.8 V of supply to the trip, and the
+* whole ramp's peak is printed beside it.
+let tripped = v(xdut.rzok) - 0.5*v(vdd)
+meas tran t_trip when tripped=0 rise=last from=10u to=$td
+meas tran t_live when v(vdd)=0.8 rise=1
+let mark = t_trip
+set trip = $&mark
+let mark = t_live
+set live = $&mark
+meas tran vout_held max v(vout) from=$live to=$trip
+meas tran vout_ramp max v(vout) from=0 to=$trip
+let vout_held_mv = vout_held*1000
+let vout_ramp_mv = vout_ramp*1000
+print vout_held_mv vout_ramp_mv
 
 * Output disturbance over the droop and its recovery
 meas tran vmax max v(vout) from=$td to=$stop

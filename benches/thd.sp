@@ -11,7 +11,7 @@
 vsup vdd 0 pwl(0 0 1u {vdd})
 vsrc src 0 dc {vmid/2} sin({vmid/2} {vpp/4} {fin} 20u 0 0)
 rsrc src vin 10k                                               $ rail divider
-xdut vdd 0 vin vout capnull
+xdut vdd 0 vdd vin vout ready capnull
 xadc vdd 0 vout adc_load
 
 * Record timing, read by .control: two periods to settle, four recorded

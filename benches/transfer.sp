@@ -11,7 +11,7 @@
 vsup vdd 0 pwl(0 0 1u {vdd})
 vsrc src 0 pwl(0 0.15 20u 0.15 20.001u 0.425 30u 0.425 30.001u 0.70)
 rsrc src vin 10k                                               $ rail divider
-xdut vdd 0 vin vout capnull
+xdut vdd 0 vdd vin vout ready capnull
 xadc vdd 0 vout adc_load
 
 .control

@@ -1,7 +1,7 @@
 *==============================================================================
 * capnull_bias.spice    Constant-gm bias with start-up
 *==============================================================================
-.subckt capnull_bias vdd vss pb nb
+.subckt capnull_bias vdd vss en pb nb
 
 *------------------------------------------------------------------------------
 * Beta multiplier
@@ -50,8 +50,22 @@ xm11  pcas pcas vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   nf=1 ad=0.58   as
 * Start-up
 *------------------------------------------------------------------------------
 xm5   kick nb   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit, overrides M6 once nb is up
-xm6   kick nb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak, under 0.25 uA once running
+xm6   kick nb   m6s  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak, under 0.25 uA once running
 xm7   pb   kick vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulls pb down with 15 to 35 uA
 xm12  pcas kick vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ turns M3c on with the kick
+
+
+*------------------------------------------------------------------------------
+* Enable
+*------------------------------------------------------------------------------
+* en low holds pb at vdd and nb at vss. The start-up branch would then pull
+* pb down against the hold with 65 to 76 uA, so its pull-up is switched off
+* and kick is held low as well.
+xenp  enb  en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ en inverter
+xenn  enb  en   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xpboff pb  en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ lifts 16 pF of pb in 20 ns
+xnboff nb  enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xm6en m6s  enb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ start-up pull-up off while disabled
+xkickoff kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ start-up pull-downs off while disabled
 
 .ends capnull_bias

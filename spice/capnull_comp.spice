@@ -2,7 +2,7 @@
 * capnull_comp.spice    Miller compensation with replica-biased Rz
 *==============================================================================
 
-.subckt capnull_comp vdd vss out1 vout pb ready
+.subckt capnull_comp vdd vss en out1 vout pb rzok
 
 * Miller capacitor
 xcc vout plate sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1   $ 1.0 pF
@@ -23,15 +23,15 @@ xmb foot foot vss vss sky130_fd_pr__nfet_01v8 w=8.3 l=0.3 nf=1
 +   ad=2.407 as=2.407 pd=17.18 ps=17.18           $ M6 / 19.3 at 1/19.3 current, Vgs = Vgs6
 
 *------------------------------------------------------------------------------
-* Rz ready
+* Rz-ready interlock
 *------------------------------------------------------------------------------
-* ready rises once the replica carries half its current, so the Rz gate is
+* rzok rises once the replica carries half its current, so the Rz gate is
 * read where it is made. It falls again only below a third of it. The sense
 * copies Mb whole, since a half-size copy lost 31% of its current in one of
 * 30 mismatch samples at ss_1v7_m40 and never tripped.
 *
 * When stage 1 turns on, vout slews and kicks pb through Cgd of M7, which
-* made ready chatter for up to 3 us at its trip. The gate capacitor on rdyb
+* made rzok chatter for up to 3 us at its trip. The gate capacitor on rdyb
 * holds it through the kick. It returns to vdd, so rdyb starts high and
 * ready low on a supply ramp.
 xsense rdyb foot vss vss sky130_fd_pr__nfet_01v8 w=8.3 l=0.3 nf=1
@@ -39,14 +39,19 @@ xsense rdyb foot vss vss sky130_fd_pr__nfet_01v8 w=8.3 l=0.3 nf=1
 xpull  rdyb pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1
 +   ad=6.96 as=6.96 pd=48.58 ps=48.58             $ 1.5 bias units, trips at half
 xhyst  hyst foot vss vss sky130_fd_pr__nfet_01v8 w=4.15 l=0.3 nf=1
-+   ad=1.2035 as=1.2035 pd=8.88 ps=8.88             $ Mb / 2 more once ready
-xhsw   rdyb ready hyst vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1
++   ad=1.2035 as=1.2035 pd=8.88 ps=8.88             $ Mb / 2 more once rzok
+xhsw   rdyb rzok  hyst vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1
 +   ad=0.58 as=0.58 pd=4.58 ps=4.58               $ a switch, carries the hysteresis leg alone
 xcrdy  vdd rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=10 nf=1
 +   ad=3.48 as=3.48 pd=24.58 ps=24.58             $ 1 pF gate to vdd, rides out pb kicks
-xinvp  ready rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
+xinvp  rzok  rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 +   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ long, to limit crossover current
-xinvn  ready rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+xinvn  rzok  rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 +   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Without the reset, rdyb floats on its 1 pF while disabled and rzok stays
+* latched, so the next wake runs stage 1 before the Rz gate is up.
+xrst   rdyb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++   ad=0.29 as=0.29 pd=2.58 ps=2.58               $ en low resets the interlock
 
 .ends capnull_comp

@@ -2,7 +2,7 @@
 * capnull_stage1.spice    Folded-cascode PMOS input stage
 *==============================================================================
 
-.subckt capnull_stage1 vdd vss inp inn pb nb out1 ready
+.subckt capnull_stage1 vdd vss inp inn pb nb out1 rzok
 
 *------------------------------------------------------------------------------
 * Input pair
@@ -82,12 +82,18 @@ xbiaspdio biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5
 *------------------------------------------------------------------------------
 * Start-up interlock
 *------------------------------------------------------------------------------
-* Tail held off until the compensation reports the Rz gate up. The series
+* Tail held off until the compensation reports the Rz gate up (rzok). The series
 * switch opens the reference sink even below a pfet threshold of supply, where
 * the clamp alone cannot conduct.
-xclamp tailgate ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
+xclamp tailgate rzok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
 +     ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pulls the tail gate to vdd
-xrefswitch tailgate ready refswitch vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+xrefswitch tailgate rzok refswitch vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 +     ad=1.16  as=1.16  pd=8.58  ps=8.58           $ under 50 mV when on
+
+* Output hold
+* While the tail is held off, out1 would fall and M7 would pull vout to the
+* supply. out1 is pulled up instead, so M6 holds vout low until the trip.
+xhold out1 rzok vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
++     ad=1.16  as=1.16  pd=8.58  ps=8.58           $ slews vout down through Cc in about 10 ns
 
 .ends capnull_stage1

@@ -8,9 +8,10 @@
 
 vsup  vdd  0 {vdd}
 vsupb vddb 0 {vdd}
-xbias vddb 0 pb nb capnull_bias
+xbias vddb 0 vddb pb nb capnull_bias
 
 xcomp  @capnull_comp
+ven    en   0 {vdd}                                           $ enabled
 vdrive out1 0 dc {v1_op} ac 1
 vhold  vout 0 dc {vout_op} ac 0
 
@@ -19,9 +20,9 @@ set num_threads=1
 
 * Operating point, with the interlock's verdict
 op
-let vready = v(ready)
+let vrzok = v(rzok)
 let istage = -i(vsup)
-print vready istage
+print vrzok istage
 
 * Two-port admittance, out1 driven, then vout driven
 ac dec 10 1k 100meg

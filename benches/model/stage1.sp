@@ -15,8 +15,8 @@ vsupb vddb 0 {vdd}
 * Small signal at vcm
 *------------------------------------------------------------------------------
 
-xbias   vddb  0 pb nb capnull_bias
-vready  ready 0 {vdd}                                         $ interlock released
+xbias   vddb  0 vddb pb nb capnull_bias
+vrzok   rzok  0 {vdd}                                         $ interlock released
 xstage1 @capnull_stage1
 vinp    inp   0 dc {vcm} ac 0.5
 vinn    inn   0 dc {vcm} ac 0.5 180
@@ -27,16 +27,16 @@ vhold   out1  0 dc {v1_op} ac 0
 *------------------------------------------------------------------------------
 
 vsupp    vddp   0 {vdd}
-xbiasp   vddb   0 pbp nbp capnull_bias
-vreadyp  readyp 0 {vdd}
+xbiasp   vddb   0 vddb pbp nbp capnull_bias
+vrzokp   rzokp  0 {vdd}
 xsteerp  @capnull_stage1 p
 vinpp    inpp   0 {vcm + 0.2}
 vinnp    innp   0 {vcm - 0.2}
 vholdp   out1p  0 {v1_op}
 
 vsupn    vddn   0 {vdd}
-xbiasn   vddb   0 pbn nbn capnull_bias
-vreadyn  readyn 0 {vdd}
+xbiasn   vddb   0 vddb pbn nbn capnull_bias
+vrzokn   rzokn  0 {vdd}
 xsteern  @capnull_stage1 n
 vinpn    inpn   0 {vcm - 0.2}
 vinnn    innn   0 {vcm + 0.2}
