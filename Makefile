@@ -7,11 +7,11 @@ SHELL       := /bin/bash
 
 CONFIG  := signoff/capnull.toml
 CORNER  ?= tt_1v8_27
-BENCHES := transfer dcgain loopgain channel_loop thd settle offset idd startup noise rz_track adc_switch model
+BENCHES := transfer dcgain loopgain channel_loop thd settle offset idd startup wake noise rz_track adc_switch model
 BENCH   ?= $(BENCHES)
 PYTHON  ?= python3
 
-.PHONY: bench test pytest signoff pending layout extract crossings model sweeps datasheet
+.PHONY: bench test pytest signoff pending layout extract crossings model sweeps datasheet wakeup
 
 #------------------------------------------------------------------------------
 # Benches, one corner
@@ -117,3 +117,12 @@ sweeps: layout
 
 datasheet:
 	$(PYTHON) datasheet/datasheet.py
+
+#------------------------------------------------------------------------------
+# Wake-up figure
+#------------------------------------------------------------------------------
+# One wake bench run with its record switched on, at the corner of the
+# slowest wake, drawn into doc/datasheet/wake_up.png.
+
+wakeup: layout
+	PYTHONPATH=datasheet $(PYTHON) datasheet/wake_figure.py

@@ -2,7 +2,7 @@
 *==============================================================================
 * wake.sp    Enable, hold and ready through a sequence of modes
 *==============================================================================
-.param vdd=1.8 vin=0.7 tdis=1e-3
+.param vdd=1.8 vin=0.7 tdis=1e-3 trace=0
 .param tfirst=5u tdip=20u toff=65u ton={toff + tdis} tend={ton + 6u}
 .param tpulse={toff + tdis/2} wpulse={tdis >= 10u ? 50n : 1n} lpulse={tdis >= 10u ? 1.8 : 0}
 .include spice/capnull_core.spice
@@ -34,6 +34,7 @@ vmarkend markend 0 {tend}
 vmarkdis markdis 0 {tdis}
 vmarkfirst markfirst 0 {tfirst}
 vmarkdip markdip 0 {tdip}
+vmarktrace marktrace 0 {trace}
 vmarkstep markstep 0 {tdis >= 10u ? 20n : 1n}
 vmarkset markset 0 {toff + min(1u, tdis/2)}
 
@@ -134,5 +135,11 @@ if long > 0.5
   print idd_off_ua
 end
 print vout_off_mv
+
+* Record of the last wake for the datasheet, on request
+if op1.v(marktrace) gt 0.5
+  linearize v(en) v(ready) v(vout) v(xdut.rzok)
+  wrdata wake_trace.dat v(en) v(ready) v(vout) v(xdut.rzok)
+end
 .endc
 .end

@@ -42,17 +42,21 @@ PORTS = {
     "capnull": {
         "vdd":  ("supply", "Supply, 1.7 to 1.9 V"),
         "vss":  ("supply", "Ground"),
-        "vin":  ("input", "Divided rail, 0.15 to 0.70 V"),
-        "vout": ("output", "To the ADC track switch and its 2 pF, 0.3 to 1.4 V"),
+        "en":    ("input", "Enable, 1.8 V CMOS, high to run"),
+        "vin":   ("input", "Divided rail, 0.15 to 0.70 V"),
+        "vout":  ("output", "To the ADC track switch and its 2 pF, 0.3 to 1.4 V"),
+        "ready": ("output", "1.8 V CMOS, high once wake-up is complete"),
     },
     "capnull_core": {
         "vdd":  ("supply", "Supply"),
         "vss":  ("supply", "Ground"),
+        "en":   ("input", "Enable, resets the Rz-ready interlock while low"),
         "inp":  ("input", "Non-inverting input, vin in the channel"),
         "inn":  ("input", "Inverting input, the divider tap fb in the channel"),
         "pb":   ("input", "PMOS bias from capnull_bias"),
         "nb":   ("input", "NMOS bias from capnull_bias"),
         "vout": ("output", "Amplifier output"),
+        "rzok": ("output", "Rz-ready interlock, high once stage 1 may run"),
     },
 }
 

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+#==============================================================================
+# wake_figure.py    Wake-up curve of the channel for the datasheet
+#==============================================================================
+"""Runs the wake bench once with its record switched on and draws en, the
+interlock, ready and vout from the last en edge. A failed run or a record
+without a wake stops the script with a message and a non-zero exit.
+"""
+
+import argparse
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import columns  # noqa: E402
+
+BEFORE = 0.2e-6
+AFTER  = 1.5e-6
+
+
+class WakeError(Exception):
+    pass
+
+
+def edge(time, values, level, start):
+    """First time after start at which values rise through level."""
+    above = (values >= level) & (time >= start)
+    rising = np.flatnonzero(above[1:] & ~above[:-1]) + 1
+    if rising.size == 0:
+        raise WakeError(f"no rising edge through {level:g} V after {start:g} s")
+    index = rising[0]
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def read_trace(path):
+    data = columns.read(path, 8, WakeError)
+    time = data[:, 0]
+    en, ready, vout, rzok = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    return time, en, ready, vout, rzok
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="wake_figure.py")
+    parser.add_argument("--corner", default="ss_1v7_m40")
+    parser.add_argument("--vin", default="0.7")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet" / "wake_up.png"))
+    parser.add_argument("--run", default=str(ROOT / "build" / "wake_figure"))
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematics of the drawn blocks")
+    options = parser.parse_args(argv[1:])
+
+    command = ["signoff", "sim", "signoff/capnull.toml", "wake", "--corner", options.corner,
+               "--at", f"vin={options.vin}", "--at", "tdis=5e-8", "--at", "trace=1",
+               "--samples", "0", "--out", options.run] + (["--schematic"] if options.schematic else [])
+    try:
+        # The run leaves the wake rows of the other disables unmeasured, so
+        # signoff exits non-zero; the run itself must print its figures.
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        print(result.stdout, end="")
+        figures_line = [line for line in result.stdout.splitlines()
+                        if line.startswith(f"wake {options.corner} ") and "wake_us=" in line]
+        if len(figures_line) != 1:
+            raise WakeError(f"{' '.join(command)} printed no wake figures:\n{result.stderr}")
+        traces = sorted(pathlib.Path(options.run).glob("spec/wake/*/wake_trace.dat"))
+        if len(traces) != 1:
+            raise WakeError(f"{options.run}: expected one wake_trace.dat, found {len(traces)}")
+        time, en, ready, vout, rzok = read_trace(traces[0])
+
+        # Last en edge, then the trip and ready
+        supply = float(np.max(en))
+        last = time[np.flatnonzero((en[1:] >= supply / 2) & (en[:-1] < supply / 2))[-1] + 1]
+        t_trip = edge(time, rzok, supply / 2, last)
+        t_ready = edge(time, ready, supply / 2, last)
+        window = (time >= last - BEFORE) & (time <= last + AFTER)
+
+        import figures
+        figures.wake(options.out, time[window] - last, en[window], ready[window], vout[window],
+                     rzok[window], [("trip", t_trip - last), ("ready", t_ready - last)],
+                     f"Wake after a 50 ns disable, {options.corner}, vin {options.vin} V, "
+                     f"{'schematic' if options.schematic else 'extracted core and bias'}")
+        print(f"wake_figure: trip {1e6 * (t_trip - last):.3f} us, ready {1e6 * (t_ready - last):.3f} us "
+              f"after en; {options.out}")
+    except WakeError as error:
+        print(f"wake_figure.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
