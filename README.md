@@ -11,45 +11,83 @@ second stage, so Rz follows 1/gm6 over process and temperature.
 
 ## 1 Block Diagram
 
-The channel holds its own constant-gm bias, the amplifier core and the feedback divider.
+The channel holds its own constant-gm bias, the amplifier core, the wake-up delay and the
+feedback divider.
 
 ```
-            capnull_bias
-            (beta multiplier, res_high_po Rs, start-up)
-                 | pb, nb
-                 v
+            capnull_bias                                en
+            (beta multiplier, res_high_po Rs,      <---------------------------+
+             start-up, enable)                                                 |
+                 | pb, nb                                                      |
+                 v                                                             |
  vin --> inp +------------------------- capnull_core --------------------------+
              | capnull_stage1          capnull_comp           capnull_stage2   |
              | PMOS pair, folded  out1  Cc + triode Rz,  out1  NMOS common      |
      +-> inn | into NMOS cascodes ----> gate from a      ----> source, PMOS     |--+--> vout
-     |       | PMOS cascode mirror      stage-2 replica         load            |  |    ADC switch
-     |       +-----------------------------------------------------------------+  |    and 2 pF
-     |                                                                             |
+     |       | PMOS cascode mirror,     stage-2 replica,        load            |  |    ADC switch
+     |       | output hold              Rz-ready interlock                     |  |    and 2 pF
+     |       +----------------------------------+------------------------------+  |
+     |                                          | rzok                            |
+     |                                capnull_ready (delay, en gate) --> ready    |
      +---- fb ---- capnull_divider (Rf = Rg, 4 + 4 res_high_po units, lead Cf) ----+
 ```
 
-## 2 Blocks
+## 2 Pins and States
+
+The channel is one subcircuit, `capnull vdd vss en vin vout ready`. Its pins are listed in the
+table below.
+
+| Pin | Type | Function |
+|---|---|---|
+| vdd | supply | 1.7 to 1.9 V |
+| vss | supply | Ground |
+| en | input, 1.8 V CMOS | High runs the channel. Low turns the bias, both stages and the start-up branch off and holds vout low |
+| vin | input | Divided rail, 0.15 to 0.70 V, from a source of about 10 kOhm |
+| vout | output | 2 vin into the ADC's track switch and 2 pF, 0.3 to 1.4 V |
+| ready | output, 1.8 V CMOS | High once wake-up is complete, for a load of up to 50 fF |
+
+The channel moves through the states below. The Rz-ready interlock trips once the replica of
+stage 2 carries half its current, so the Rz gate is up, and releases below a third of it.
+
+| State | en | Bias and stages | Interlock (rzok) | vout | ready |
+|---|---|---|---|---|---|
+| Disabled | low | off, pb at vdd and nb at vss, start-up branch off | reset, low | held low, at most 10 mV | low |
+| Waking | high | bias starting, stage 1 held off | released, low | held low, at most 0.1 V | low |
+| Settling | high | running | tripped, delay counting | moving to 2 vin | low |
+| Enabled | high | running | tripped, delay elapsed | 2 vin | high |
+| Brown-out | high, vdd below the release | stage 1 off | released, low | held low, at most 0.1 V | low |
+
+The hold follows the interlock itself. While rzok is low a pfet pulls out1 to vdd, so M6 holds
+vout at vss against the load of stage 2. At the trip the hold lets go, and the loop settles
+while the delay of capnull_ready counts (a bias-unit fraction into a 0.4 pF MOS capacitor, no
+counter). ready means that wake-up is complete, not that vout is settled at every later
+instant: an input step, a droop or the ADC's own kickback moves vout while ready stays high.
+ready falls with en at once, because en gates it directly.
+
+## 3 Blocks
 
 Each block is one hand-written SPICE subcircuit in spice/. The core and the bias are also drawn
 by klayout.db scripts in layout/, and every sign-off figure simulates their extracted
-netlists. The divider stays a schematic. The table gives the ports in their order.
+netlists. The divider and capnull_ready stay schematics. The table gives the ports in their
+order.
 
 | Block | Ports | Function |
 |---|---|---|
-| capnull_bias | vdd vss pb nb | Beta multiplier (K = 8, cascoded, 5 uA unit) with a res_high_po Rs and a start-up branch that turns off |
-| capnull_stage1 | vdd vss inp inn pb nb out1 ready | PMOS pair (4 x 40/0.15 a side), NMOS fold and cascodes, wide-swing PMOS cascode mirror, tail held off until ready |
+| capnull_bias | vdd vss en pb nb | Beta multiplier (K = 8, cascoded, 5 uA unit) with a res_high_po Rs and a start-up branch that turns off. en low holds pb at vdd, nb at vss and the start-up branch off |
+| capnull_stage1 | vdd vss inp inn pb nb out1 rzok | PMOS pair (4 x 40/0.15 a side), NMOS fold and cascodes, wide-swing PMOS cascode mirror, tail held off and out1 pulled up until rzok |
 | capnull_stage2 | vdd vss out1 pb vout | M6 (160/0.3) at gm/Id near 20, PMOS load of 58 bias units (290 uA) |
-| capnull_comp | vdd vss out1 vout pb ready | Cc = 1.0 pF MIM in series with a triode Mz of 31 fingers, gate from a replica of stage 2, and the Rz-ready comparator |
+| capnull_comp | vdd vss en out1 vout pb rzok | Cc = 1.0 pF MIM in series with a triode Mz of 31 fingers, gate from a replica of stage 2, and the Rz-ready interlock, reset while en is low |
+| capnull_ready | vdd vss en pb rzok ready | Wake-up delay from the trip (about 1/32 of a bias unit into a 0.4 pF MOS capacitor) and the ready output, gated by en |
 | capnull_divider | vout fb vss | Rf = Rg = 50 kOhm, four 12.5 kOhm units each, 0.2 pF lead capacitor across Rf |
-| capnull_core | vdd vss inp inn pb nb vout | Stage 1, stage 2 and the compensation, drawn as one cell |
-| capnull | vdd vss vin vout | The channel |
+| capnull_core | vdd vss en inp inn pb nb vout rzok | Stage 1, stage 2 and the compensation, drawn as one cell |
+| capnull | vdd vss en vin vout ready | The channel |
 
 Mz and its replica Ma sit in isolated p-wells, with each body tied to its own source, so the
 Rz gate fits under 1.7 V at ss_1v7_m40. Stage 1 stays off until the replica carries half its
 current, so the loop never runs with Rz open. The interlock has about 50 mV of hysteresis and
 trips 100 mV or more below the supply range in every mismatch sample run.
 
-## 3 Layout
+## 4 Layout
 
 The layout scripts write build/gds/capnull_core.gds and build/gds/capnull_bias.gds, which are
 not committed. The core holds a two-dimensional common-centroid input pair (ABBA over BAAB)
@@ -65,7 +103,7 @@ top plate on vout. The figures come from `signoff run signoff/capnull_core.toml`
 
 ![capnull_core layout](doc/capnull_core_layout.png)
 
-## 4 Results
+## 5 Results
 
 Every figure below comes from the sign-off run `signoff run signoff/capnull.toml` of
 2026-12-25, with the core and the bias extracted from their layouts and the divider as a
@@ -105,7 +143,7 @@ poly resistor tracks 1/gm6 closely in this channel. The MOS Rz follows M6 over t
 instead, and is nearer 1 at 3 of the 15 points. doc/crossings.md gives the crossings of the
 corner ranges, where every row is met, and every open item stands in signoff/pending.
 
-## 5 Model
+## 6 Model
 
 model/capnull.va is the behavioural model of the core, in Verilog-A for OpenVAF. It has the
 core's ports less the bias (vdd, vss, inp, inn, vout), so the divider and the ADC load close its
@@ -143,7 +181,7 @@ gives a THD of -98.2 dB at worst at 1.0 Vpp and 100 kHz (ss_1v7_105) and an INL 
 on the extracted core and bias with the schematic divider, in the same sign-off run) stays the
 figure for distortion.
 
-## 6 Tools
+## 7 Tools
 
 The project needs ngspice 45, OpenVAF, the SKY130 PDK under PDK_ROOT, KLayout with its Python
 module (PYTHON_EXE names that Python), Magic and Netgen, Python 3 with NumPy and Matplotlib, and
@@ -153,7 +191,7 @@ signoff/pending. .ci/run installs pytest, NumPy and Matplotlib, checks the tools
 `make test`. On 2026-12-25 it took 4 min 23 s on a clean clone with an empty HOME, on 8 cores,
 and both configurations ended SIGNOFF PASS.
 
-## 7 Use
+## 8 Use
 
 `make bench` runs the benches through `signoff sim` at one corner and prints each figure
 tagged with its source.
@@ -199,7 +237,7 @@ make sweeps
 make datasheet
 ```
 
-## 8 Documents
+## 9 Documents
 
 - doc/design_review.rst: the reviews of the architecture, the first circuit and the start-up
   interlock, with the run and figure for each fault.
