@@ -29,6 +29,13 @@ DEVICES = {
     "m6":      dict(kind="pfet", w=0.42, l=10.0, nf=1),
     "m7":      dict(kind="nfet", w=0.42, l=1.00, nf=1),
     "m12":     dict(kind="nfet", w=0.42, l=1.00, nf=1),
+    # enable
+    "enp":     dict(kind="pfet", w=0.84, l=0.15, nf=1),
+    "enn":     dict(kind="nfet", w=0.42, l=0.15, nf=1),
+    "pboff":   dict(kind="pfet", w=4.0,  l=0.15, nf=1),
+    "nboff":   dict(kind="nfet", w=1.0,  l=0.15, nf=1),
+    "m6en":    dict(kind="pfet", w=0.42, l=0.15, nf=1),
+    "kickoff": dict(kind="nfet", w=0.42, l=0.15, nf=1),
 }
 
 # End dummies of the beta multiplier, one M1 unit each
@@ -55,14 +62,15 @@ CASCODE_BUS = (2.40, 3.00)    # pb over the cascode drains
 MIRROR_BUS  = (1.00, 1.60)    # m3d from M3 to M3c
 PMOS_OFFSET = -1.50           # pmos row off the centre, keeps its posts clear of the nmos posts
 
-TRACKS = ["nb", "pb", "ncas", "pcas", "kick"]
+TRACKS = ["nb", "pb", "ncas", "pcas", "kick", "enb", "en"]
 
 NMOS = [("dummy_left", "dummy", None), ("m2left", "m2half", "DSDSD"), ("m1", "m1", None),
         ("m2right", "m2half", "DSDSD"), ("dummy_right", "dummy", None), ("m2c", "m2c", "DSDSD"),
         ("m10", "m10", None), ("m5", "m5", None), ("m9", "m9", None), ("m7", "m7", None),
-        ("m12", "m12", None)]
+        ("m12", "m12", None), ("kickoff", "kickoff", None), ("nboff", "nboff", None), ("enn", "enn", None)]
 PMOS = [("m8", "m8", "DS"), ("mirror", {"A": "m4", "B": "m3"}, "ASB"), ("m3c", "m3c", None),
-        ("m11", "m11", None), ("m6", "m6", None)]
+        ("m11", "m11", None), ("m6", "m6", "DS"), ("m6en", "m6en", "DS"), ("pboff", "pboff", "DS"),
+        ("enp", "enp", None)]
 
 
 def tie_dummy(canvas, mos, rail):
@@ -91,7 +99,7 @@ def draw_bias(canvas, x0, y0):
     nmos_right = x + TAP_GAP
     nmos_ring = tap_ring(canvas, "ptap", db.DBox(x0, nmos_bottom, nmos_right + TAP, channel.bottom))
     rail = nmos_ring["bottom"].top
-    for name in ("m1", "m10", "m5", "m9", "m7", "m12"):
+    for name in ("m1", "m10", "m5", "m9", "m7", "m12", "kickoff", "nboff", "enn"):
         for strip in n[name].strips_of("S"):
             drop(canvas, strip, rail)
     for name in ("dummy_left", "dummy_right"):
@@ -144,7 +152,7 @@ def draw_bias(canvas, x0, y0):
     pmos_box = db.DBox(pmos_left, pmos_ring_bottom, x + TAP_GAP + TAP, pmos_top + TAP)
     pmos_ring = tap_ring(canvas, "ntap", pmos_box)
     canvas.box("nwell", grow(pmos_box, NWELL_MARGIN))
-    for name in ("m8", "mirror", "m11", "m6"):
+    for name in ("m8", "mirror", "m11", "m6en", "pboff", "enp"):
         for strip in p[name].strips_of("S"):
             drop(canvas, strip, pmos_ring["top"].bottom)
 
@@ -166,13 +174,25 @@ def draw_bias(canvas, x0, y0):
     channel.gate_post(m6, "nb", gap(m6))
     channel.strip_post(m6, m6.strips_of("D")[0], "kick")
 
+    # enable: M6 source through its switch, pb and nb holds, en inverter
+    m6en = p["m6en"]
+    link(canvas, m6.strips_of("S")[0], m6en.strips_of("D")[0], m6en.diff.bottom + 0.07, m6en.diff.top - 0.07)
+    channel.gate_post(m6en, "enb", gap(m6en))
+    channel.gate_post(p["pboff"], "en", gap(p["pboff"]))
+    channel.strip_post(p["pboff"], p["pboff"].strips_of("D")[0], "pb")
+    for name, gate, drain in (("kickoff", "enb", "kick"), ("nboff", "enb", "nb"), ("enn", "en", "enb")):
+        channel.gate_post(n[name], gate, gap(n[name]))
+        channel.strip_post(n[name], n[name].strips_of("D")[0], drain)
+    channel.gate_post(p["enp"], "en", gap(p["enp"]))
+    channel.strip_post(p["enp"], p["enp"].strips_of("D")[0], "enb")
+
     channel.draw()
 
     ports = {
         "vss": ("m1", nmos_ring["bottom"].center()),
         "vdd": ("m1", pmos_ring["top"].center()),
     }
-    for net in ("pb", "nb"):
+    for net in ("en", "pb", "nb"):
         layer, y = channel.tracks[net]
         ports[net] = (layer, db.DPoint(min(channel.reach[net]) + 0.5, y))
     return ports

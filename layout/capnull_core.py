@@ -33,6 +33,7 @@ DEVICES = {
     "biaspdio":  dict(kind="pfet", w=1.0,   l=5.00, nf=1),
     "clamp":     dict(kind="pfet", w=2.0,   l=0.50, nf=1),
     "refswitch": dict(kind="nfet", w=4.0,   l=0.50, nf=1),
+    "hold":      dict(kind="pfet", w=4.0,   l=0.15, nf=1),
     # stage 2
     "m6":        dict(kind="nfet", w=160.0, l=0.30, nf=16),
     "m7":        dict(kind="pfet", w=928.0, l=2.00, nf=58),
@@ -49,6 +50,7 @@ DEVICES = {
     "hsw":       dict(kind="nfet", w=2.0,   l=0.30, nf=1),
     "invp":      dict(kind="pfet", w=0.42,  l=1.00, nf=1),
     "invn":      dict(kind="nfet", w=0.42,  l=1.00, nf=1),
+    "rst":       dict(kind="pfet", w=1.0,   l=0.15, nf=1),
 }
 
 # End dummies of the pair, one finger of a unit
@@ -84,8 +86,8 @@ assert CAP_GAP + VOUT_X - POST / 2 >= CAPM_M3_OTHER
 
 # Tracks from the bottom, metal2 and metal4 alternating. The pair's nets take
 # metal4, because the pair's metal2 buses run beside the channel's left end.
-TRACKS = ["nb", "folda", "biasn", "foldb", "foot", "out1", "ready", "plate", "vout", "inp",
-          "rzgate", "tail", "mirror", "rdyb", "biasp", "tailgate", "pb"]
+TRACKS = ["nb", "folda", "biasn", "foldb", "foot", "out1", "rzok", "plate", "vout", "inp",
+          "rzgate", "tail", "mirror", "rdyb", "biasp", "tailgate", "pb", "en"]
 
 
 def sink_pattern():
@@ -251,7 +253,7 @@ def draw_stage1(canvas, channel, x0, y0):
     refsink, refswitch = n["refsink"], n["refswitch"]
     channel.gate_post(refsink, "nb", gap(refsink))
     bus(canvas, refsink.strips_of("D") + refswitch.strips_of("S"), nmos_top - 1.60, nmos_top - 1.00)
-    channel.gate_post(refswitch, "ready", gap(refswitch))
+    channel.gate_post(refswitch, "rzok", gap(refswitch))
     channel.strip_post(refswitch, refswitch.strips_of("D")[0], "tailgate")
 
     # cascode bias sinks
@@ -269,7 +271,7 @@ def draw_stage1(canvas, channel, x0, y0):
     channel.gate_post(m1r, "inp", gap(m1r))
     m1r.bus("D", 2.50, 3.50)
     channel.post("tailgate", m1r.strips_of("D")[2].center().x, [(m1r.diff.bottom + 3.00, "m2")])
-    channel.gate_post(p["clamp"], "ready", gap(p["clamp"]))
+    channel.gate_post(p["clamp"], "rzok", gap(p["clamp"]))
     channel.strip_post(p["clamp"], p["clamp"].strips[1], "tailgate")
 
     # mirror load and pmos cascodes
@@ -302,6 +304,8 @@ OUTPUT_NMOS = [("m6", "m6", None), ("foot", {"F": "mb", "R": "sense"}, "FSR"), (
 OUTPUT_PMOS_SHIFT = 6.2    # keeps the pmos posts clear of the nmos posts below
 OUTPUT_PMOS = [("mr", "mr", None), ("crdy", "crdy", None), ("pull", "pull", None), ("invp", "invp", None),
                ("m7", "m7half", None)]
+OUTPUT_SWITCHES_SHIFT = 0.65   # keeps the switch posts clear of the M6 posts below
+OUTPUT_SWITCHES = [("hold", "hold", None), ("rst", "rst", None)]
 
 
 def draw_output(canvas, channel, x0, y0):
@@ -368,6 +372,17 @@ def draw_output(canvas, channel, x0, y0):
     for layer in ("li", "m1"):
         canvas.rect(layer, column.left, column.top - 0.10, column.right, pmos_ring["top"].center().y)
 
+    # Stage 1's out1 hold and the interlock reset sit in the room that the
+    # row's offset leaves left of the column, so the cell does not widen.
+    switches_left = x0 + NWELL_MARGIN + TAP + TAP_GAP + OUTPUT_SWITCHES_SHIFT
+    switches, x = pmos_row(canvas, OUTPUT_SWITCHES, switches_left, pmos_base)
+    assert x - ROW_GAP / 2 + TAP_GAP <= column.left + 1e-6
+    for mos in switches.values():
+        drop(canvas, mos.strips_of("S")[0], pmos_ring["top"].bottom)
+    hold, rst = switches["hold"], switches["rst"]
+    channel.gate_post(hold, "rzok", gap(hold))
+    channel.strip_post(hold, hold.strips_of("D")[0], "out1")
+
     # driver and its load
     m6 = n["m6"]
     channel.gate_post(m6, "out1", gap(m6))
@@ -410,10 +425,10 @@ def draw_output(canvas, channel, x0, y0):
     hyst, hsw, invn = n["hyst"], n["hsw"], n["invn"]
     channel.gate_post(hyst, "foot", gap(hyst))
     link(canvas, hyst.strips[1], hsw.strips[0], hsw.diff.top - 1.20, hsw.diff.top - 0.70)
-    channel.gate_post(hsw, "ready", gap(hsw))
+    channel.gate_post(hsw, "rzok", gap(hsw))
     channel.strip_post(hsw, hsw.strips[1], "rdyb")
     channel.gate_post(invn, "rdyb", gap(invn))
-    channel.strip_post(invn, invn.strips[1], "ready")
+    channel.strip_post(invn, invn.strips[1], "rzok")
     pull, invp = p["pull"], p["invp"]
     channel.gate_post(pull, "pb", gap(pull))
     channel.strip_post(pull, pull.strips[1], "rdyb")
@@ -423,7 +438,9 @@ def draw_output(canvas, channel, x0, y0):
     channel.gate_post(crdy, "rdyb", gap(crdy))
     drop(canvas, crdy.strips_of("D")[0], pmos_ring["top"].bottom)
     channel.gate_post(invp, "rdyb", gap(invp))
-    channel.strip_post(invp, invp.strips[1], "ready")
+    channel.strip_post(invp, invp.strips[1], "rzok")
+    channel.gate_post(rst, "en", gap(rst))
+    channel.strip_post(rst, rst.strips_of("D")[0], "rdyb")
 
     return dict(nmos_ring=nmos_ring, pmos_ring=pmos_ring)
 
@@ -475,9 +492,13 @@ def draw_core(canvas):
     join_rings(canvas, stage1["pmos_ring"], output["pmos_ring"])
 
     ports = dict(stage1["ports"])
-    for net in ("pb", "nb", "vout"):
+    for net in ("pb", "nb", "vout", "rzok"):
         layer, y = channel.tracks[net]
         ports[net] = (layer, db.DPoint(min(channel.reach[net]) + 0.5, y))
+
+    # en has one post, so its track is only the via pad under the label
+    layer, y = channel.tracks["en"]
+    ports["en"] = (layer, db.DPoint(channel.reach["en"][0], y))
     return ports
 
 
