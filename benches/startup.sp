@@ -49,8 +49,10 @@ else
   if error_worst < 0
     let t_on_us = 0
   else
-    meas tran t_in when error=0 cross=last from=$t90 to=$td
-    let t_on_us = (t_in - $t90)*1e6
+    * The last entry into the band can fall just before t90, when the trip
+    * does, so it is sought over the whole ramp.
+    meas tran t_in when error=0 cross=last from=10u to=$td
+    let t_on_us = max(t_in - $t90, 0)*1e6
   end
   print t_on_us
 end

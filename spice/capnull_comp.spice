@@ -33,7 +33,7 @@ xmb foot foot vss vss sky130_fd_pr__nfet_01v8 w=8.3 l=0.3 nf=1
 * When stage 1 turns on, vout slews and kicks pb through Cgd of M7, which
 * made rzok chatter for up to 3 us at its trip. The gate capacitor on rdyb
 * holds it through the kick. It returns to vdd, so rdyb starts high and
-* ready low on a supply ramp.
+* rzok low on a supply ramp.
 xsense rdyb foot vss vss sky130_fd_pr__nfet_01v8 w=8.3 l=0.3 nf=1
 +   ad=2.407 as=2.407 pd=17.18 ps=17.18           $ copy of Mb, the replica current
 xpull  rdyb pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1
@@ -42,7 +42,7 @@ xhyst  hyst foot vss vss sky130_fd_pr__nfet_01v8 w=4.15 l=0.3 nf=1
 +   ad=1.2035 as=1.2035 pd=8.88 ps=8.88             $ Mb / 2 more once rzok
 xhsw   rdyb rzok  hyst vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1
 +   ad=0.58 as=0.58 pd=4.58 ps=4.58               $ a switch, carries the hysteresis leg alone
-xcrdy  vdd rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=10 nf=1
+xcrdy  vdd rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=10 nf=1
 +   ad=3.48 as=3.48 pd=24.58 ps=24.58             $ 1 pF gate to vdd, rides out pb kicks
 xinvp  rzok  rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 +   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ long, to limit crossover current

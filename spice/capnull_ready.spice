@@ -8,8 +8,8 @@
 * Delay
 *------------------------------------------------------------------------------
 * A bias-unit fraction charges a MOS capacitor from the interlock's trip, so
-* the delay follows the channel's own currents. It is sized to the slowest
-* settling after the trip, with margin.
+* the delay follows the channel's own currents. It ends about 1.5 times the
+* slowest settling after the trip, over mismatch at ss_1v7_m40.
 xrzp   rzokb rzok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ rzok inverter
 xrzn   rzokb rzok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
@@ -18,14 +18,24 @@ xsrc   delay pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ about 1/32 of the 16/2 unit
 xclear delay rzokb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ holds the delay at zero until the trip
-xcap   vdd delay vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=8 nf=1
-+      ad=1.74 as=1.74 pd=12.58 ps=12.58                $ 0.4 pF gate, inverted below the threshold
+xcap   vdd delay vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1
++      ad=2.9 as=2.9 pd=25.58 ps=25.58                  $ 0.67 pF gate, inverted below the threshold
+
+* An en pulse of a few ns collapses the bias before the interlock's 1 pF
+* node can reset, so en clears the delay itself, in about 2 ns.
+xenp   enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ en inverter
+xenn   enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenclr delay enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++      ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ empties 0.67 pF in about 2 ns
 
 *------------------------------------------------------------------------------
 * Output
 *------------------------------------------------------------------------------
 * The first inverter is long, since delay crosses its threshold slowly. en
-* gates the output directly, so ready falls with en at once.
+* and rzok gate the output directly, so ready falls with either at once, and
+* the delay node that rides up with a fast supply ramp cannot raise it.
 xd1p   early delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ limits crossover current
 xd1n   early delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
@@ -35,13 +45,17 @@ xd2p   late  early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 xd2n   late  early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnap   readyb late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ nand of late and en
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ nand of late, en and rzok
 xnbp   readyb en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnan   readyb late stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
+xncp   readyb rzok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnbn   stack  en   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
-+      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnan   readyb late stack1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1
++      ad=0.3654 as=0.3654 pd=3.1 ps=3.1                $ three in series
+xnbn   stack1 en   stack2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1
++      ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xncn   stack2 rzok vss    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1
++      ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xop    ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ edges of about 1 ns into 50 fF
 xon    ready readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1

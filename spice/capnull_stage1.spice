@@ -93,7 +93,7 @@ xrefswitch tailgate rzok refswitch vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 * Output hold
 * While the tail is held off, out1 would fall and M7 would pull vout to the
 * supply. out1 is pulled up instead, so M6 holds vout low until the trip.
-xhold out1 rzok vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+     ad=1.16  as=1.16  pd=8.58  ps=8.58           $ slews vout down through Cc in about 10 ns
+xhold out1 rzok vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
++     ad=2.32  as=2.32  pd=16.58 ps=16.58          $ slews vout down through Cc in 20 ns, leaks little hot
 
 .ends capnull_stage1
