@@ -13,8 +13,8 @@ from devices import *
 
 DEVICES = {
     # beta multiplier
-    "m1":      dict(kind="nfet", w=4.0,  l=2.00, nf=1),
-    "m2half":  dict(kind="nfet", w=16.0, l=2.00, nf=4),     # four of the eight M2 units
+    "m1":      dict(kind="nfet", w=5.0,  l=2.50, nf=1),
+    "m2half":  dict(kind="nfet", w=20.0, l=2.50, nf=4),     # four of the eight M2 units
     "m2c":     dict(kind="nfet", w=16.0, l=0.50, nf=4),     # M2ca to M2cd
     "m4":      dict(kind="pfet", w=16.0, l=2.00, nf=1),
     "m3":      dict(kind="pfet", w=16.0, l=2.00, nf=1),
@@ -22,7 +22,7 @@ DEVICES = {
     # cascode bias
     "m8":      dict(kind="pfet", w=16.0, l=2.00, nf=1),
     "m9":      dict(kind="nfet", w=0.6,  l=2.00, nf=1),
-    "m10":     dict(kind="nfet", w=4.0,  l=2.00, nf=1),
+    "m10":     dict(kind="nfet", w=5.0,  l=2.50, nf=1),
     "m11":     dict(kind="pfet", w=2.0,  l=2.00, nf=1),
     # start-up
     "m5":      dict(kind="nfet", w=4.0,  l=2.00, nf=1),

@@ -7,21 +7,21 @@
 * Beta multiplier
 *------------------------------------------------------------------------------
 * The unit current sets every bias in the channel, so its devices are large
-* (8 um2 nfets, 32 um2 pfets) and K = 8 puts about 0.1 V across Rs. With
+* (12.5 um2 nfets, 32 um2 pfets) and K = 8 puts about 0.1 V across Rs. With
 * 2 um2 devices and K = 4 the unit spread by 9% over mismatch.
 
 * nb diode
-xm1   nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ the W=4 L=2 unit itself
+xm1   nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ the W=5 L=2.5 unit itself
 
 * K = 8 side
-xm2a  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
-xm2b  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
-xm2c  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
-xm2d  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
-xm2e  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
-xm2f  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
-xm2g  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
-xm2h  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit copy, K = 8
+xm2a  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
+xm2b  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
+xm2c  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
+xm2d  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
+xm2e  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
+xm2f  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
+xm2g  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
+xm2h  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
 xrs   src  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=37.5                                          $ 5 uA at tt
 
 * cascodes on the K side
@@ -43,7 +43,7 @@ xm9   ncas ncas vss  vss  sky130_fd_pr__nfet_01v8 w=0.6  l=2   nf=1 ad=0.174  as
 * pcas is sunk by an nb unit, since a copy of M9 needs 0.4 V and pcas sits only
 * 0.3 V above vss at 1.7 V. While nb is low, M12 pulls pcas down from the kick
 * so that M3c conducts and the kick can reach nb.
-xm10  pcas nb   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ nb unit, 5 uA
+xm10  pcas nb   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ nb unit, 5 uA
 xm11  pcas pcas vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 1/8 of the unit, pcas about 1.37 V below vdd
 
 *------------------------------------------------------------------------------

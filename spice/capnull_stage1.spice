@@ -38,18 +38,19 @@ xref  refdrain tailgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2
 * plain diode, where the tail has room to spare.
 xm1r  tailgate inp refdrain vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=7
 +     ad=16.24 as=16.24 pd=116.06 ps=116.06        $ pair density at 5 uA
-xrefsink refswitch nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
-+     ad=1.16  as=1.16  pd=8.58  ps=8.58           $ one nb unit
+xrefsink refswitch nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5
++     ad=1.45  as=1.45  pd=10.58 ps=10.58          $ one nb unit
 
 *------------------------------------------------------------------------------
 * Fold sinks and NMOS cascodes
 *------------------------------------------------------------------------------
 * Each sink carries more than the whole tail, so neither cascode cuts off in
-* a full step. Their 56 um2 keep them near the pair in the offset.
-xsinka folda nb vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=7
-+     ad=8.12  as=8.12  pd=60.06 ps=60.06          $ 7 nb units, 35 uA
-xsinkb foldb nb vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=7
-+     ad=8.12  as=8.12  pd=60.06 ps=60.06          $ 7 nb units, 35 uA
+* a full step. Seven 5/2.5 units give each 88 um2 of gate, which keeps their
+* flicker noise, the largest in the channel, low at the unit's own Vdsat.
+xsinka folda nb vss vss sky130_fd_pr__nfet_01v8 w=35 l=2.5 nf=7
++     ad=10.15 as=10.15 pd=74.06 ps=74.06          $ 7 nb units, 35 uA
+xsinkb foldb nb vss vss sky130_fd_pr__nfet_01v8 w=35 l=2.5 nf=7
++     ad=10.15 as=10.15 pd=74.06 ps=74.06          $ 7 nb units, 35 uA
 xcasna out1 biasn folda vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
 +     ad=4.64  as=4.64  pd=33.16 ps=33.16          $ low Vdsat for out1 down to 0.5 V
 xcasnb mirror biasn foldb vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
@@ -58,10 +59,10 @@ xcasnb mirror biasn foldb vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
 *------------------------------------------------------------------------------
 * PMOS cascode mirror load
 *------------------------------------------------------------------------------
-xloada loada mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=1 nf=4
-+     ad=3.741 as=3.741 pd=28.12 ps=28.12        $ saturated at every corner, ABBA fingers
-xloadb loadb mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=1 nf=4
-+     ad=3.741 as=3.741 pd=28.12 ps=28.12        $ saturated at every corner, ABBA fingers
+xloada loada mirror vdd vdd sky130_fd_pr__pfet_01v8 w=18.2 l=1 nf=4
++     ad=5.278 as=5.278 pd=38.72 ps=38.72        $ 18 um2, 50 mV of margin at ss cold, ABBA fingers
+xloadb loadb mirror vdd vdd sky130_fd_pr__pfet_01v8 w=18.2 l=1 nf=4
++     ad=5.278 as=5.278 pd=38.72 ps=38.72        $ 18 um2, 50 mV of margin at ss cold, ABBA fingers
 xcaspa out1 biasp loada vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4
 +     ad=9.28  as=9.28  pd=66.32 ps=66.32          $ out1 up to 0.85 V saturated
 xcaspb mirror biasp loadb vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4
@@ -74,10 +75,10 @@ xbiasnsrc biasn pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 +     ad=2.32  as=2.32  pd=16.58 ps=16.58          $ half a pb unit
 xbiasndio biasn biasn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.75
 +     ad=0.145 as=0.145 pd=1.58  ps=1.58           $ moderate inversion tracks the cascode
-xbiaspsnk biasp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
-+     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ quarter nb unit
-xbiaspdio biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5
-+     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ short enough to keep the sink saturated hot
+xbiaspsnk biasp nb vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=2.5
++     ad=0.3625 as=0.3625 pd=3.08 ps=3.08          $ quarter nb unit
+xbiaspdio biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5.5
++     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ loads saturated cold, sink saturated hot
 
 *------------------------------------------------------------------------------
 * Start-up interlock
