@@ -74,12 +74,15 @@ extract: layout
 # Each block's shortest bench at the corners that pull process, supply,
 # temperature and the passives apart, outside CI. The mismatch rows keep their
 # own corners in make test, so these runs take no samples. The saturation
-# margins are read on the schematic, whose device names the probes carry.
+# margins are read on the schematic, whose device names the probes carry. The
+# interlock's rows run with their samples at the nfet and pfet crossings.
 
 CROSSINGS        := signoff/crossings/capnull_crossings.toml
 MARGINS          := signoff/crossings/capnull_margins.toml
 CROSSING_CORNERS := ss_1v7_m40,ff_1v7_105,ss_1v7_105_rclow,ss_1v7_m40_rclow,ff_1v9_m40_rchigh,ff_1v9_105_rchigh
 CROSSING_BENCHES := transfer loopgain startup rz_track settle
+INTERLOCK_CORNERS := fs_1v7_m40,sf_1v7_m40
+INTERLOCK_BENCHES := startup rz_track
 
 crossings: layout
 	@status=0; \
@@ -88,6 +91,10 @@ crossings: layout
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
 	    --out build/crossings/$$bench || status=1; \
+	done; \
+	for bench in $(INTERLOCK_BENCHES); do \
+	  signoff sim $(CROSSINGS) $$bench --corner $(INTERLOCK_CORNERS) --samples 30 -j 2 \
+	    --out build/crossings/interlock_$$bench || status=1; \
 	done; \
 	exit $$status
 

@@ -3,7 +3,9 @@
 * rz_track.sp    MOS and poly Rz times gm6 at an output level
 *==============================================================================
 
-.param vdd=1.8 vout=0.85
+.param vdd=1.8 vout=0.85 trip=0 tramp=1e-4
+.csparam trip={trip}
+.csparam tramp={tramp}
 
 * The bench measures the schematic blocks. signoff drops these copies while
 * the blocks are listed, and the includes keep the bench running once a drawn
@@ -25,7 +27,8 @@ xrz plate out1 vss sky130_fd_pr__res_high_po w=10.7 l=4.51    $ 1/gm6 at tt_1v8_
 * Supply and bias
 *------------------------------------------------------------------------------
 
-vsupply vdd   0    {vdd}
+* The ramp is the startup bench's, and only the trip run uses it.
+vsupply vdd   0    dc {vdd} pwl(0 0 10u 0 {10u + tramp} {vdd})
 vsensea vdd   vdda 0
 vsensec vdd   vddc 0
 xbias   vdd   0    pb nb capnull_bias
@@ -67,6 +70,36 @@ set num_threads=1
 set opgood = 0
 set acgood = 0
 
+* Interlock trip
+* With trip = 1 the supply ramps as in the startup bench, the compensation's
+* own ready comparator is read on the way up, and the figures below are taken
+* at the supply where it trips. The comparator only senses the replica's
+* foot, so Rz and gm6 there do not depend on its state.
+set tripgood = 0
+if trip = 1
+  let tstop = 20u + tramp
+  tran 100n $&tstop 0 100n
+  let ready_level = v(ready) - 0.5*v(vdd)
+  let t_low = 0
+  let t_trip = 0
+  let vdd_on = 0
+  meas tran t_low when v(vdd)=1.0 rise=1
+  if t_low > 0
+    set tfrom = $&t_low
+    meas tran t_trip when ready_level=0 rise=1 from=$tfrom
+  end
+  if t_trip > t_low
+    meas tran vdd_on find v(vdd) at=t_trip
+  end
+  if vdd_on > 1.0
+    set tripgood = 1
+    print vdd_on
+    alter vsupply dc = $&vdd_on
+  else
+    echo "rz_track: ready never rose on the supply ramp"
+  end
+end
+
 * operating point
 op
 let vgs6     = v(bias1)
@@ -94,13 +127,16 @@ end
 * out1 also holds Mz's gate capacitance into the replica, which grows with Mz.
 * Below about 100 kHz the junction conductance at the branch midpoint adds to
 * Re(Z), so the branch is read at 1 MHz, well below its own RC corner.
+* Under mismatch the stages' gm6 differ by tens of uS, which swamps the
+* branch's real part at 1 MHz (about 16 nS at 400 Ohm), so the difference of
+* their real parts at 10 kHz, where the branch is a pure Cc, is taken out.
 ac dec 1 10k 1meg
 let iheld   = i(vholda)
 let iheldb  = i(vholdb)
 let iheldp  = i(vholdp)
 let gm6     = -real(iheld[0])
-let rz      = real(1/(iheldb[2] - iheld[2]))
-let rzpoly  = real(1/(iheldp[2] - iheld[2]))
+let rz      = real(1/(iheldb[2] - iheld[2] - real(iheldb[0] - iheld[0])))
+let rzpoly  = real(1/(iheldp[2] - iheld[2] - real(iheldp[0] - iheld[0])))
 echo "small signal: gm6 $&gm6 S, rz $&rz ohm, poly rz $&rzpoly ohm"
 if gm6 > 1e-4
   if rz > 10
@@ -116,9 +152,16 @@ end
 * figures
 if $opgood = 1
   if $acgood = 1
-    let rz_gm6      = rz*gm6
-    let rz_gm6_poly = rzpoly*gm6
-    print rz_gm6 rz_gm6_poly
+    if trip = 1
+      if $tripgood = 1
+        let rz_gm6_on = rz*gm6
+        print rz_gm6_on
+      end
+    else
+      let rz_gm6      = rz*gm6
+      let rz_gm6_poly = rzpoly*gm6
+      print rz_gm6 rz_gm6_poly
+    end
   end
 end
 .endc

@@ -21,6 +21,8 @@ saturation probes name each device by its schematic instance. The table lists th
 | ss_1v7_m40_rclow  | ss      | 1.7 V  | -40 C       | low         | slow transistors, low passives   |
 | ff_1v9_m40_rchigh | ff      | 1.9 V  | -40 C       | high        | fast transistors, high passives  |
 | ff_1v9_105_rchigh | ff      | 1.9 V  | 105 C       | high        | fast transistors, high passives  |
+| fs_1v7_m40        | fs      | 1.7 V  | -40 C       | typical     | fast nfet, slow pfet, cold       |
+| sf_1v7_m40        | sf      | 1.7 V  | -40 C       | typical     | slow nfet, fast pfet, cold       |
 
 The constant-gm unit current scales as 1/Rs², so the low resistor corner raises every current
 in the channel. At ss_1v7_105_rclow the unit is 7.8 uA against 5.0 uA at tt_1v8_27 (op_margin,
@@ -113,3 +115,104 @@ phase margin by loopgain with the core and bias extracted.
 
 `make crossings` returns non-zero while a row is missed at a crossing. In its last run
 (2026-12-25) it returned zero.
+
+## 6 Start-up Interlock
+
+Stage 1's tail is held off until the ready comparator of the compensation trips, once the
+replica of stage 2 carries half of its 15 uA. Two project rows bound that trip, each over 30
+fixed-seed samples on the 100 us supply ramp. interlock_trip asks that the tail turn on at
+1.60 V of supply or below (startup.vdd_tail_on, at ss_1v7_m40). interlock_rz asks that Rz times
+gm6 be at most 1.25 at the trip, so that stage 1 never runs before Rz is within its tracking
+band. It runs at every sign-off corner, since its worst is not at ss_1v7_m40.
+
+The rz_track bench gives the second figure when its parameter trip is 1. Its supply then ramps
+from zero at the startup bench's rate, the trip is the supply at which the compensation's own
+ready crosses half the supply, and the operating point and the AC analysis are repeated at that
+supply. The replica, the comparator and Mz are therefore those of one sample. Stage 2 and the
+compensation are schematics there and the bias is extracted. A run in which ready never rises,
+or whose operating point fails the bench's checks, prints no figure, and the row reads "not
+measured". Read this way, the nominal trip lies 3 to 7 mV below the startup bench's tail-on
+supply at each sign-off corner, since the tail follows ready through its clamp and its own
+gate. The ramp reaches the corner's supply in 100 us, so it is faster at 1.9 V.
+
+The table gives the tail-on supply from the startup bench (extracted core and bias, schematic
+divider), the trip from rz_track, and Rz times gm6 at the trip at 0.3 and 0.85 V out. Each range
+covers 30 samples. Where the tail-on supply has one value, it is the nominal sample alone.
+
+| Corner      | Tail on (V)     | Trip, rz_track (V) | Rz x gm6, 0.3 V | Rz x gm6, 0.85 V |
+|-------------|-----------------|--------------------|-----------------|------------------|
+| tt_1v8_27   | 1.415           | 1.381 to 1.438     | 2.04 to 3.69    | 1.83 to 3.25     |
+| ss_1v7_m40  | 1.480 to 1.516  | 1.467 to 1.521     | 1.73 to 3.51    | 1.52 to 2.97     |
+| ss_1v7_105  | 1.372           | 1.341 to 1.396     | 2.03 to 3.27    | 1.84 to 2.92     |
+| ff_1v9_m40  | 1.460           | 1.424 to 1.483     | 2.05 to 4.25    | 1.81 to 3.59     |
+| ff_1v9_105  | 1.343           | 1.307 to 1.368     | 2.32 to 3.81    | 2.11 to 3.38     |
+| fs_1v7_m40  | 1.520 to 1.556  | 1.511 to 1.564     | 1.74 to 3.48    | 1.55 to 2.99     |
+| sf_1v7_m40  | 1.381 to 1.426  | 1.343 to 1.429     | 2.04 to 4.61    | 1.80 to 3.81     |
+
+The runs were the following.
+
+```
+signoff sim signoff/capnull.toml startup --corner ss_1v7_m40 --at tramp=1e-4 --samples 30 -j 2
+signoff sim signoff/capnull.toml startup --corner tt_1v8_27,ss_1v7_105,ff_1v9_m40,ff_1v9_105 --at tramp=1e-4 --samples 0 -j 2
+signoff sim signoff/crossings/capnull_crossings.toml startup --corner fs_1v7_m40,sf_1v7_m40 --at tramp=1e-4 --samples 30 -j 2
+signoff sim signoff/capnull.toml rz_track --corner tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105 --at trip=1 --at vout=0.3,0.85 --samples 30 -j 2
+signoff sim signoff/crossings/capnull_crossings.toml rz_track --corner fs_1v7_m40,sf_1v7_m40 --at trip=1 --at vout=0.3,0.85 --samples 30 -j 2
+```
+
+interlock_trip is met, by 44 mV at fs_1v7_m40, where the trip is highest. interlock_rz is missed
+at every corner: 1.52 to 4.61 against 1.25. At 0.3 V out at fs_1v7_m40 and sf_1v7_m40, one
+sample each lost the out1 servo at the trip and printed no figure. The nominal sample at
+ss_1v7_m40 shows why the row misses. With the supply held (trip 0, `--at vdd=...`), Rz times
+gm6 at 0.85 V out is 1.90 at 1.50 V, 1.28 at 1.55 V, 1.03 at 1.60 V and 0.96 at 1.65 V, while
+the comparator trips at 1.494 V. Its replica pfet is then in triode with 38 mV across it, and
+Mz sits so near its threshold that the mismatch of a few devices spreads the figure by a
+factor of two.
+
+A larger pull-up on rdyb makes the comparator wait for more of the replica's current, so it
+raises Rz's drive at the trip and the trip itself. The attempts below were run with a scratch
+copy of the compensation (only the width of xpull changed), by `signoff sim
+signoff/crossings/capnull_crossings.toml rz_track --corner ss_1v7_m40,fs_1v7_m40,sf_1v7_m40
+--at trip=1 --at vout=0.3,0.85 --samples 30 -j 2`. Each range covers both output levels.
+
+| Pull-up (bias units) | Trip at ss_1v7_m40 (V) | Trip at fs_1v7_m40 (V) | Rz x gm6 at ss_1v7_m40 | Rz x gm6 at sf_1v7_m40 |
+|----------------------|------------------------|------------------------|------------------------|------------------------|
+| 1.5 (as drawn)       | 1.467 to 1.521         | 1.511 to 1.564         | 1.52 to 3.51           | 1.80 to 4.61           |
+| 2.0                  | 1.503 to 1.567         | 1.545 to 1.610         | 1.11 to 2.27           | 1.27 to 2.74           |
+| 2.25                 | 1.520 to 1.593         | 1.562 to 1.636         | 0.98 to 1.92           | 1.12 to 2.27           |
+| 2.5                  | 1.535 to 1.677         | 1.579 to 1.695         | 0.89 to 1.68           | 1.02 to 1.95           |
+
+No size holds both rows. The trip at fs_1v7_m40 passes 1.60 V before Rz times gm6 at
+ss_1v7_m40 comes under 1.25, and the trip's own spread grows as the replica nears saturation.
+The failure note on the interlock's Rz at its trip gives the cause and the options.
+
+## 7 Phase Margin under Mismatch and the Pocket Junction
+
+The project row pm_mismatch asks for at least 55 deg of follower phase margin into 2.5 pF, at
+vcm 0.3 and 0.7 V, in each of 30 fixed-seed samples at ff_1v9_m40, the corner of the lowest
+margin. With the core and bias extracted it is met with 56.2 to 60.8 deg at 0.3 V and 56.4 to
+61.0 deg at 0.7 V (sigma 1.23 to 1.24 deg), from `signoff sim signoff/capnull.toml loopgain --corner
+ff_1v9_m40 --at cload=2.5e-12 --at vcm=0.3,0.7 --samples 30 -j 2`.
+
+Mz sits in its own p-well pocket on out1, 129.34 um2 with 57.58 um of edge, inside deep n-well
+at vdd. Magic extracts the pocket with the area capacitance of p-well over deep n-well in the
+kit's extraction rules (0.12 fF/um2) and no edge term, so 15.5 fF. The pocket_diode bench of
+the crossings configuration measures the kit's p-well to deep n-well junction
+(sky130_fd_pr__model__parasitic__diode_pw2dn) from an AC analysis, biased at out1's operating
+point with stage 2's output at 0.85 V and its n side at vdd. The table gives the model's figures
+from `signoff sim signoff/crossings/capnull_crossings.toml pocket_diode --corner
+tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105 --samples 0 -j 2`.
+
+| Corner     | out1 (V) | Reverse bias (V) | Junction (fF) | Extracted (fF) |
+|------------|----------|------------------|---------------|----------------|
+| tt_1v8_27  | 0.673    | 1.127            | 50.9          | 15.5           |
+| ss_1v7_m40 | 0.718    | 0.982            | 60.2          | 15.5           |
+| ss_1v7_105 | 0.646    | 1.054            | 63.8          | 15.5           |
+| ff_1v9_m40 | 0.701    | 1.199            | 37.8          | 15.5           |
+| ff_1v9_105 | 0.634    | 1.267            | 39.9          | 15.5           |
+
+The extraction undercounts the junction by 22 to 48 fF. At ff_1v9_m40 the 22.2 fF difference
+was added from out1 to vdd in a copy of the loopgain run's extracted netlist, run with plain
+ngspice and benches/margin.py. The phase margin falls from 58.61 to 58.46 deg at vcm 0.3 V and
+from 58.80 to 58.64 deg at 0.7 V, and the unity-gain frequency from 39.97 to 39.93 MHz and from
+39.52 to 39.48 MHz.
+
