@@ -79,14 +79,14 @@ set tripgood = 0
 if trip = 1
   let tstop = 20u + tramp
   tran 100n $&tstop 0 100n
-  let ready_level = v(rzok) - 0.5*v(vdd)
+  let trip_level = v(rzok) - 0.5*v(vdd)
   let t_low = 0
   let t_trip = 0
   let vdd_on = 0
   meas tran t_low when v(vdd)=1.0 rise=1
   if t_low > 0
     set tfrom = $&t_low
-    meas tran t_trip when ready_level=0 rise=1 from=$tfrom
+    meas tran t_trip when trip_level=0 rise=1 from=$tfrom
   end
   if t_trip > t_low
     meas tran vdd_on find v(vdd) at=t_trip

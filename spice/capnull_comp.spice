@@ -43,7 +43,7 @@ xhyst  hyst foot vss vss sky130_fd_pr__nfet_01v8 w=4.15 l=0.3 nf=1
 xhsw   rdyb rzok  hyst vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1
 +   ad=0.58 as=0.58 pd=4.58 ps=4.58               $ a switch, carries the hysteresis leg alone
 xcrdy  vdd rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=10 nf=1
-+   ad=3.48 as=3.48 pd=24.58 ps=24.58             $ 1 pF gate to vdd, rides out pb kicks
++   ad=0.87 as=0.87 pd=6.58 ps=6.58               $ 0.25 pF gate to vdd, rides out pb kicks
 xinvp  rzok  rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 +   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ long, to limit crossover current
 xinvn  rzok  rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
