@@ -35,7 +35,7 @@ vmarkdis markdis 0 {tdis}
 vmarkfirst markfirst 0 {tfirst}
 vmarkdip markdip 0 {tdip}
 vmarktrace marktrace 0 {trace}
-vmarkstep markstep 0 {tdis >= 10u ? 20n : 1n}
+vmarkstep markstep 0 {trace > 0.5 ? 1n : (tdis >= 10u ? 20n : 5n)}
 vmarkset markset 0 {toff + min(1u, tdis/2)}
 
 .control
@@ -61,8 +61,9 @@ let mark = v(markoff) + 0.75*v(markdis)
 set tquiet = $&mark
 save v(vdd) v(en) v(vout) v(ready) v(xdut.rzok) i(vsup)
 
-* A long disable is static, so its run takes steps of up to 20 ns, and the
-* ready edge is timed on the short runs alone.
+* A long disable is static, so its run takes steps of up to 200 ns, and the
+* short runs 5 ns. The ready edge is timed on the recorded run alone, in 1 ns
+* steps.
 tran 1n $tend 0 $tmax
 
 * Final value, wake time and ready
@@ -75,9 +76,6 @@ meas tran t_in when error=0 cross=last from=$ton to=$tlate
 let wake_us = (t_in - t_en)*1e6
 let rising = v(ready) - half
 meas tran t_ready when rising=0 rise=last from=$ton
-let trip_edge = v(xdut.rzok) - half
-meas tran t_trip when trip_edge=0 rise=last from=$ton
-let trip_us = (t_trip - t_en)*1e6
 meas tran v_ready find v(vout) at=t_ready
 let ready_error_mv = abs(v_ready - vfinal)*1000
 let ready_delay_us = (t_ready - t_en)*1e6
@@ -85,8 +83,8 @@ let low = v(ready) - 0.1*v(vdd)
 let high = v(ready) - 0.9*v(vdd)
 meas tran t_ready10 when low=0 rise=last from=$ton
 meas tran t_ready90 when high=0 rise=last from=$ton
-print vfinal wake_us ready_error_mv ready_delay_us trip_us
-if op1.v(markdis) lt 10e-6
+print vfinal wake_us ready_error_mv ready_delay_us
+if op1.v(marktrace) gt 0.5
   let ready_edge_ns = (t_ready90 - t_ready10)*1e9
   print ready_edge_ns
 end
@@ -114,11 +112,23 @@ let mark = t_release + 50e-9
 set settled = $&mark
 let mark = t_trip2
 set trip2 = $&mark
-let mark = t_trip
-set trip = $&mark
 meas tran held_first max v(vout) from=$tfirst to=$trip1
 meas tran held_dip max v(vout) from=$settled to=$trip2
-meas tran held_last max v(vout) from=$ton to=$trip
+
+* The last wake counts only if the disable reset the interlock
+meas tran rzok_on find v(xdut.rzok) at=$ton
+meas tran vdd_on find v(vdd) at=$ton
+if rzok_on < 0.5*vdd_on
+  meas tran t_trip when tripped=0 rise=last from=$ton
+  let trip_us = (t_trip - t_en)*1e6
+  print trip_us
+  let mark = t_trip
+  set trip = $&mark
+  meas tran held_last max v(vout) from=$ton to=$trip
+else
+  echo "wake: the interlock was still tripped when en rose"
+  let held_last = 0
+end
 let vout_held_mv = max(max(held_first, held_dip), held_last)*1000
 print vout_held_mv
 
