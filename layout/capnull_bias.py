@@ -60,7 +60,7 @@ SOURCE_BUS  = (0.30, 0.90)    # src over the M2 units, above their diffusion's b
 SPLIT_BUS   = (1.30, 1.90)    # m2d over the M2 units and the cascodes
 CASCODE_BUS = (2.40, 3.00)    # pb over the cascode drains
 MIRROR_BUS  = (1.00, 1.60)    # m3d from M3 to M3c
-PMOS_OFFSET = -1.50           # pmos row off the centre, keeps its posts clear of the nmos posts
+PMOS_OFFSET = -3.50           # pmos row off the centre, keeps its posts clear of the nmos posts
 
 TRACKS = ["nb", "pb", "ncas", "pcas", "kick", "enb", "en"]
 

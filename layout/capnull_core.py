@@ -33,7 +33,7 @@ DEVICES = {
     "biaspdio":  dict(kind="pfet", w=1.0,   l=5.50, nf=1),
     "clamp":     dict(kind="pfet", w=2.0,   l=0.50, nf=1),
     "refswitch": dict(kind="nfet", w=4.0,   l=0.50, nf=1),
-    "hold":      dict(kind="pfet", w=4.0,   l=0.15, nf=1),
+    "hold":      dict(kind="pfet", w=8.0,   l=0.50, nf=2),     # one drain strip on out1
     # stage 2
     "m6":        dict(kind="nfet", w=160.0, l=0.30, nf=16),
     "m7":        dict(kind="pfet", w=928.0, l=2.00, nf=58),
@@ -45,7 +45,7 @@ DEVICES = {
     # ready comparator
     "sense":     dict(kind="nfet", w=8.3,   l=0.30, nf=1),
     "pull":      dict(kind="pfet", w=24.0,  l=2.00, nf=1),
-    "crdy":      dict(kind="pfet", w=12.0,  l=10.0, nf=1),
+    "crdy":      dict(kind="pfet", w=3.0,   l=10.0, nf=1),
     "hyst":      dict(kind="nfet", w=4.15,  l=0.30, nf=1),
     "hsw":       dict(kind="nfet", w=2.0,   l=0.30, nf=1),
     "invp":      dict(kind="pfet", w=0.42,  l=1.00, nf=1),
@@ -304,8 +304,8 @@ OUTPUT_NMOS = [("m6", "m6", None), ("foot", {"F": "mb", "R": "sense"}, "FSR"), (
 OUTPUT_PMOS_SHIFT = 6.2    # keeps the pmos posts clear of the nmos posts below
 OUTPUT_PMOS = [("mr", "mr", None), ("crdy", "crdy", None), ("pull", "pull", None), ("invp", "invp", None),
                ("m7", "m7half", None)]
-OUTPUT_SWITCHES_SHIFT = 0.65   # keeps the switch posts clear of the M6 posts below
-OUTPUT_SWITCHES = [("hold", "hold", None), ("rst", "rst", None)]
+OUTPUT_HOLD_SHIFT = 0.90   # keeps the hold's posts clear of the M6 posts below
+OUTPUT_HOLD = [("hold", "hold", "SDS")]
 
 
 def draw_output(canvas, channel, x0, y0):
@@ -372,14 +372,14 @@ def draw_output(canvas, channel, x0, y0):
     for layer in ("li", "m1"):
         canvas.rect(layer, column.left, column.top - 0.10, column.right, pmos_ring["top"].center().y)
 
-    # Stage 1's out1 hold and the interlock reset sit in the room that the
-    # row's offset leaves left of the column, so the cell does not widen.
-    switches_left = x0 + NWELL_MARGIN + TAP + TAP_GAP + OUTPUT_SWITCHES_SHIFT
-    switches, x = pmos_row(canvas, OUTPUT_SWITCHES, switches_left, pmos_base)
+    # Stage 1's out1 hold sits in the room that the row's offset leaves left
+    # of the column, so the cell does not widen.
+    hold_left = x0 + NWELL_MARGIN + TAP + TAP_GAP + OUTPUT_HOLD_SHIFT
+    placed, x = pmos_row(canvas, OUTPUT_HOLD, hold_left, pmos_base)
     assert x - ROW_GAP / 2 + TAP_GAP <= column.left + 1e-6
-    for mos in switches.values():
-        drop(canvas, mos.strips_of("S")[0], pmos_ring["top"].bottom)
-    hold, rst = switches["hold"], switches["rst"]
+    hold = placed["hold"]
+    for strip in hold.strips_of("S"):
+        drop(canvas, strip, pmos_ring["top"].bottom)
     channel.gate_post(hold, "rzok", gap(hold))
     channel.strip_post(hold, hold.strips_of("D")[0], "out1")
 
@@ -439,6 +439,14 @@ def draw_output(canvas, channel, x0, y0):
     drop(canvas, crdy.strips_of("D")[0], pmos_ring["top"].bottom)
     channel.gate_post(invp, "rdyb", gap(invp))
     channel.strip_post(invp, invp.strips[1], "rzok")
+
+    # The interlock reset sits over the rdyb capacitor, whose short finger
+    # leaves the ring's room above it empty. Its en and rdyb posts stay
+    # clear of the nmos posts below.
+    rst_width = Mos.size_of("rst")[3]
+    rst = Mos(canvas, crdy.diff.center().x - rst_width / 2, crdy.diff.top + DEVICE_GAP + GATE_REACH, "rst",
+              gate="bottom")
+    drop(canvas, rst.strips_of("S")[0], pmos_ring["top"].bottom)
     channel.gate_post(rst, "en", gap(rst))
     channel.strip_post(rst, rst.strips_of("D")[0], "rdyb")
 

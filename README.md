@@ -93,16 +93,17 @@ The layout scripts write build/gds/capnull_core.gds and build/gds/capnull_bias.g
 not committed. The core holds a two-dimensional common-centroid input pair (ABBA over BAAB) with
 dummies and its own guard ring, interdigitated fold sinks and mirror loads, guard rings around
 the NMOS and PMOS groups, Mz and Ma in their own p-wells in deep n-well, and Cc with its top
-plate on vout. Stage 1's out1 hold and the interlock reset are placed in the output stage's PMOS
-ring beside Mr, where they add no area, and en takes one more track of the channel. The enable
-switches of the bias extend its rows to the right. The areas and the wiring capacitance of the
-extracted cells come from `signoff run signoff/capnull_core.toml` of 2026-12-25, which passes
-DRC (KLayout and Magic) and LVS on both cells.
+plate on vout. Stage 1's out1 hold is placed in the output stage's PMOS ring beside Mr, as two
+fingers that share one drain on out1, and the interlock reset sits over the rdyb capacitor, so
+neither adds area. en takes one more track of the channel. The enable switches of the bias
+extend its rows to the right. The areas and the wiring capacitance of the extracted cells come
+from `signoff run signoff/capnull_core.toml` of 2026-12-25, which passes DRC (KLayout and Magic)
+and LVS on both cells.
 
 | Cell | Area | Wiring capacitance | Devices |
 |---|---|---|---|
-| capnull_core | 13291 um2 | 1440 fF | 42 |
-| capnull_bias | 2627 um2 | 206 fF | 31 |
+| capnull_core | 13541 um2 | 1457 fF | 42 |
+| capnull_bias | 2926 um2 | 213 fF | 31 |
 
 ![capnull_core layout](doc/capnull_core_layout.png)
 
