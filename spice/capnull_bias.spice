@@ -49,7 +49,7 @@ xm11  pcas pcas vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   nf=1 ad=0.58   as
 *------------------------------------------------------------------------------
 * Start-up
 *------------------------------------------------------------------------------
-xm5   kick nb   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit, overrides M6 once nb is up
+xm5   kick nb   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 4/2, overrides M6 once nb is up
 xm6   kick nb   m6s  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak, under 0.25 uA once running
 xm7   pb   kick vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulls pb down with 15 to 35 uA
 xm12  pcas kick vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ turns M3c on with the kick

@@ -49,8 +49,8 @@ xinvp  rzok  rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 xinvn  rzok  rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 +   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Without the reset, rdyb floats on its 1 pF while disabled and rzok stays
-* latched, so the next wake runs stage 1 before the Rz gate is up.
+* Without the reset, rdyb floats on its gate capacitor while disabled and
+* rzok stays latched, so the next wake runs stage 1 before the Rz gate is up.
 xrst   rdyb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 +   ad=0.29 as=0.29 pd=2.58 ps=2.58               $ en low resets the interlock
 
