@@ -131,7 +131,7 @@ def stage2(context, level):
     deck = build_deck("stage2.sp", context["folder"], f"{level:g}", {"vout_op": level},
                       context["header"], context["netlist"])
     values = run(deck, context["folder"], ["stage2_transfer.dat", "stage2_drive1.dat", "stage2_drive2.dat"])
-    v1_op, residual, current = needed(values, "v1_op", "iresid", "istage")
+    v1_op, residual, current, pb, nb = needed(values, "v1_op", "iresid", "istage", "vpb", "vnb")
     if current < 50e-6 or abs(residual) > 1e-3 * current:
         raise BenchError(f"stage 2 at {level} V: no operating point ({current:g} A, servo residual {residual:g} A)")
 
@@ -147,6 +147,7 @@ def stage2(context, level):
         "cf":    -modelfit.capacitance(frequency2, y12, READ_AT),
         "cin2":  modelfit.capacitance(frequency, y11 + y12, READ_AT),
         "i2":    current,
+        "bias":  (pb, nb),
         "transfer": (vout, out1),
     }
 
@@ -219,7 +220,13 @@ def parameters(context, vcm, level, cubic=None):
         "vmid": level,
         "v1q":  output["v1q"],
         "iq":   first["i1"] + output["i2"] + compensation["ic"],
+        "bias": output["bias"],
     }
+
+
+def card_values(values):
+    """The model's parameters alone, without the block benches' bias levels."""
+    return {key: value for key, value in values.items() if key != "bias"}
 
 
 def card(values):
@@ -287,7 +294,20 @@ def follower_deck(lines, defined, header, netlist, vcm, model_card=None):
     return deck
 
 
-def follower(context, vcm, model=None):
+def guess(vcm, values):
+    """Nodesets for the transistor follower from the block benches' levels.
+
+    The bias has a state with no current, and a follower whose Miller branch
+    is misplaced may have no stable point at all, so Newton can land far from
+    the balanced loop. Output, out1 and the bias lines from the blocks alone
+    start it at the loop's own balance.
+    """
+    pb, nb = values["bias"]
+    return (f".nodeset v(drv)={vcm:.6g} v(ld)={vcm:.6g} v(xcore.out1)={values['v1q']:.6g} "
+            f"v(pb)={pb:.6g} v(nb)={nb:.6g}")
+
+
+def follower(context, vcm, model=None, start=None):
     defined = set()
     for line in context["netlist"].read_text().splitlines():
         words = line.split()
@@ -295,6 +315,8 @@ def follower(context, vcm, model=None):
             defined.add(words[1])
     deck = follower_deck(LOOPGAIN.read_text().splitlines(), defined, context["header"],
                          context["netlist"], vcm, card(model) if model else None)
+    if start:
+        deck.insert(next(index for index, line in enumerate(deck) if line.strip().lower() == ".control"), start)
     path = context["folder"] / f"follower{'_model' if model else ''}_{vcm:g}.sp"
     path.write_text("\n".join(deck) + "\n")
     run(path, context["folder"], ["loop.dat"])
@@ -375,9 +397,9 @@ def main():
         for vcm in FOLLOWER_LEVELS:
             values = parameters(context, vcm, vcm)
             model_ugf = follower(context, vcm, values)
-            transistor_ugf = follower(context, vcm)
+            transistor_ugf = follower(context, vcm, start=guess(vcm, values))
             errors.append(modelfit.ugf_error_pct(model_ugf, transistor_ugf))
-            followers[f"{vcm:g}"] = dict(values, ugf_model=model_ugf, ugf_transistors=transistor_ugf)
+            followers[f"{vcm:g}"] = dict(card_values(values), ugf_model=model_ugf, ugf_transistors=transistor_ugf)
             tag = f"{vcm:g}".replace(".", "v")
             print(f"ugf_model_mhz_{tag} = {model_ugf / 1e6:.4f}")
             print(f"ugf_transistors_mhz_{tag} = {transistor_ugf / 1e6:.4f}")
@@ -390,7 +412,7 @@ def main():
         return 1
 
     # Channel card at the top level, the follower cards below it
-    report = dict(corner=context["corner"], **values, sfdr_db=min(sfdr.values()),
+    report = dict(corner=context["corner"], **card_values(values), sfdr_db=min(sfdr.values()),
                   ugf_error_pct=max(errors), followers=followers)
     (context["folder"] / "model_params.json").write_text(json.dumps(report, indent=2) + "\n")
     for key, (name, scale) in UNITS.items():

@@ -35,7 +35,7 @@ vmarkdis markdis 0 {tdis}
 vmarkfirst markfirst 0 {tfirst}
 vmarkdip markdip 0 {tdip}
 vmarktrace marktrace 0 {trace}
-vmarkstep markstep 0 {trace > 0.5 ? 1n : (tdis >= 10u ? 20n : 5n)}
+vmarkstep markstep 0 {trace > 0.5 ? 1n : (tdis >= 10u ? 20n : 10n)}
 vmarkset markset 0 {toff + min(1u, tdis/2)}
 
 .control
@@ -61,8 +61,8 @@ let mark = v(markoff) + 0.75*v(markdis)
 set tquiet = $&mark
 save v(vdd) v(en) v(vout) v(ready) v(xdut.rzok) i(vsup)
 
-* A long disable is static, so its run takes steps of up to 200 ns, and the
-* short runs 5 ns. The ready edge is timed on the recorded run alone, in 1 ns
+* A long disable is static, so its run takes steps of up to 20 ns, and the
+* short runs 10 ns. The ready edge is timed on the recorded run alone, in 1 ns
 * steps.
 tran 1n $tend 0 $tmax
 

@@ -36,7 +36,9 @@ op
 let v1_op   = v(hold)
 let iresid  = i(vhold)
 let istage  = -i(vsup)
-print v1_op iresid istage
+let vpb     = v(pb)
+let vnb     = v(nb)
+print v1_op iresid istage vpb vnb
 
 * Two-port admittance, out1 driven, then vout driven
 ac dec 10 1k 100meg
