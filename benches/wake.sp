@@ -21,6 +21,10 @@ vctl ctl 0 pwl(0 0 {tfirst} 0 {tfirst + 1n} 1.8 {toff} 1.8 {toff + 1n} 0
 + {ton} 0 {ton + 1n} 1.8)
 xdrive vddd 0 ctl en en_drive
 
+* Breakpoints every few ns for 6 us after the last wake, so that vout is
+* timed to 1 mV on short steps while the rest of the run takes long ones
+vtick tick 0 pulse(0 1 {ton} 1n 1n 3n 10n 600)
+
 vsrc src 0 dc {vin}
 rsrc src vin 10k                                               $ rail divider
 xdut vdd 0 en vin vout ready capnull
@@ -35,7 +39,7 @@ vmarkdis markdis 0 {tdis}
 vmarkfirst markfirst 0 {tfirst}
 vmarkdip markdip 0 {tdip}
 vmarktrace marktrace 0 {trace}
-vmarkstep markstep 0 {trace > 0.5 ? 1n : (tdis >= 10u ? 20n : 10n)}
+vmarkstep markstep 0 {trace > 0.5 ? 1n : 20n}
 vmarkset markset 0 {toff + min(1u, tdis/2)}
 
 .control
@@ -61,9 +65,8 @@ let mark = v(markoff) + 0.75*v(markdis)
 set tquiet = $&mark
 save v(vdd) v(en) v(vout) v(ready) v(xdut.rzok) i(vsup)
 
-* A long disable is static, so its run takes steps of up to 20 ns, and the
-* short runs 10 ns. The ready edge is timed on the recorded run alone, in 1 ns
-* steps.
+* Steps of up to 20 ns, shorter where the ticks fall. The ready edge is
+* timed on the recorded run alone, in 1 ns steps.
 tran 1n $tend 0 $tmax
 
 * Final value, wake time and ready
