@@ -233,3 +233,189 @@ Three sizes of the plan were not reached, and the design was changed around them
   the bias block's own test decks (schematic), so stage 2 of the first circuit ran from 110 to
   224 uA over the corners (rz_track operating points, schematic).
 
+
+5 Review of the Signed-Off Channel
+==================================
+
+The signed-off channel, with the core and bias drawn and extracted, was read device by device
+by one fresh reviewer and run outside the sign-off with benches of the reviewer's own: the ADC's
+switch closing onto a capacitor left at another channel's voltage, overload recovery, load
+sweeps, supply rejection, the follower's phase margin under mismatch and THD at 1.1 Vpp. Six
+faults were found (R11 to R16). Unless a row names another run, the figures in the last column
+come from the extracted core and bias, with the divider and capnull_ready as schematics, in
+``signoff run signoff/capnull.toml`` of the clean-clone CI of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure now
+   * - R11
+     - While the interlock held stage 1 off, M7 pulled vout to the supply: 1.336 to 1.493 V at
+       the trip over the corners, and again below the release in a brown-out.
+     - Medium
+     - An output hold keyed on the interlock (a pfet pulls out1 to vdd, so M6 holds vout at
+       vss), an enable pin and a ready pin (section 6).
+     - hold_released 38.1 mV at worst (ff_1v9_m40, wake bench), hold_released_ramp 83.3 mV at
+       worst (ss_1v7_m40, 1 us ramp, read from 0.8 V of supply), hold_disabled 0.16 mV at worst.
+   * - R12
+     - The model has no even-order term, so its SFDR overstates the transistors'.
+     - Medium
+     - Not built yet. The model's a2 and a row on the model's SFDR against a transistor THD run
+       at 1.1 Vpp come with the whole channel as one macro.
+     - Open in signoff/pending (model_even_order).
+   * - R13
+     - Nothing bounded the interlock's trip, so a marginal interlock passed.
+     - Low
+     - Two rows on the 100 us ramp with 30 samples at ss_1v7_m40: interlock_trip on the tail-on
+       supply, and interlock_rz on Rz times gm6 at the trip, read by rz_track with its own
+       comparator and replica in the same sample.
+     - interlock_trip met, 1.472 to 1.527 V. interlock_rz missed, 1.52 to 3.51 against 1.25,
+       and pending after three recorded attempts (Interlock Rz, Attempts 1 to 3). The crossings
+       note gives fs_1v7_m40 and sf_1v7_m40.
+   * - R14
+     - Magic extracts Mz's p-well pocket on out1 at about 15.5 fF.
+     - Low
+     - The kit's pw2dn junction measured at out1's operating point by the pocket_diode bench:
+       37.8 to 63.8 fF over the five corners. The extraction undercounts, so a pending row
+       starting with 'tool:' holds both figures.
+     - With the 22.2 fF difference added at out1 at ff_1v9_m40, the follower's phase margin
+       falls by 0.15 to 0.16 deg and its UGF by 0.1% (crossings note, section 7).
+   * - R15
+     - No row covered supply rejection (52.4 to 54.4 dB at DC, 42.2 to 46.6 dB at 1 MHz).
+     - Medium
+     - The psrr bench and the rows psrr_dc (50 dB), psrr_1mhz (40 dB) and the stretch row
+       psrr_dc_stretch (60 dB). Three stage-1 changes toward 60 dB were recorded and none was
+       adopted (Supply Rejection, Attempts 1 to 3).
+     - psrr_dc 53.11 dB at worst (ff_1v9_105), psrr_1mhz 42.12 dB at worst (ss_1v7_105).
+       psrr_dc_stretch missed and pending, best attempt 60.1 to 60.7 dB at a phase margin of
+       55.6 deg.
+   * - R16
+     - The follower's phase margin under mismatch had no row, and the mirror load xloada kept 11
+       mV of saturation at ss_1v7_m40.
+     - Low
+     - pm_mismatch, 30 samples at ff_1v9_m40. Mirror loads of 18.2/1 and a biasp diode of
+       l = 5.5 (Stage 1 Headroom, Attempt 1).
+     - pm_mismatch met, 55.38 deg at worst. Every stage-1 signal-path device keeps at least
+       53 mV at the crossings (schematic, crossings note, section 2).
+
+6 Review of the Modes and the Macro
+===================================
+
+Sections 10 and 11 of the architecture were reviewed before any design, by reading and hand
+calculation against the landed netlists and one run of a disable and wake sequence. The table
+gives each fault and where it now stands, from the same sign-off run unless a row names
+another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure now
+   * - P1
+     - A disable left the interlock latched (rdyb floating), so the next wake overshot to 1.68
+       to 1.81 V, and the ungated start-up branch drew 65 to 76 uA while disabled.
+     - High
+     - en low holds rdyb at vdd (xrst) and holds the start-up branch off (its pull-up switched
+       off, kick held low). A wake after 20 us at every corner, and after 1 ms at ff_1v9_105.
+     - disabled_current 0.242 uA at worst, disabled_current_long 0.237 uA. The planted faults
+       startup_ungated and rdyb_reset_removed are caught by disabled_current and
+       hold_disabled.
+   * - P2
+     - 60 dB of supply rejection is out of the landed stage 1's reach.
+     - High
+     - Binding rows at 50 and 40 dB, and 60 dB as a stretch row with its costed attempts.
+     - As R15.
+   * - P3
+     - 57 uV of noise needs the fold sinks about 18% quieter.
+     - Medium
+     - The whole nb unit from 4/2 to 5/2.5 (Noise, Attempt 1).
+     - noise 56.5 uV at worst (ss_1v7_105), met. offset_sigma 2.55 mV.
+   * - P4
+     - The trip is highest at fs_1v7_m40, and nothing bounded it from below.
+     - Medium
+     - interlock_trip and interlock_rz, and fs_1v7_m40 and sf_1v7_m40 at the crossings with 30
+       samples.
+     - As R13.
+   * - P5
+     - ready as "vout within 1 mV" cannot hold after an input step, a droop or the ADC's
+       kickback.
+     - Medium
+     - ready means that wake-up is complete. Its 1 mV check is taken at its rising edge.
+     - ready_error 0.16 mV at worst, ready_error_mismatch 0.58 mV at worst (30 samples,
+       ss_1v7_m40). The ADC's track time after a kick is for the datasheet of the macro.
+
+7 Review of the Enable, Hold and Ready Circuits
+===============================================
+
+The enable switches, the output hold, the interlock reset and capnull_ready are a change of
+architecture, so they were given to one fresh reviewer with the specification, the
+architecture and the circuits alone. The reviewer ran the wake bench, decks of its own (a
+supply falling from 1.7 to 1.0 or 1.3 V in 0.1 to 1 us, en pulses of 2 to 10 ns, a 1 us supply
+ramp with en tied high) and a lone copy of the hold for its leakage, all on the schematic.
+Five faults were shown. Each fix was run again with the reviewer's decks (schematic), and the
+last column gives those figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Figure after the fix
+   * - M1
+     - A supply falling from 1.7 to 1.0 V in 100 ns left the interlock tripped for 2.4 us at
+       ss_1v7_m40, with ready high and vout at the supply. The 1 pF on rdyb followed the supply
+       down, and the pull-up lifted rdyb with about 1 uA.
+     - High
+     - The capacitor on rdyb cut to 0.25 pF, since the hold makes the kick at the trip push
+       away from a release. ready is gated by rzok as well (M3).
+     - The release follows within about 0.1 us, and ready falls with it. No second rise of
+       rzok on the 100 us ramp in 30 samples at ss_1v7_m40 and 30 at fs_1v7_m40. At 1.0 V of
+       supply at ss_1v7_m40 the hold cannot pull vout under 0.1 V until the supply is back near
+       1.4 V (failure note on the rdyb release).
+   * - M2
+     - An en pulse of 2 to 5 ns collapsed the bias without clearing the delay, so ready rose
+       again within 7 ns while vout swung by up to 0.44 V.
+     - Medium
+     - en clears the delay itself through a 2/0.15 nfet.
+     - After a 5 ns pulse, ready falls within 1 ns and returns about 1 us later with 0.1 mV
+       of error.
+   * - M3
+     - On a 1 us ramp with en tied high, ready pulsed to the supply for 70 to 100 ns before the
+       trip, because the delay capacitor rides up with vdd.
+     - Medium
+     - ready is a three-input NAND of en, the delay and rzok.
+     - ready stays at or below 28 mV until the trip on the 1 us ramp at ss_1v7_m40 and
+       ff_1v9_105.
+   * - M4
+     - Under mismatch at ss_1v7_m40 the delay ended 0.47 to 0.55 us after the trip against a
+       settling of up to 0.49 us (0.998 mV of ready error in one sample).
+     - Medium
+     - Delay capacitor of 0.67 pF, about 1.5 times the slowest settling.
+     - ready_error_mismatch 0.58 mV at worst in the sign-off run, extracted core and bias.
+   * - M5
+     - The 4/0.15 hold leaked 89 nA into out1 at ff_1v9_105, about 0.36 mV of offset.
+     - Low
+     - Hold of 8/0.5.
+     - 0.015 nA at ff_1v9_105 in the same deck.
+
+The reviewer also found sound, over the same runs: the disabled current after 1 ms at
+ff_1v9_105 (0.22 to 0.30 uA in 6 samples), vout while disabled (at most 0.32 mV), the
+interlock reset after 1 ms at 105 C, the wake-up (0.355 to 0.723 us in 30 samples at
+ss_1v7_m40), vout while released on the bench's own wakes and slow dip (at most 28.8 mV),
+ready low while disabled (at most 1.8 uV) with edges of 1.2 to 1.6 ns into 50 fF, a 10 ns en
+pulse, and the delay clear's leakage at 105 C (0.013 nA against about 0.6 uA of charge).
+After a dip to 1.0 V the bias recovers slowly (ready returns 3.8 us after the supply is back
+above 1.6 V), because nb is left at 0.57 V where the start-up branch does not fire. No row
+covers that recovery.
