@@ -136,7 +136,9 @@ def stage2(context, level):
         raise BenchError(f"stage 2 at {level} V: no operating point ({current:g} A, servo residual {residual:g} A)")
 
     folder = context["folder"]
-    vout, out1 = modelfit.read_transfer(folder / "stage2_transfer.dat")
+    vout, out1, dropped = modelfit.balanced(*modelfit.read_transfer(folder / "stage2_transfer.dat"), current)
+    if dropped:
+        print(f"stage 2 at {level} V: {dropped} point(s) of the DC sweep off balance, dropped", file=sys.stderr)
     frequency, (y11, y21) = modelfit.read_ac(folder / "stage2_drive1.dat", 2)
     frequency2, (y12, y22) = modelfit.read_ac(folder / "stage2_drive2.dat", 2)
     return {

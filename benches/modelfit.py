@@ -23,11 +23,33 @@ class FitError(Exception):
 #------------------------------------------------------------------------------
 
 def read_transfer(path):
-    """(vout, out1) of a DC sweep written as 'vout out1'."""
-    data = columns.read(path, 2, FitError)
+    """(vout, out1, servo residual) of a DC sweep written as 'vout out1 vout residual'."""
+    data = columns.read(path, 4, FitError)
     if len(data) < 8:
         raise FitError(f"{path}: too few points ({len(data)})")
-    return data[:, 0], data[:, 1]
+    if not np.allclose(data[:, 0], data[:, 2]):
+        raise FitError(f"{path}: the two vectors do not share one sweep")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+# A DC sweep point whose servo is this far from balance did not converge
+BALANCE  = 1e-3
+DROPPED  = 0.05
+
+
+def balanced(vout, out1, residual, current):
+    """The sweep's points at which the out1 servo balanced the stage.
+
+    ngspice can return a point of a DC sweep whose Newton iteration fell back
+    to gmin stepping and stopped off the solution, with the servo's current far
+    from zero. Such points are dropped, up to a twentieth of the sweep.
+    """
+    vout, out1, residual = (np.asarray(values, dtype=float) for values in (vout, out1, residual))
+    good = np.abs(residual) <= BALANCE * abs(current)
+    dropped = int(np.count_nonzero(~good))
+    if dropped > DROPPED * len(vout):
+        raise FitError(f"the servo is off balance at {dropped} of {len(vout)} sweep points")
+    return vout[good], out1[good], dropped
 
 
 def read_ac(path, count):

@@ -223,3 +223,28 @@ def test_follower_without_a_core_line_fails():
     lines = [line for line in LOOPGAIN if not line.startswith("xcore ")]
     with pytest.raises(model.BenchError, match="xcore"):
         model.follower_deck(lines, set(), "h.spice", "c.spice", 0.3, ".model capnull_model capnull")
+
+
+# Sweep points off the servo's balance
+def test_balanced_drops_a_point_off_balance():
+    vout = np.linspace(0.25, 1.45, 41)
+    out1 = 0.7 - 0.0125 * (vout - 0.85)
+    residual = np.full(41, 1e-9)
+    out1[7], residual[7] = 0.236, 4e-4
+    kept_vout, kept_out1, dropped = modelfit.balanced(vout, out1, residual, 3e-4)
+    assert dropped == 1 and len(kept_vout) == 40
+    assert 0.236 not in kept_out1 and vout[7] not in kept_vout
+
+
+def test_balanced_refuses_a_sweep_mostly_off_balance():
+    vout = np.linspace(0.25, 1.45, 41)
+    residual = np.where(np.arange(41) % 5 == 0, 1e-3, 1e-9)
+    with pytest.raises(modelfit.FitError):
+        modelfit.balanced(vout, 0.7 - 0.0125 * vout, residual, 3e-4)
+
+
+def test_transfer_with_two_sweeps_fails(tmp_path):
+    path = tmp_path / "transfer.dat"
+    path.write_text("".join(f"{v:g} 0.7 {v + 0.01:g} 1e-9\n" for v in np.linspace(0.25, 1.45, 10)))
+    with pytest.raises(modelfit.FitError):
+        modelfit.read_transfer(path)

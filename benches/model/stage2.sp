@@ -14,9 +14,11 @@ xbias vddb 0 vddb pb nb capnull_bias
 * out1 servo
 *------------------------------------------------------------------------------
 * The servo sets out1 so that the stage sinks exactly its own load current with
-* its output held. Its 1 F hold keeps the loop out of the AC analysis.
+* its output held. Its 1 F hold keeps the loop out of the AC analysis. Its
+* output is bounded to the supply by a tanh, since a plain 1e8 transresistance
+* let the DC sweep land on a false root near 0.4 V out with out1 at 1.6 kV.
 
-hservo sense 0    vhold 1e8
+bservo sense 0    v = {vdd}*0.5*(1 + tanh(2e8*i(vhold)/{vdd}))
 rservo sense hold 1g
 cservo hold  0    1
 
@@ -29,7 +31,7 @@ set num_threads=1
 
 * Transfer over the output range, read back as out1 against vout
 dc vhold 0.25 1.45 0.005
-wrdata stage2_transfer.dat v(hold)
+wrdata stage2_transfer.dat v(hold) i(vhold)
 
 * Operating point at vout_op
 op

@@ -43,39 +43,47 @@ The table gives the worst device of each block at vin 0.15 / 0.70 V, on the sche
 
 | Corner            | bias              | stage1                          | stage2                    | comp            |
 |-------------------|-------------------|---------------------------------|---------------------------|-----------------|
-| ss_1v7_m40        | xm2a +0.107 V     | xloada +0.011 V                 | xm6 +0.247 / xm7 +0.200 V | xmr +0.089 V    |
-| ff_1v7_105        | xm10 +0.141 V     | xm1r -0.049 / xsinkb +0.102 V   | xm6 +0.198 / xm7 +0.126 V | xmr +0.148 V    |
-| ss_1v7_105_rclow  | xm2ca +0.069 V    | xcasnb +0.058 / +0.057 V        | xm6 +0.192 / xm7 +0.118 V | xmr +0.054 V    |
-| ss_1v7_m40_rclow  | xm2ca +0.123 V    | xloada +0.012 / +0.013 V        | xm6 +0.241 / xm7 +0.182 V | xmr +0.032 V    |
-| ff_1v9_m40_rchigh | xm2a +0.084 V     | xloada +0.052 V                 | xm6 +0.249 / xm7 +0.404 V | xmr +0.369 V    |
-| ff_1v9_105_rchigh | xm2a +0.135 V     | xm1r -0.156 / xsinka +0.075 V   | xm6 +0.208 / xm7 +0.353 V | xmr +0.430 V    |
+| ss_1v7_m40        | xm2a +0.107 V     | xloada +0.053 V                 | xm6 +0.247 / xm7 +0.200 V | xmr +0.088 V    |
+| ff_1v7_105        | xm10 +0.142 V     | xm1r -0.049 / xsinka +0.099 V   | xm6 +0.198 / xm7 +0.127 V | xmr +0.150 V    |
+| ss_1v7_105_rclow  | xm2ca +0.070 V    | xm1r +0.073 / xbiaspsnk +0.071 V | xm6 +0.193 / xm7 +0.119 V | xmr +0.054 V    |
+| ss_1v7_m40_rclow  | xm2ca +0.124 V    | xloada +0.063 / +0.064 V        | xm6 +0.241 / xm7 +0.183 V | xmr +0.032 V    |
+| ff_1v9_m40_rchigh | xm2a +0.084 V     | xsinka +0.056 V                 | xm6 +0.249 / xm7 +0.404 V | xmr +0.369 V    |
+| ff_1v9_105_rchigh | xm2a +0.133 V     | xm1r -0.157 / xsinka +0.072 V   | xm6 +0.208 / xm7 +0.354 V | xmr +0.433 V    |
 
 The pair replica xm1r of stage 1 drops into triode at vin 0.15 V at the hot fast corners by
 design. The tail reference then runs as a plain diode, where the tail has room to spare. Every
-other device keeps at least +0.011 V. The output error against twice the input stays within
-1.2 mV at every crossing.
+other device of the signal path keeps at least +0.053 V, after the mirror loads were widened
+to 18.2/1 with the biasp diode at l = 5.5 (Stage 1 Headroom, Attempt 1). The replica pfet xmr of
+the compensation keeps +0.032 V at ss_1v7_m40_rclow. It sets the Rz gate, not the signal, and
+more room for it is the subject of the interlock's Rz row (section 6). The enable switches, the
+hold, the interlock's reset and capnull_ready are logic or switches and are listed apart in each
+run. The output error against twice the input stays within 1.3 mV at every crossing.
 
 ## 3 Block Benches
 
 The table gives the channel gain (transfer), the follower's phase margin and unity-gain
 frequency into 2.5 pF at vcm 0.3 / 0.7 V (loopgain), the start-up time on the 1 us / 100 us
 supply ramps with the ring through the 50 mV droop (startup), and the settling of a 0.5 V
-output step to 0.1% (settle). Every figure comes from `make crossings`, with the core and the
-bias extracted.
+output step to 0.1% (settle). Every figure comes from the benches of `make crossings`, run on
+2026-12-25 with the core and the bias extracted (the divider and capnull_ready are
+schematics), as `signoff sim signoff/crossings/capnull_crossings.toml BENCH --corner <the six
+corners> --samples 0`.
 
 | Corner            | Gain   | PM (deg)        | UGF (MHz)     | Start-up (us) | Ring (mV) | Settling (ns) |
 |-------------------|--------|-----------------|---------------|---------------|-----------|---------------|
-| ss_1v7_m40        | 1.9999 | 63.3 / 63.6     | 24.0 / 23.5   | 0.40 / 0.00   | 2.4       | 125           |
-| ff_1v7_105        | 1.9997 | 62.6 / 62.5     | 37.8 / 37.8   | 0.24 / 0.00   | 1.9       | 69            |
-| ss_1v7_105_rclow  | 1.9997 | 59.6 / 59.5     | 42.1 / 42.1   | 0.35 / 1.06   | 2.2       | 66            |
-| ss_1v7_m40_rclow  | 1.9999 | 55.7 / 56.1     | 42.8 / 42.2   | 0.39 / 1.05   | 1.6       | 63            |
-| ff_1v9_m40_rchigh | 1.9999 | 65.5 / 65.7     | 22.3 / 22.0   | 0.19 / 0.00   | 2.6       | 131           |
-| ff_1v9_105_rchigh | 1.9998 | 68.3 / 68.2     | 21.7 / 21.5   | 0.18 / 0.00   | 2.5       | 135           |
+| ss_1v7_m40        | 1.9999 | 62.8 / 63.1     | 24.2 / 23.7   | 0.36 / 0.00   | 2.4       | 123           |
+| ff_1v7_105        | 1.9998 | 61.5 / 61.3     | 37.4 / 37.3   | 0.21 / 0.00   | 1.9       | 69            |
+| ss_1v7_105_rclow  | 1.9998 | 58.6 / 58.4     | 42.1 / 42.1   | 0.33 / 0.00   | 1.8       | 65            |
+| ss_1v7_m40_rclow  | 1.9999 | 55.2 / 55.7     | 43.2 / 42.5   | 0.35 / 0.75   | 1.6       | 63            |
+| ff_1v9_m40_rchigh | 1.9999 | 64.4 / 64.5     | 22.5 / 22.1   | 0.15 / 0.00   | 2.6       | 130           |
+| ff_1v9_105_rchigh | 1.9998 | 67.3 / 67.2     | 21.3 / 21.1   | 0.14 / 0.00   | 2.5       | 135           |
 
-Every row is met at every crossing. The narrowest is the follower's phase margin at
-ss_1v7_m40_rclow, 55.7 deg, where the low Rs raises the unity-gain frequency to 43 MHz while
+These rows are met at every crossing. The narrowest is the follower's phase margin at
+ss_1v7_m40_rclow, 55.2 deg, where the low Rs raises the unity-gain frequency to 43 MHz while
 the low MIM corner shrinks Cc. It first missed at 53.6 deg, and stage 2 was enlarged for it, as
-the failure note on the crossing phase margin records.
+the failure note on the crossing phase margin records. The quieter fold sinks, the wider
+mirror loads and the out1 hold took it from 55.7 to 55.2 deg. The rows of the modes and of
+supply rejection at the crossings are in section 8.
 
 ## 4 Rz Tracking
 
@@ -123,7 +131,7 @@ replica of stage 2 carries half of its 15 uA. Two project rows bound that trip, 
 fixed-seed samples on the 100 us supply ramp. interlock_trip asks that the tail turn on at
 1.60 V of supply or below (startup.vdd_tail_on, at ss_1v7_m40). interlock_rz asks that Rz times
 gm6 be at most 1.25 at the trip, so that stage 1 never runs before Rz is within its tracking
-band. It runs at every sign-off corner, since its worst is not at ss_1v7_m40.
+band. The sign-off runs it at ss_1v7_m40, and the crossings at fs_1v7_m40 and sf_1v7_m40.
 
 The rz_track bench gives the second figure when its parameter trip is 1. Its supply then ramps
 from zero at the startup bench's rate, the trip is the supply at which the compensation's own
@@ -135,9 +143,11 @@ measured". Read this way, the nominal trip lies 3 to 7 mV below the startup benc
 supply at each sign-off corner, since the tail follows ready through its clamp and its own
 gate. The ramp reaches the corner's supply in 100 us, so it is faster at 1.9 V.
 
-The table gives the tail-on supply from the startup bench (extracted core and bias, schematic
-divider), the trip from rz_track, and Rz times gm6 at the trip at 0.3 and 0.85 V out. Each range
-covers 30 samples. Where the tail-on supply has one value, it is the nominal sample alone.
+The first table gives the tail-on supply from the startup bench (extracted core and bias,
+schematic divider), the trip from rz_track, and Rz times gm6 at the trip at 0.3 and 0.85 V out,
+over all five sign-off corners and the two crossings, on the channel before its enable, hold and
+ready circuits and before the nb unit became 5/2.5. Each range covers 30 samples. Where the
+tail-on supply has one value, it is the nominal sample alone.
 
 | Corner      | Tail on (V)     | Trip, rz_track (V) | Rz x gm6, 0.3 V | Rz x gm6, 0.85 V |
 |-------------|-----------------|--------------------|-----------------|------------------|
@@ -185,13 +195,29 @@ No size holds both rows. The trip at fs_1v7_m40 passes 1.60 V before Rz times gm
 ss_1v7_m40 comes under 1.25, and the trip's own spread grows as the replica nears saturation.
 The failure note on the interlock's Rz at its trip gives the cause and the options.
 
+The same runs at the crossings were repeated on the channel as it stands, with its enable
+circuits, the output hold, the 0.25 pF capacitor on rdyb and the 5/2.5 nb unit, by the
+interlock part of `make crossings` (`signoff sim signoff/crossings/capnull_crossings.toml
+startup rz_track --corner fs_1v7_m40,sf_1v7_m40 --samples 30`). The table gives them, over 30
+samples each.
+
+| Corner     | Tail on (V)    | Trip, rz_track (V) | Rz x gm6, 0.3 V | Rz x gm6, 0.85 V |
+|------------|----------------|--------------------|-----------------|------------------|
+| fs_1v7_m40 | 1.513 to 1.567 | 1.515 to 1.561     | no figure in 1 of 30 samples | 1.60 to 2.60 |
+| sf_1v7_m40 | 1.364 to 1.440 | 1.363 to 1.428     | 2.14 to 3.79    | 1.86 to 3.20     |
+
+interlock_trip holds at fs_1v7_m40 by 33 mV. interlock_rz is missed at both crossings as at the
+sign-off corner.
+
 ## 7 Phase Margin under Mismatch and the Pocket Junction
 
 The project row pm_mismatch asks for at least 55 deg of follower phase margin into 2.5 pF, at
 vcm 0.3 and 0.7 V, in each of 30 fixed-seed samples at ff_1v9_m40, the corner of the lowest
-margin. With the core and bias extracted it is met with 56.2 to 60.8 deg at 0.3 V and 56.4 to
-61.0 deg at 0.7 V (sigma 1.23 to 1.24 deg), from `signoff sim signoff/capnull.toml loopgain --corner
-ff_1v9_m40 --at cload=2.5e-12 --at vcm=0.3,0.7 --samples 30 -j 2`.
+margin. With the core and bias extracted and before the enable circuits, it was met with 56.2
+to 60.8 deg at 0.3 V and 56.4 to 61.0 deg at 0.7 V (sigma 1.23 to 1.24 deg), from `signoff sim
+signoff/capnull.toml loopgain --corner ff_1v9_m40 --at cload=2.5e-12 --at vcm=0.3,0.7 --samples
+30 -j 2`. The quieter fold sinks, the wider mirror loads and the out1 hold bring its worst sample
+to PMWORST deg in the sign-off run of the clean-clone CI.
 
 Mz sits in its own p-well pocket on out1, 129.34 um2 with 57.58 um of edge, inside deep n-well
 at vdd. Magic extracts the pocket with the area capacitance of p-well over deep n-well in the
@@ -216,3 +242,38 @@ ngspice and benches/margin.py. The phase margin falls from 58.61 to 58.46 deg at
 from 58.80 to 58.64 deg at 0.7 V, and the unity-gain frequency from 39.97 to 39.93 MHz and from
 39.52 to 39.48 MHz.
 
+
+## 8 Modes and Supply Rejection
+
+The wake bench and the psrr bench were run at the six crossings with the rows' own points, by
+`signoff sim signoff/crossings/capnull_crossings.toml wake psrr --corner <the six corners>
+--samples 0` (extracted core and bias, schematic divider and capnull_ready). The table gives
+the worst of each row's points at each corner, with the hold on the 1 us / 100 us ramps from the
+startup bench of section 3.
+
+| Corner            | Wake (us) | Ready error (mV) | Disabled (uA) | Hold released (mV) | Hold on ramps (mV) | PSRR 1 kHz / 1 MHz (dB) |
+|-------------------|-----------|------------------|---------------|--------------------|--------------------|-------------------------|
+| ss_1v7_m40        | 0.414     | 0.155            | 0.004         | 5.4                | 83.3 / 5.6         | 55.60 / 42.69           |
+| ff_1v7_105        | 0.389     | 0.024            | 0.169         | 15.1               | 67.4 / 14.4        | 49.36 / 44.34           |
+| ss_1v7_105_rclow  | 0.471     | 0.008            | 0.012         | 16.4               | 71.3 / 12.8        | 49.92 / 45.10           |
+| ss_1v7_m40_rclow  | 0.447     | 0.064            | 0.004         | 5.4                | 76.3 / 3.8         | 53.91 / 46.83           |
+| ff_1v9_m40_rchigh | 0.273     | 0.148            | 0.005         | 366.2              | 87.6 / 6.0         | 53.54 / 41.99           |
+| ff_1v9_105_rchigh | 0.364     | 0.112            | 0.243         | 251.1              | 76.8 / 7.2         | 53.84 / 42.46           |
+
+Three rows are missed at crossings, and each stands in signoff/pending.
+
+- psrr_dc reads 49.36 dB at ff_1v7_105 and 49.92 dB at ss_1v7_105_rclow, against 50 dB. The
+  mirror-side cascode's gm/gds falls to 56 at 1.7 V hot (failure note on stage 1's supply
+  rejection).
+- hold_released reads 366 and 251 mV at the fast-transistor, high-passive crossings, 50 ns after
+  the release in the brown-out at vin 0.7 V. There the output sits at the supply before the
+  release, out1 has fallen to about 0.08 V, and the hold takes about 65 ns to lift out1 through
+  the Miller plateau and pull vout under 0.1 V (a record of ff_1v9_m40_rchigh from the run's own
+  deck, plain ngspice). At the sign-off corners it takes at most 21 ns.
+- hold_released_ramp reads 182 mV at sf_1v7_m40 on the 100 us ramp, 3 ns before rzok crosses
+  half the supply. With fast pfets and slow nfets, rzok rises slowly through the hold's and the
+  clamp's thresholds, and stage 1 starts to pull out1 down while rzok is still below half.
+
+The interlock part of `make crossings` also ran startup at fs_1v7_m40 and sf_1v7_m40 with the
+hold row on both ramps. The highest vout from 0.8 V of supply to the trip there was 75.8 mV at
+fs_1v7_m40 and 181.9 mV at sf_1v7_m40, the case above.
