@@ -47,7 +47,7 @@ def read_trace(path):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="wake_figure.py")
-    parser.add_argument("--corner", default="ss_1v7_m40")
+    parser.add_argument("--corner", default="ss_1v7_105")
     parser.add_argument("--vin", default="0.7")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet" / "wake_up.png"))
     parser.add_argument("--run", default=str(ROOT / "build" / "wake_figure"))

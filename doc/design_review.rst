@@ -274,7 +274,7 @@ come from the extracted core and bias, with the divider and capnull_ready as sch
      - Two rows on the 100 us ramp with 30 samples at ss_1v7_m40: interlock_trip on the tail-on
        supply, and interlock_rz on Rz times gm6 at the trip, read by rz_track with its own
        comparator and replica in the same sample.
-     - interlock_trip met, 1.472 to 1.527 V. interlock_rz missed, 1.52 to 3.51 against 1.25,
+     - interlock_trip met, 1.472 to 1.527 V. interlock_rz missed, 1.59 to 3.02 against 1.25,
        and pending after three recorded attempts (Interlock Rz, Attempts 1 to 3). The crossings
        note gives fs_1v7_m40 and sf_1v7_m40.
    * - R14
@@ -350,7 +350,7 @@ another.
        kickback.
      - Medium
      - ready means that wake-up is complete. Its 1 mV check is taken at its rising edge.
-     - ready_error 0.16 mV at worst, ready_error_mismatch 0.58 mV at worst (30 samples,
+     - ready_error 0.16 mV at worst, ready_error_mismatch 0.61 mV at worst (30 samples,
        ss_1v7_m40). The ADC's track time after a kick is for the datasheet of the macro.
 
 7 Review of the Enable, Hold and Ready Circuits
@@ -403,7 +403,7 @@ last column gives those figures.
        settling of up to 0.49 us (0.998 mV of ready error in one sample).
      - Medium
      - Delay capacitor of 0.67 pF, about 1.5 times the slowest settling.
-     - ready_error_mismatch 0.58 mV at worst in the sign-off run, extracted core and bias.
+     - ready_error_mismatch 0.61 mV at worst in the sign-off run, extracted core and bias.
    * - M5
      - The 4/0.15 hold leaked 89 nA into out1 at ff_1v9_105, about 0.36 mV of offset.
      - Low

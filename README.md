@@ -64,6 +64,15 @@ counter). ready means that wake-up is complete, not that vout is settled at ever
 instant: an input step, a droop or the ADC's own kickback moves vout while ready stays high.
 ready falls with en at once, because en gates it directly.
 
+The figure below shows a wake after a 50 ns disable at ss_1v7_105, the corner of the slowest
+wake-up in the sign-off run (0.530 us to vout within 1 mV). It comes from `make wakeup`
+(one run of the wake bench with the core and bias extracted and the divider and capnull_ready
+as schematics). The interlock trips 0.28 us after en rises, vout leaves the held level as out1
+comes down from vdd, and ready rises 1.35 us after en. At ss_1v7_m40 the same run puts ready
+1.06 to 1.10 us after en, and at ff_1v9_m40 0.83 to 0.85 us.
+
+![Wake-up at ss_1v7_105](doc/datasheet/wake_up.png)
+
 ## 3 Blocks
 
 Each block is one hand-written SPICE subcircuit in spice/. The core and the bias are also drawn
@@ -84,8 +93,12 @@ order.
 
 Mz and its replica Ma sit in isolated p-wells, with each body tied to its own source, so the
 Rz gate fits under 1.7 V at ss_1v7_m40. Stage 1 stays off until the replica carries half its
-current, so the loop never runs with Rz open. The interlock has about 50 mV of hysteresis and
-trips 100 mV or more below the supply range in every mismatch sample run.
+current, and the interlock has about 50 mV of hysteresis. The project row interlock_trip holds
+the supply at which the tail turns on to 1.60 V or less over 30 samples at ss_1v7_m40 on the
+100 us ramp (1.472 to 1.527 V in the sign-off run), and the crossings reach 1.567 V at
+fs_1v7_m40 (doc/crossings.md, section 6). Stage 1 does start before Rz is fully within its
+tracking band: interlock_rz asks for Rz times gm6 of at most 1.25 at the trip and reads 1.59 to
+3.02 in the same run, so it stands in signoff/pending after three recorded attempts.
 
 ## 4 Layout
 
@@ -109,43 +122,65 @@ and LVS on both cells.
 
 ## 5 Results
 
-Every figure below comes from the sign-off run `signoff run signoff/capnull.toml` of
-2026-12-25, with the core and the bias extracted from their layouts and the divider as a
-schematic. The corners are tt_1v8_27, ss_1v7_m40, ss_1v7_105, ff_1v9_m40 and ff_1v9_105. Each
-row gives the typical figure and the worst over the corners, with its corner. Extracted means
-that the core and the bias are extracted. Where a bench also holds the divider, signoff prints
-the row as met on the schematic, and doc/datasheet.md tags it schematic.
+Every figure below comes from `signoff run signoff/capnull.toml` in the clean-clone CI of
+2026-12-25, with the core and the bias extracted from their layouts and the divider and
+capnull_ready as schematics. The corners are tt_1v8_27, ss_1v7_m40, ss_1v7_105, ff_1v9_m40 and
+ff_1v9_105. Each row gives the typical figure and the worst over the corners, with its corner.
+The source column says what the bench simulates: extracted where it holds only the core and the
+bias, schematic where it also holds the divider or capnull_ready (signoff then prints the row
+as met on the schematic), and model for the Verilog-A model.
 
-| Row | Limit | tt_1v8_27 | Worst (corner) | Status |
+| Row | Limit | tt_1v8_27 | Worst (corner) | Source | Status |
+|---|---|---|---|---|---|
+| Closed-loop gain, 0.15 to 0.70 V in | 1.98 to 2.02 | 1.99989 | 1.99982 (ff_1v9_105) | schematic | met |
+| Open-loop DC gain at 0.85 V out | >= 66 dB | 92.1 dB | 85.7 dB (ff_1v9_105) | schematic | met |
+| Phase margin, 2.5 pF follower, vcm 0.3 and 0.7 V | >= 55 deg | 62.3 deg | 57.5 deg (ff_1v9_m40) | extracted | met |
+| Unity-gain frequency, 2.5 pF follower | >= 20 MHz | 30.0 MHz | 23.5 MHz (ss_1v7_105) | extracted | met |
+| Phase margin of the gain-of-2 loop, vin 0.15 to 0.70 V | >= 55 deg | 80.1 deg | 75.5 deg (ff_1v9_m40) | schematic | met |
+| Start-up, 1 us and 100 us supply ramps | <= 10 us | 0.23 us | 0.36 us (ss_1v7_m40, 1 us ramp) | schematic | met |
+| THD, 1.0 Vpp out at 100 kHz | <= -60 dB | -82.8 dB | -77.7 dB (ss_1v7_m40) | schematic | met |
+| Settling of a 0.5 V step to 0.1% | <= 250 ns | 92.9 ns | 125.3 ns (ss_1v7_105) | schematic | met |
+| Input offset, sigma of 100 fixed-seed samples | <= 3 mV | 2.55 mV | (typical only) | extracted | met |
+| Supply current at mid-scale | <= 1 mA | 0.417 mA | (typical only) | schematic | met |
+| Input noise, 10 Hz to 1 MHz, .noise estimate (stretch) | <= 60 uVrms | 47.4 uVrms | 56.5 uVrms (ss_1v7_105) | schematic | met |
+| Model UGF error against the extracted transistors | <= 15% | 2.44% | 3.09% (ff_1v9_m40) | model | met |
+| Model SFDR, 0.3 to 1.4 V out (stretch) | >= 70 dB | 102.1 dB | 97.2 dB (ss_1v7_105) | model | met |
+
+The project's own rows are in the table below, from the same run. The modes rows come from the
+wake bench at vin 0.15 and 0.70 V, after a 20 us disable and a 50 ns one at every corner, and
+after a 1 ms disable at ff_1v9_105.
+
+| Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Closed-loop gain, 0.15 to 0.70 V in | 1.98 to 2.02 | 1.99988 | 1.99981 (ff_1v9_105) | met, extracted |
-| Open-loop DC gain at 0.85 V out | >= 66 dB | 91.7 dB | 85.5 dB (ff_1v9_105) | met, extracted |
-| Phase margin, 2.5 pF follower, vcm 0.3 and 0.7 V | >= 55 deg | 63.3 deg | 58.6 deg (ff_1v9_m40) | met, extracted |
-| Unity-gain frequency, 2.5 pF follower | >= 20 MHz | 29.9 MHz | 23.5 MHz (ss_1v7_m40) | met, extracted |
-| Phase margin of the gain-of-2 loop, vin 0.15 to 0.70 V | >= 55 deg | 80.7 deg | 76.2 deg (ff_1v9_m40) | met, extracted |
-| Start-up, 1 us and 100 us supply ramps | <= 10 us | 0.26 us | 0.40 us (ss_1v7_m40, 1 us ramp) | met, extracted |
-| THD, 1.0 Vpp out at 100 kHz | <= -60 dB | -82.8 dB | -77.6 dB (ss_1v7_m40) | met, extracted |
-| Settling of a 0.5 V step to 0.1% | <= 250 ns | 93.5 ns | 126.0 ns (ss_1v7_105) | met, extracted |
-| Input offset, sigma of 100 fixed-seed samples | <= 3 mV | 2.55 mV | (typical only) | met, extracted |
-| Supply current at mid-scale | <= 1 mA | 0.416 mA | (typical only) | met, extracted |
-| Input noise, 10 Hz to 1 MHz, .noise estimate (stretch) | <= 60 uVrms | 51.3 uVrms | 60.8 uVrms (ss_1v7_105) | missed, extracted |
-| Model UGF error against the extracted transistors | <= 15% | 2.25% | 2.84% (ff_1v9_m40) | met, model |
-| Model SFDR, 0.3 to 1.4 V out (stretch) | >= 70 dB | 102.1 dB | 97.2 dB (ss_1v7_105) | met, model |
-
-The project's own rows are in the table below, from the same run.
-
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| Rz times gm6 at 0.3, 0.85 and 1.4 V out | 0.8 to 1.25 | 0.861 (ss_1v7_m40) to 1.205 (ff_1v9_105) | met, schematic stage 2 and compensation |
-| Start-up on the 100 us ramp, 30 samples at ss_1v7_m40 | <= 10 us | 0 us in every sample | met, extracted |
-| Ring through a 50 mV droop, 30 samples at ss_1v7_m40 | <= 10 mV | 2.24 to 2.67 mV | met, extracted |
-| Follower UGF, 30 samples at ss_1v7_105 and ss_1v7_m40 | >= 20 MHz | 20.15 MHz at least (ss_1v7_m40) | met, extracted |
+| Rz times gm6 at 0.3, 0.85 and 1.4 V out (rz_tracking) | 0.8 to 1.25 | 0.861 (ss_1v7_m40) to 1.203 (ff_1v9_105) | schematic stage 2 and compensation | met |
+| Start-up on the 100 us ramp, 30 samples at ss_1v7_m40 | <= 10 us | 0.02 us at most | schematic | met |
+| Ring through a 50 mV droop, 30 samples at ss_1v7_m40 | <= 10 mV | 2.21 to 2.73 mV | schematic | met |
+| Follower UGF, 30 samples at ss_1v7_105 and ss_1v7_m40 | >= 20 MHz | 21.83 MHz at least (ss_1v7_m40) | extracted | met |
+| Supply current while disabled (disabled_current) | <= 1 uA | 0.242 uA (ff_1v9_105) | schematic | met |
+| The same after 1 ms, ff_1v9_105 (disabled_current_long) | <= 1 uA | 0.237 uA | schematic | met |
+| Wake-up, en to vout within 1 mV (wake_up, wake_up_long) | <= 1 us | 0.530 us (ss_1v7_105, 50 ns disable) | schematic | met |
+| vout while disabled (hold_disabled, hold_disabled_long) | <= 10 mV | 0.161 mV (ff_1v9_105) | schematic | met |
+| vout while en is high and the interlock released (hold_released) | <= 0.1 V | 38.1 mV (ff_1v9_m40, brown-out) | schematic | met |
+| vout from 0.8 V of supply to the trip (hold_released_ramp) | <= 0.1 V | 83.3 mV (ss_1v7_m40, 1 us ramp) | schematic | met |
+| vout error when ready rises (ready_error, ready_error_long) | <= 1 mV | 0.156 mV (ss_1v7_m40) | schematic | met |
+| The same, 30 samples at ss_1v7_m40 (ready_error_mismatch) | <= 1 mV | 0.613 mV | schematic | met |
+| Input-referred supply rejection at 1 kHz (psrr_dc) | >= 50 dB | 53.11 dB (ff_1v9_105) | schematic | met |
+| Input-referred supply rejection at 1 MHz (psrr_1mhz) | >= 40 dB | 42.12 dB (ss_1v7_105) | schematic | met |
+| The same at 1 kHz, stretch (psrr_dc_stretch) | >= 60 dB | 53.11 dB (ff_1v9_105) | schematic | missed, pending |
+| Tail-on supply, 30 samples at ss_1v7_m40 (interlock_trip) | <= 1.60 V | 1.472 to 1.527 V | schematic | met |
+| Rz times gm6 at the trip, 30 samples at ss_1v7_m40 (interlock_rz) | <= 1.25 | 1.59 to 3.02, no figure in 2 of 60 runs | schematic stage 2 and compensation | missed, pending |
+| Follower phase margin, 30 samples at ff_1v9_m40 (pm_mismatch) | >= 55 deg | 55.38 deg at least | extracted | met |
 
 For comparison, a fixed res_high_po Rz sized to 1/gm6 at tt gives Rz times gm6 of 0.942 to
 1.040 in the same run. The constant-gm bias sets gm6 through its own res_high_po Rs, so the
 poly resistor tracks 1/gm6 closely in this channel. The MOS Rz follows M6 over the output range
-instead, and is nearer 1 at 3 of the 15 points. doc/crossings.md gives the crossings of the
-corner ranges, where every row is met, and every open item stands in signoff/pending.
+instead. doc/crossings.md gives the crossings of the corner ranges. Three rows miss there
+(psrr_dc at two hot 1.7 V crossings, and both hold rows at three), and each stands in
+signoff/pending with every other open item. The planted faults are each caught in the same
+run: the mis-scaled replica by rz_tracking (1.377 to 1.943), the ungated start-up branch by
+disabled_current (43.0 to 113.6 uA), the removed interlock reset by hold_disabled (up to 118.9
+mV), Cc on the mirror's diode side by model_ugf (26.2 to 36.7%), and the replica's gate strap
+by LVS of the core.
 
 ## 6 Model
 
@@ -172,17 +207,22 @@ out1 and vout is read from its extracted netlist and added. The same run then ta
 follower loop gain of the model and of the extracted transistors, each into 2.5 pF, at 0.3 and
 0.7 V, and the model's 64k-point spectrum in the channel from 0.3 to 1.4 V output.
 
+The transistor follower starts its operating point from nodesets taken from the block
+benches (its output, out1 at stage 2's balance, and the bias lines), since the bias has a state
+with no current and a faulted loop may have no stable balance. Stage 2's DC sweep drops the
+points at which its servo is off balance, up to a twentieth of the sweep, and says so.
+
 In the sign-off run of the clean-clone CI on 2026-12-25, the model's follower UGF lies within
-1.8 to 2.8% of the extracted transistors' at every corner and both levels (23.5 to 40.0 MHz for
+2.0 to 3.1% of the extracted transistors' at every corner and both levels (23.5 to 41.4 MHz for
 the transistors), and its SFDR is 97.2 dB at worst (ss_1v7_105). The planted fault that returns
-Cc to the mirror's diode side of stage 1 changes no block, so of the model's parameters only
-c1 moves, by 2.7% of wiring at tt_1v8_27, while the transistors' follower gains a
-right-half-plane pole. The error then rises to 32.3 to 36.7% in the same run.
+Cc to the mirror's diode side of stage 1 changes no block, so the model's parameters hardly
+move, while the transistors' follower gains a right-half-plane pole. The error then rises to
+26.2 to 36.7% in the same run.
 
 The model carries only the distortion of stage 2's cubic term and the tanh, so `make sweeps`
-gives a THD of -98.2 dB at worst at 1.0 Vpp and 100 kHz (ss_1v7_105) and an INL within
-0.0022 mV over the output range. The transistors' THD row (-77.6 dB at worst, at ss_1v7_m40,
-on the extracted core and bias with the schematic divider, in the same sign-off run) stays the
+(rerun on 2026-12-25 after the enable circuits) gives a THD of -98.2 dB at worst at 1.0 Vpp and
+100 kHz (ss_1v7_105) and an INL within 0.0022 mV over the output range. The transistors' THD
+row (-77.7 dB at worst, at ss_1v7_m40, in the same sign-off run, schematic divider) stays the
 figure for distortion.
 
 ## 7 Tools
@@ -192,8 +232,9 @@ module (PYTHON_EXE names that Python), Magic and Netgen, Python 3 with NumPy and
 `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending. .ci/run installs pytest, NumPy and Matplotlib, checks the tools and runs
-`make test`. On 2026-12-25 it took 4 min 23 s on a clean clone with an empty HOME, on 8 cores,
-and both configurations ended SIGNOFF PASS.
+`make test`. On 2026-12-25 it took 12 min 35 s on a clean clone with an empty HOME, on 8
+cores. signoff/capnull_core.toml ended SIGNOFF PASS, and signoff/capnull.toml ended SIGNOFF
+OPEN, its one failing row (interlock_rz) standing in signoff/pending.
 
 ## 8 Use
 
@@ -205,7 +246,8 @@ make bench CORNER=ss_1v7_m40
 make bench CORNER=ff_1v9_105 BENCH=loopgain
 ```
 
-`make layout` draws both cells and `make extract` writes their netlists to build/extracted/.
+`make layout` draws the core and the bias, and `make extract` writes their netlists to
+build/extracted/.
 `make test` runs the extractor tests, draws the layout, runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending. `make crossings` runs each block's
 shortest bench at the crossings of the corner ranges, outside CI.
@@ -241,10 +283,28 @@ make sweeps
 make datasheet
 ```
 
+The wake bench (benches/wake.sp) drives en from a kit inverter pair on the channel's supply. It
+powers the channel up with en low, wakes it, takes it through a brown-out to 1.2 V and back,
+then disables it for 20 us (with a 50 ns en pulse in the middle) or for 50 ns, and wakes it
+again. It prints the wake-up time, the error of vout when ready rises, the highest vout while
+disabled and while the interlock is released, and the supply current late in the disable. At
+ff_1v9_105 a 1 ms disable lets leakage act. `make wakeup` runs it once at the corner of the
+slowest wake with its record switched on, and datasheet/wake_figure.py draws en, the
+interlock, ready and vout into doc/datasheet/wake_up.png.
+
+The psrr bench drives AC on the common supply with the channel at mid-scale and prints the
+input-referred rejection, 20 log10(2 |vdd| / |vout|), at 1 kHz and 1 MHz.
+
+```
+make wakeup
+```
+
 ## 9 Documents
 
-- doc/design_review.rst: the reviews of the architecture, the first circuit and the start-up
-  interlock, with the run and figure for each fault.
+- doc/design_review.rst: the reviews of the architecture, the first circuit, the start-up
+  interlock, the signed-off channel, the modes, and the enable, hold and ready circuits, with
+  the run and figure for each fault.
+- doc/attempts/: each recorded attempt at a row that stays open, with its figures and costs.
 - doc/crossings.md: the runs at the crossings of the corner ranges.
 - doc/datasheet.md: the datasheet, written by `make datasheet` and never edited by hand.
 - doc/sweeps/: the model's spectra and linearity, written by `make sweeps`.

@@ -217,7 +217,7 @@ margin. With the core and bias extracted and before the enable circuits, it was 
 to 60.8 deg at 0.3 V and 56.4 to 61.0 deg at 0.7 V (sigma 1.23 to 1.24 deg), from `signoff sim
 signoff/capnull.toml loopgain --corner ff_1v9_m40 --at cload=2.5e-12 --at vcm=0.3,0.7 --samples
 30 -j 2`. The quieter fold sinks, the wider mirror loads and the out1 hold bring its worst sample
-to PMWORST deg in the sign-off run of the clean-clone CI.
+to 55.38 deg in the sign-off run of the clean-clone CI of 2026-12-25.
 
 Mz sits in its own p-well pocket on out1, 129.34 um2 with 57.58 um of edge, inside deep n-well
 at vdd. Magic extracts the pocket with the area capacitance of p-well over deep n-well in the

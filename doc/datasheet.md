@@ -32,8 +32,10 @@ The channel capnull has the pins below, in port order.
 |---|---|---|
 | `vdd` | supply | Supply, 1.7 to 1.9 V |
 | `vss` | supply | Ground |
+| `en` | input | Enable, 1.8 V CMOS, high to run |
 | `vin` | input | Divided rail, 0.15 to 0.70 V |
 | `vout` | output | To the ADC track switch and its 2 pF, 0.3 to 1.4 V |
+| `ready` | output | 1.8 V CMOS, high once wake-up is complete |
 
 The drawn core capnull_core has the ports below, in port order.
 
@@ -41,11 +43,13 @@ The drawn core capnull_core has the ports below, in port order.
 |---|---|---|
 | `vdd` | supply | Supply |
 | `vss` | supply | Ground |
+| `en` | input | Enable, resets the Rz-ready interlock while low |
 | `inp` | input | Non-inverting input, vin in the channel |
 | `inn` | input | Inverting input, the divider tap fb in the channel |
 | `pb` | input | PMOS bias from capnull_bias |
 | `nb` | input | NMOS bias from capnull_bias |
 | `vout` | output | Amplifier output |
+| `rzok` | output | Rz-ready interlock, high once stage 1 may run |
 
 ## 4 Electrical Characteristics
 
@@ -61,18 +65,18 @@ The table gives the rows that the specification sets.
 |---|---|---|---|---|---|---|---|
 | Closed-loop gain over 0.15 to 0.70 V in, typical corner | at least 1.98, at most 2.02 |  | 1.9999 | 1.9999 | tt_1v8_27 | schematic | met on the schematic |
 | Closed-loop gain over 0.15 to 0.70 V in | at least 1.98, at most 2.02 |  | 1.9999 | 1.9998 | ff_1v9_105 | schematic | met on the schematic |
-| Open-loop DC gain at 0.85 V out, loaded by the divider and the sampling load | at least 66 | dB | 91.749 | 85.518 | ff_1v9_105 vout=0.85 | schematic | met on the schematic |
-| Phase margin of the core as a unity-gain follower into 2.5 pF | at least 55 | deg | 63.281 | 58.604 | ff_1v9_m40 cload=2.5e-12 vcm=0.3 | extracted | met |
-| Unity-gain frequency of the core as a unity-gain follower into 2.5 pF | at least 20 | MHz | 29.933 | 23.477 | ss_1v7_m40 cload=2.5e-12 vcm=0.7 | extracted | met |
-| Phase margin of the gain-of-2 loop with the divider and the sampling load | at least 55 | deg | 80.689 | 76.208 | ff_1v9_m40 vin=0.7 | schematic | met on the schematic |
-| Supply at 90% to output within 1% of 0.85 V, fast and slow supply ramps | at most 10 | us | 0.25578 | 0.40349 | ss_1v7_m40 tramp=1e-06 | schematic | met on the schematic |
-| THD at 1.0 Vpp out and 100 kHz in the gain-of-2 channel | at most -60 | dB | -82.754 | -77.62 | ss_1v7_m40 fin=100000.0 vmid=0.85 vpp=1.0 | schematic | met on the schematic |
-| Settling of a 0.5 V output step to 0.1%, worse of rising and falling | at most 250 | ns | 93.51 | 126.03 | ss_1v7_105 vmid=0.85 vstep=0.5 | schematic | met on the schematic |
-| Input offset voltage, one sigma over fixed-seed mismatch samples, no trim | at most 3 | mV | 2.5547 | 2.5547 | tt_1v8_27, sigma of 100 samples | extracted | met |
-| Quiescent supply current of the whole channel at mid-scale | at most 1 | mA | 0.4161 | 0.4161 | tt_1v8_27 | schematic | met on the schematic |
-| Input-referred noise from 10 Hz to 1 MHz, rms, a .noise estimate | at most 60 | uV | 51.332 | 60.755 | ss_1v7_105 | schematic | missed on the schematic (stretch) |
-| Verilog-A model against the transistors, follower unity-gain frequency error | at most 15 | % | 2.246 | 2.84 | ff_1v9_m40 | model against extracted | met on the schematic |
-| SFDR of the model with the output swinging 0.3 to 1.4 V, 64k-point spectrum | at least 70 | dB | 102.11 | 97.208 | ss_1v7_105 | model | met on the schematic (stretch) |
+| Open-loop DC gain at 0.85 V out, loaded by the divider and the sampling load | at least 66 | dB | 92.093 | 85.676 | ff_1v9_105 vout=0.85 | schematic | met on the schematic |
+| Phase margin of the core as a unity-gain follower into 2.5 pF | at least 55 | deg | 62.255 | 57.45 | ff_1v9_m40 cload=2.5e-12 vcm=0.3 | extracted | met |
+| Unity-gain frequency of the core as a unity-gain follower into 2.5 pF | at least 20 | MHz | 29.972 | 23.462 | ss_1v7_105 cload=2.5e-12 vcm=0.7 | extracted | met |
+| Phase margin of the gain-of-2 loop with the divider and the sampling load | at least 55 | deg | 80.098 | 75.534 | ff_1v9_m40 vin=0.7 | schematic | met on the schematic |
+| Supply at 90% to output within 1% of 0.85 V, fast and slow supply ramps | at most 10 | us | 0.22703 | 0.3552 | ss_1v7_m40 tramp=1e-06 | schematic | met on the schematic |
+| THD at 1.0 Vpp out and 100 kHz in the gain-of-2 channel | at most -60 | dB | -82.796 | -77.71 | ss_1v7_m40 fin=100000.0 vmid=0.85 vpp=1.0 | schematic | met on the schematic |
+| Settling of a 0.5 V output step to 0.1%, worse of rising and falling | at most 250 | ns | 92.88 | 125.25 | ss_1v7_105 vmid=0.85 vstep=0.5 | schematic | met on the schematic |
+| Input offset voltage, one sigma over fixed-seed mismatch samples, no trim | at most 3 | mV | 2.5496 | 2.5496 | tt_1v8_27, sigma of 100 samples | extracted | met |
+| Quiescent supply current of the whole channel at mid-scale | at most 1 | mA | 0.41672 | 0.41672 | tt_1v8_27 | schematic | met on the schematic |
+| Input-referred noise from 10 Hz to 1 MHz, rms, a .noise estimate | at most 60 | uV | 47.412 | 56.513 | ss_1v7_105 | schematic | met on the schematic (stretch) |
+| Verilog-A model against the transistors, follower unity-gain frequency error | at most 15 | % | 2.439 | 3.087 | ff_1v9_m40 | model against extracted | met on the schematic |
+| SFDR of the model with the output swinging 0.3 to 1.4 V, 64k-point spectrum | at least 70 | dB | 102.11 | 97.19 | ss_1v7_105 | model | met on the schematic (stretch) |
 
 ### 4.2 Rows of the Project
 
@@ -80,10 +84,27 @@ The table gives the project's own rows, with mismatch runs at the corners they n
 
 | Parameter | Limit | Unit | Typical (tt_1v8_27) | Worst | At | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Rz times gm6 within 0.8 to 1.25 of its design value of 1, over the output range | at least 0.8, at most 1.25 |  | 1.1304 | 1.2051 | ff_1v9_105 vout=0.3 | schematic | met |
-| Start-up on the 100 us ramp in every mismatch sample | at most 10 | us | not run at tt_1v8_27 | 0 | ss_1v7_m40 tramp=0.0001 sample 1 | schematic | met on the schematic |
-| Output ring through the supply droop in every mismatch sample | at most 10 | mV | not run at tt_1v8_27 | 2.6701 | ss_1v7_m40 tramp=0.0001 sample 30 | schematic | met on the schematic |
-| Follower unity-gain frequency in every mismatch sample | at least 20 | MHz | not run at tt_1v8_27 | 20.149 | ss_1v7_m40 cload=2.5e-12 vcm=0.7 sample 9 | extracted | met |
+| Rz times gm6 within 0.8 to 1.25 of its design value of 1, over the output range | at least 0.8, at most 1.25 |  | 1.1304 | 1.2027 | ff_1v9_105 vout=0.3 | schematic | met |
+| Start-up on the 100 us ramp in every mismatch sample | at most 10 | us | not run at tt_1v8_27 | 0.0202 | ss_1v7_m40 tramp=0.0001 sample 11 | schematic | met on the schematic |
+| Output ring through the supply droop in every mismatch sample | at most 10 | mV | not run at tt_1v8_27 | 2.729 | ss_1v7_m40 tramp=0.0001 sample 16 | schematic | met on the schematic |
+| Follower unity-gain frequency in every mismatch sample | at least 20 | MHz | not run at tt_1v8_27 | 21.832 | ss_1v7_m40 cload=2.5e-12 vcm=0.7 sample 25 | extracted | met |
+| Supply current while disabled, over the last quarter of a 20 us disable | at most 1 | uA | 0.0061576 | 0.24246 | ff_1v9_105 tdis=2e-05 vin=0.7 | schematic | met on the schematic |
+| en at 50% to vout within 1 mV of its final value, after a long disable and a short pulse | at most 1 | us | 0.35314 | 0.52972 | ss_1v7_105 tdis=5e-08 vin=0.7 | schematic | met on the schematic |
+| Highest vout while disabled, after power-up with en low and through a disable | at most 10 | mV | 0.09039 | 0.16055 | ff_1v9_105 tdis=2e-05 vin=0.15 | schematic | met on the schematic |
+| Highest vout while en is high and the interlock released, waking and in a brown-out | at most 100 | mV | 32.811 | 38.07 | ff_1v9_m40 tdis=2e-05 vin=0.7 | schematic | met on the schematic |
+| Highest vout from 0.8 V of supply to the trip, on the fast and slow supply ramps with en high | at most 100 | mV | 80.185 | 83.339 | ss_1v7_m40 tramp=1e-06 | schematic | met on the schematic |
+| vout against its final value when ready rises | at most 1 | mV | 0.0935 | 0.1555 | ss_1v7_m40 tdis=5e-08 vin=0.15 | schematic | met on the schematic |
+| vout against its final value when ready rises, in every mismatch sample | at most 1 | mV | not run at tt_1v8_27 | 0.6126 | ss_1v7_m40 tdis=5e-08 vin=0.15 sample 1 | schematic | met on the schematic |
+| Supply current while disabled, over the last quarter of a 1 ms disable | at most 1 | uA | not run at tt_1v8_27 | 0.23653 | ff_1v9_105 tdis=0.001 vin=0.7 | schematic | met on the schematic |
+| Highest vout through a 1 ms disable with a 50 ns en pulse in its middle | at most 10 | mV | not run at tt_1v8_27 | 0.099209 | ff_1v9_105 tdis=0.001 vin=0.7 | schematic | met on the schematic |
+| Wake-up after a 1 ms disable | at most 1 | us | not run at tt_1v8_27 | 0.299 | ff_1v9_105 tdis=0.001 vin=0.7 | schematic | met on the schematic |
+| vout against its final value when ready rises, after a 1 ms disable | at most 1 | mV | not run at tt_1v8_27 | 0.065 | ff_1v9_105 tdis=0.001 vin=0.7 | schematic | met on the schematic |
+| Input-referred supply rejection at 1 kHz, flat to DC | at least 50 | dB | 55.209 | 53.11 | ff_1v9_105 | schematic | met on the schematic |
+| Input-referred supply rejection at 1 MHz | at least 40 | dB | 44.198 | 42.123 | ss_1v7_105 | schematic | met on the schematic |
+| Input-referred supply rejection at 1 kHz, stretch | at least 60 | dB | 55.209 | 53.11 | ff_1v9_105 | schematic | missed on the schematic (stretch) |
+| Supply at which stage 1's tail turns on, 100 us ramp, every mismatch sample | at most 1.6 | V | not run at tt_1v8_27 | 1.5266 | ss_1v7_m40 tramp=0.0001 sample 11 | schematic | met on the schematic |
+| Rz times gm6 when stage 1 turns on, 100 us ramp, every mismatch sample | at most 1.25 |  | not measured | not measured |  | none | not measured |
+| Follower phase margin into 2.5 pF in every mismatch sample | at least 55 | deg | not run at tt_1v8_27 | 55.381 | ff_1v9_m40 cload=2.5e-12 vcm=0.3 sample 13 | extracted | met |
 | On-resistance of the benches' ADC track switch at 0.3 V | at most 0.25 | kOhm | 0.09938 | 0.14123 | ss_1v7_105 | schematic | met (stretch) |
 | On-resistance of the benches' ADC track switch at 0.85 V | at most 0.25 | kOhm | 0.1052 | 0.15117 | ss_1v7_105 | schematic | met (stretch) |
 | On-resistance of the benches' ADC track switch at 1.4 V | at most 0.25 | kOhm | 0.10922 | 0.15831 | ss_1v7_105 | schematic | met (stretch) |
@@ -94,7 +115,7 @@ The table gives the row of `signoff run signoff/capnull_core.toml` of 2026-12-25
 
 | Parameter | Limit | Unit | Typical (tt_1v8_27) | Worst | At | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Unity-gain frequency of the drawn core as a follower into 2.5 pF | at least 20 | MHz | 29.933 | 23.477 | ss_1v7_m40 cload=2.5e-12 vcm=0.7 | extracted | met |
+| Unity-gain frequency of the drawn core as a follower into 2.5 pF | at least 20 | MHz | 29.972 | 23.679 | ss_1v7_m40 cload=2.5e-12 vcm=0.7 | extracted | met |
 
 ## 5 Model Parameters
 
@@ -102,57 +123,57 @@ The Verilog-A model takes its parameters from block simulations at each corner, 
 
 | Parameter | Unit | tt_1v8_27 | ss_1v7_m40 | ss_1v7_105 | ff_1v9_m40 | ff_1v9_105 |
 |---|---|---|---|---|---|---|
-| a3 | 1/V^2 | 0.2847 | 0.2402 | 0.3948 | 0.2229 | 0.3575 |
-| c1 | F | 5.484e-13 | 5.543e-13 | 5.407e-13 | 5.608e-13 | 5.478e-13 |
-| c2 | F | 2.443e-12 | 2.211e-12 | 2.275e-12 | 2.744e-12 | 2.76e-12 |
+| a3 | 1/V^2 | 0.2847 | 0.2403 | 0.3944 | 0.2231 | 0.3539 |
+| c1 | F | 5.542e-13 | 5.602e-13 | 5.467e-13 | 5.663e-13 | 5.531e-13 |
+| c2 | F | 2.432e-12 | 2.208e-12 | 2.258e-12 | 2.739e-12 | 2.714e-12 |
 | cc | F | 9.901e-13 | 1.113e-12 | 1.113e-12 | 8.737e-13 | 8.737e-13 |
-| cf | F | 8.889e-14 | 8.756e-14 | 8.761e-14 | 9.021e-14 | 9.027e-14 |
-| gm1 | S | 0.0002232 | 0.0001948 | 0.0001924 | 0.0002685 | 0.000261 |
-| gm6 | S | 0.005671 | 0.004876 | 0.004918 | 0.00654 | 0.006611 |
-| iq | A | 0.0003958 | 0.0002792 | 0.0004119 | 0.0003875 | 0.0005754 |
-| isl | A | 2.962e-05 | 2.05e-05 | 3.083e-05 | 2.893e-05 | 4.321e-05 |
-| r1 | Ohm | 2.625e+06 | 3.724e+06 | 3.029e+06 | 1.819e+06 | 1.178e+06 |
-| r2 | Ohm | 1.326e+04 | 1.619e+04 | 1.495e+04 | 1.135e+04 | 1.05e+04 |
-| rz | Ohm | 185.1 | 193.3 | 203 | 164 | 172.6 |
-| v1q | V | 0.673 | 0.718 | 0.646 | 0.7012 | 0.6335 |
+| cf | F | 8.917e-14 | 8.784e-14 | 8.789e-14 | 9.049e-14 | 9.055e-14 |
+| gm1 | S | 0.000224 | 0.0001966 | 0.0001924 | 0.0002706 | 0.0002582 |
+| gm6 | S | 0.005673 | 0.004882 | 0.004907 | 0.006557 | 0.006545 |
+| iq | A | 0.0003964 | 0.00028 | 0.0004111 | 0.0003895 | 0.000569 |
+| isl | A | 2.972e-05 | 2.069e-05 | 3.084e-05 | 2.913e-05 | 4.272e-05 |
+| r1 | Ohm | 2.722e+06 | 4.381e+06 | 3.164e+06 | 1.858e+06 | 1.212e+06 |
+| r2 | Ohm | 1.325e+04 | 1.617e+04 | 1.498e+04 | 1.132e+04 | 1.061e+04 |
+| rz | Ohm | 185.1 | 193.2 | 207 | 163.6 | 174 |
+| v1q | V | 0.673 | 0.718 | 0.6459 | 0.7013 | 0.6327 |
 | vmid | V | 0.85 | 0.85 | 0.85 | 0.85 | 0.85 |
 
 The model bench also takes a card at each follower level, and compares the follower's unity-gain frequency into 2.5 pF with that of the extracted transistors in the same run. The table gives both, and the error that the model_ugf row judges.
 
 | Corner | vcm (V) | Model UGF (MHz) | Transistor UGF (MHz) | Error (%) |
 |---|---|---|---|---|
-| tt_1v8_27 | 0.3 | 30.95 | 30.27 | 2.25 |
-| tt_1v8_27 | 0.7 | 30.56 | 29.93 | 2.10 |
-| ss_1v7_m40 | 0.3 | 24.60 | 23.97 | 2.64 |
-| ss_1v7_m40 | 0.7 | 24.05 | 23.47 | 2.43 |
-| ss_1v7_105 | 0.3 | 24.04 | 23.59 | 1.89 |
-| ss_1v7_105 | 0.7 | 23.92 | 23.50 | 1.80 |
-| ff_1v9_m40 | 0.3 | 41.11 | 39.97 | 2.84 |
-| ff_1v9_m40 | 0.7 | 40.54 | 39.52 | 2.60 |
-| ff_1v9_105 | 0.3 | 39.73 | 38.75 | 2.52 |
-| ff_1v9_105 | 0.7 | 39.59 | 38.76 | 2.14 |
+| tt_1v8_27 | 0.3 | 31.04 | 30.31 | 2.44 |
+| tt_1v8_27 | 0.7 | 30.65 | 29.97 | 2.26 |
+| ss_1v7_m40 | 0.3 | 24.80 | 24.18 | 2.57 |
+| ss_1v7_m40 | 0.7 | 24.24 | 23.68 | 2.39 |
+| ss_1v7_105 | 0.3 | 24.03 | 23.55 | 2.03 |
+| ss_1v7_105 | 0.7 | 23.91 | 23.46 | 1.92 |
+| ff_1v9_m40 | 0.3 | 41.39 | 40.15 | 3.09 |
+| ff_1v9_m40 | 0.7 | 40.82 | 39.69 | 2.85 |
+| ff_1v9_105 | 0.3 | 39.31 | 38.26 | 2.74 |
+| ff_1v9_105 | 0.7 | 39.17 | 38.25 | 2.42 |
 
 ## 6 Typical Curves
 
 ### 6.1 Follower Loop Gain
 
-The loop gain of the core as a unity-gain follower into 2.5 pF is shown at the corner and common-mode voltage of the lowest phase margin (58.604 deg).
+The loop gain of the core as a unity-gain follower into 2.5 pF is shown at the corner and common-mode voltage of the lowest phase margin (57.45 deg).
 
 ![Figure 2](datasheet/loop_gain.png)
 
-*Figure 2. Loop gain magnitude and phase, UGF 40.0 MHz and PM 58.6 deg. Run `signoff run signoff/capnull.toml` of 2026-12-25, bench loopgain at ff_1v9_m40 cload=2.5e-12 vcm=0.3, extracted.*
+*Figure 2. Loop gain magnitude and phase, UGF 40.2 MHz and PM 57.5 deg. Run `signoff run signoff/capnull.toml` of 2026-12-25, bench loopgain at ff_1v9_m40 cload=2.5e-12 vcm=0.3, extracted.*
 
 ### 6.2 Distortion
 
-The spectrum of vout is shown at the corner of the highest THD (-77.62 dB, the worse of vout and the capacitor). The record is coherent, 4 periods in 4096 points, so no window is applied.
+The spectrum of vout is shown at the corner of the highest THD (-77.71 dB, the worse of vout and the capacitor). The record is coherent, 4 periods in 4096 points, so no window is applied.
 
 ![Figure 3](datasheet/thd_spectrum.png)
 
-*Figure 3. Spectrum of vout in dBc, harmonics 2 to 9 marked, the highest H2 at -77.8 dBc. Run `signoff run signoff/capnull.toml` of 2026-12-25, bench thd at ss_1v7_m40 fin=100000.0 vmid=0.85 vpp=1.0, schematic.*
+*Figure 3. Spectrum of vout in dBc, harmonics 2 to 9 marked, the highest H2 at -77.9 dBc. Run `signoff run signoff/capnull.toml` of 2026-12-25, bench thd at ss_1v7_m40 fin=100000.0 vmid=0.85 vpp=1.0, schematic.*
 
 ### 6.3 Step Response
 
-The 0.5 V output step is shown at the corner of the slowest settling (126.03 ns to 0.1%). The input rises at 20 us and falls at 25 us, and the lower plot gives each probe's error against its final value.
+The 0.5 V output step is shown at the corner of the slowest settling (125.25 ns to 0.1%). The input rises at 20 us and falls at 25 us, and the lower plot gives each probe's error against its final value.
 
 ![Figure 4](datasheet/settle_step.png)
 
@@ -164,11 +185,11 @@ The model's sweeps are written by `make sweeps`, whose runs are too long for the
 
 | Corner | Vpp (V) | fin (Hz) | Points | THD (dB) | SFDR (dB) | Gain | Gain error (%) | INL (mV) | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v8_27 | 1 | 1e+05 | 65536 | -103.3 | 103.77 | 1.9999 | -0.0054 | 0.0009 | met |
-| ss_1v7_m40 | 1 | 1e+05 | 65536 | -102.72 | 104.09 | 1.9999 | -0.0042 | 0.0006 | met |
-| ss_1v7_105 | 1 | 1e+05 | 65536 | -98.23 | 98.86 | 1.9999 | -0.0056 | 0.0012 | met |
-| ff_1v9_m40 | 1 | 1e+05 | 65536 | -107.26 | 107.86 | 1.9999 | -0.0065 | 0.0008 | met |
-| ff_1v9_105 | 1 | 1e+05 | 65536 | -102.72 | 102.72 | 1.9998 | -0.0111 | 0.0022 | met |
+| tt_1v8_27 | 1 | 1e+05 | 65536 | -103.3 | 103.77 | 1.9999 | -0.0052 | 0.0008 | met |
+| ss_1v7_m40 | 1 | 1e+05 | 65536 | -102.75 | 104.14 | 1.9999 | -0.0035 | 0.0005 | met |
+| ss_1v7_105 | 1 | 1e+05 | 65536 | -98.22 | 98.85 | 1.9999 | -0.0054 | 0.0012 | met |
+| ff_1v9_m40 | 1 | 1e+05 | 65536 | -107.29 | 107.89 | 1.9999 | -0.0063 | 0.0008 | met |
+| ff_1v9_105 | 1 | 1e+05 | 65536 | -102.71 | 102.71 | 1.9998 | -0.0109 | 0.0022 | met |
 
 ![Figure 5](sweeps/linearity.png)
 
@@ -212,5 +233,5 @@ Area is reported and not bound by the specification. The table gives the area an
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
-| capnull_bias | 2277 | 168 |
-| capnull_core | 13164 | 1433 |
+| capnull_bias | 2926 | 213 |
+| capnull_core | 13541 | 1457 |

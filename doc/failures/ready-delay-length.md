@@ -9,11 +9,12 @@ Fix: the source became 1/4 (about 1/32 of the unit), which gave 0.45 to 0.52 us 
 and ready errors of 0.11 to 0.24 mV. Over 30 samples at ss_1v7_m40 the fresh review of the modes
 then found the loop needing 0.20 to 0.49 us after the trip against a delay of 0.47 to 0.55 us,
 with 0.998 mV of error in one sample. The capacitor was raised to 10/8 (0.67 pF), so the delay
-ends about 1.5 times the slowest settling after the trip. ready_error_mismatch then reads 0.584
-mV at worst (vin 0.15 V) and 0.541 mV at vin 0.7 V in the sign-off run of the extracted core
-and bias.
+ends about 1.5 times the slowest settling after the trip. Over 30 samples at ss_1v7_m40 the
+ready error then read 0.584 mV at worst at vin 0.15 V and 0.541 mV at vin 0.7 V (extracted core
+and bias), and ready_error_mismatch reads 0.613 mV at vin 0.15 V in the sign-off run of the
+clean-clone CI.
 
 Runs: `signoff sim signoff/capnull.toml wake --corner tt_1v8_27,ss_1v7_m40,ff_1v9_105
---schematic --at vin=0.15,0.7 --at tdis=5e-8` (schematic), and
-`signoff sim signoff/capnull.toml wake --corner ss_1v7_m40 --at vin=0.7 --at tdis=5e-8
---samples 30` (extracted core and bias).
+--schematic --at vin=0.15,0.7 --at tdis=5e-8` (schematic), the reviewer's 30 samples at
+ss_1v7_m40 (schematic), `signoff run signoff/capnull.toml` before the wake bench had its
+breakpoints (extracted core and bias), and the clean-clone CI.
