@@ -59,10 +59,13 @@ stage 2 carries half its current, so the Rz gate is up, and releases below a thi
 
 The hold follows the interlock itself. While rzok is low a pfet pulls out1 to vdd, so M6 holds
 vout at vss against the load of stage 2. At the trip the hold lets go, and the loop settles
-while the delay of capnull_ready counts (a bias-unit fraction into a 0.4 pF MOS capacitor, no
+while the delay of capnull_ready counts (a bias-unit fraction into a 0.67 pF MOS capacitor, no
 counter). ready means that wake-up is complete, not that vout is settled at every later
 instant: an input step, a droop or the ADC's own kickback moves vout while ready stays high.
-ready falls with en at once, because en gates it directly.
+ready falls at once with en or with the interlock, because both gate it directly. The hold is
+shown down to 1.2 V of supply, the depth of the wake bench's brown-out. At ss_1v7_m40 and 1.0 V
+it cannot pull vout under 0.1 V, and at three crossings of the corner ranges it lags the
+release, as signoff/pending lists.
 
 The figure below shows a wake after a 50 ns disable at ss_1v7_105, the corner of the slowest
 wake-up in the sign-off run (0.530 us to vout within 1 mV). It comes from `make wakeup`
@@ -86,7 +89,7 @@ order.
 | capnull_stage1 | vdd vss inp inn pb nb out1 rzok | PMOS pair (4 x 40/0.15 a side), NMOS fold and cascodes, wide-swing PMOS cascode mirror, tail held off and out1 pulled up until rzok |
 | capnull_stage2 | vdd vss out1 pb vout | M6 (160/0.3) at gm/Id near 20, PMOS load of 58 bias units (290 uA) |
 | capnull_comp | vdd vss en out1 vout pb rzok | Cc = 1.0 pF MIM in series with a triode Mz of 31 fingers, gate from a replica of stage 2, and the Rz-ready interlock, reset while en is low |
-| capnull_ready | vdd vss en pb rzok ready | Wake-up delay from the trip (about 1/32 of a bias unit into a 0.4 pF MOS capacitor) and the ready output, gated by en |
+| capnull_ready | vdd vss en pb rzok ready | Wake-up delay from the trip (about 1/32 of a bias unit into a 0.67 pF MOS capacitor) and the ready output, gated by en and rzok |
 | capnull_divider | vout fb vss | Rf = Rg = 50 kOhm, four 12.5 kOhm units each, 0.2 pF lead capacitor across Rf |
 | capnull_core | vdd vss en inp inn pb nb vout rzok | Stage 1, stage 2 and the compensation, drawn as one cell |
 | capnull | vdd vss en vin vout ready | The channel |
