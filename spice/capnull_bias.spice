@@ -62,9 +62,9 @@ xm12  pcas kick vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1 ad=0.1218 as
 * pb down against the hold with 65 to 76 uA, so its pull-up is switched off
 * and kick is held low as well.
 xenp  enb  en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ en inverter
-xenn  enb  en   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xenn  enb  en   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ least size, drives three gates
 xpboff pb  en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ lifts 16 pF of pb in 20 ns
-xnboff nb  enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnboff nb  enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ empties 1.3 pF of nb in a few ns
 xm6en m6s  enb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ start-up pull-up off while disabled
 xkickoff kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ start-up pull-downs off while disabled
 

@@ -13,7 +13,7 @@
 xrzp   rzokb rzok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ rzok inverter
 xrzn   rzokb rzok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ least size
 xsrc   delay pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ about 1/32 of the 16/2 unit
 xclear delay rzokb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
@@ -26,7 +26,7 @@ xcap   vdd delay vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1
 xenp   enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ en inverter
 xenn   enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ least size
 xenclr delay enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ empties 0.67 pF in about 2 ns
 
@@ -39,26 +39,26 @@ xenclr delay enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 xd1p   early delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ limits crossover current
 xd1n   early delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
-+      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ long as its pfet
 xd2p   late  early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ least size, twice the nfet
 xd2n   late  early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ least size
 xnap   readyb late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ nand of late, en and rzok
 xnbp   readyb en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ as xnap
 xncp   readyb rzok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ as xnap
 xnan   readyb late stack1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1
 +      ad=0.3654 as=0.3654 pd=3.1 ps=3.1                $ three in series
 xnbn   stack1 en   stack2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1
-+      ad=0.3654 as=0.3654 pd=3.1 ps=3.1
++      ad=0.3654 as=0.3654 pd=3.1 ps=3.1                $ as xnan
 xncn   stack2 rzok vss    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1
-+      ad=0.3654 as=0.3654 pd=3.1 ps=3.1
++      ad=0.3654 as=0.3654 pd=3.1 ps=3.1                $ as xnan
 xop    ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ edges of about 1 ns into 50 fF
 xon    ready readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
++      ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ half the pfet, edges matched
 
 .ends capnull_ready
