@@ -236,8 +236,7 @@ module (PYTHON_EXE names that Python), Magic and Netgen, Python 3 with NumPy and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending. .ci/run installs pytest, NumPy and Matplotlib, checks the tools and runs
 `make test`. On 2026-12-25 it took 12 min 35 s and, on the final commit, 13 min 24 s on a clean
-clone with an empty HOME, on 8
-cores. signoff/capnull_core.toml ended SIGNOFF PASS, and signoff/capnull.toml ended SIGNOFF
+clone with an empty HOME, on 8 cores. signoff/capnull_core.toml ended SIGNOFF PASS, and signoff/capnull.toml ended SIGNOFF
 OPEN, its one failing row (interlock_rz) standing in signoff/pending.
 
 ## 8 Use
