@@ -118,20 +118,20 @@ set trip2 = $&mark
 meas tran held_first max v(vout) from=$tfirst to=$trip1
 meas tran held_dip max v(vout) from=$settled to=$trip2
 
-* The last wake counts only if the disable reset the interlock
+* Every disable must reset the interlock. One that leaves it tripped fails
+* the run, since the hold would then have no released state to read.
 meas tran rzok_on find v(xdut.rzok) at=$ton
 meas tran vdd_on find v(vdd) at=$ton
-if rzok_on < 0.5*vdd_on
-  meas tran t_trip when tripped=0 rise=last from=$ton
-  let trip_us = (t_trip - t_en)*1e6
-  print trip_us
-  let mark = t_trip
-  set trip = $&mark
-  meas tran held_last max v(vout) from=$ton to=$trip
-else
+if rzok_on > 0.5*vdd_on
   echo "wake: the interlock was still tripped when en rose"
-  let held_last = 0
+  quit 1
 end
+meas tran t_trip when tripped=0 rise=last from=$ton
+let trip_us = (t_trip - t_en)*1e6
+print trip_us
+let mark = t_trip
+set trip = $&mark
+meas tran held_last max v(vout) from=$ton to=$trip
 let vout_held_mv = max(max(held_first, held_dip), held_last)*1000
 print vout_held_mv
 

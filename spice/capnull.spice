@@ -4,8 +4,9 @@
 
 .subckt capnull vdd vss en vin vout ready
 
-xbias  vdd vss en pb nb                      capnull_bias
-xcore  vdd vss en vin fb pb nb vout rzok     capnull_core
+xenable vdd vss en ien                      capnull_enable
+xbias  vdd vss ien pb nb                     capnull_bias
+xcore  vdd vss ien vin fb pb nb vout rzok    capnull_core
 xready vdd vss en pb rzok ready              capnull_ready
 xdiv   vout fb vss                           capnull_divider
 
@@ -16,6 +17,7 @@ cw_nb   nb   vss 15f
 cw_fb   fb   vss 10f                                             $ divider tap to inn
 cw_vin  vin  vss 10f
 cw_en   en   vss 10f
+cw_ien  ien  vss 5f
 cw_rzok rzok vss 5f
 
 .ends capnull

@@ -9,31 +9,36 @@
 * The unit current sets every bias in the channel, so its devices are large
 * (12.5 um2 nfets, 32 um2 pfets) and K = 8 puts about 0.1 V across Rs. With
 * 2 um2 devices and K = 4 the unit spread by 9% over mismatch.
+*
+* The loop itself runs at two units, each device two fingers of the unit.
+* pb carries 16 pF of gates, and the start-up kick leaves it about 0.1 V
+* low. At one unit it recovered with a time constant near 0.3 us, and the
+* output followed it by 1 to 2 mV in mismatch samples long after the wake.
 
 * nb diode
-xm1   nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ the W=5 L=2.5 unit itself
+xm1   nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=2.5 nf=2 ad=2.9    as=2.9    pd=21.16  ps=21.16  $ two fingers of the W=5 L=2.5 unit
 
 * K = 8 side
-xm2a  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
-xm2b  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
-xm2c  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
-xm2d  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
-xm2e  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
-xm2f  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
-xm2g  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
-xm2h  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=5    l=2.5 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ unit copy, K = 8
-xrs   src  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=37.5                                          $ 5 uA at tt
+xm2a  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=10   l=2.5 nf=2 ad=2.9    as=2.9    pd=21.16  ps=21.16  $ as M1, K = 8
+xm2b  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=10   l=2.5 nf=2 ad=2.9    as=2.9    pd=21.16  ps=21.16  $ as M1, K = 8
+xm2c  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=10   l=2.5 nf=2 ad=2.9    as=2.9    pd=21.16  ps=21.16  $ as M1, K = 8
+xm2d  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=10   l=2.5 nf=2 ad=2.9    as=2.9    pd=21.16  ps=21.16  $ as M1, K = 8
+xm2e  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=10   l=2.5 nf=2 ad=2.9    as=2.9    pd=21.16  ps=21.16  $ as M1, K = 8
+xm2f  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=10   l=2.5 nf=2 ad=2.9    as=2.9    pd=21.16  ps=21.16  $ as M1, K = 8
+xm2g  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=10   l=2.5 nf=2 ad=2.9    as=2.9    pd=21.16  ps=21.16  $ as M1, K = 8
+xm2h  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=10   l=2.5 nf=2 ad=2.9    as=2.9    pd=21.16  ps=21.16  $ as M1, K = 8
+xrs   src  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=18.75                                          $ two units of 5 uA at tt
 
 * cascodes on the K side
-xm2ca pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two units of M2 each
-xm2cb pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two units of M2 each
-xm2cc pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two units of M2 each
-xm2cd pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two units of M2 each
+xm2ca pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.5 nf=2 ad=2.32   as=2.32   pd=17.16  ps=17.16  $ two fingers of M2 each
+xm2cb pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.5 nf=2 ad=2.32   as=2.32   pd=17.16  ps=17.16  $ two fingers of M2 each
+xm2cc pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.5 nf=2 ad=2.32   as=2.32   pd=17.16  ps=17.16  $ two fingers of M2 each
+xm2cd pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.5 nf=2 ad=2.32   as=2.32   pd=17.16  ps=17.16  $ two fingers of M2 each
 
 * PMOS mirror
-xm4   pb   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=2   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ the W=16 L=2 unit itself
-xm3   m3d  pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=2   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matches M4
-xm3c  nb   pcas m3d  vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5 nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ holds M3 near 0.35 V of Vsd
+xm4   pb   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=32   l=2   nf=2 ad=9.28   as=9.28   pd=65.16  ps=65.16  $ two fingers of the W=16 L=2 unit
+xm3   m3d  pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=32   l=2   nf=2 ad=9.28   as=9.28   pd=65.16  ps=65.16  $ matches M4
+xm3c  nb   pcas m3d  vdd  sky130_fd_pr__pfet_01v8 w=32   l=0.5 nf=2 ad=9.28   as=9.28   pd=65.16  ps=65.16   $ holds M3 near 0.35 V of Vsd
 
 *------------------------------------------------------------------------------
 * Cascode bias

@@ -14,12 +14,11 @@ xrzp   rzokb rzok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ rzok inverter
 xrzn   rzokb rzok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ least size
-xsrc   delay pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ about 1/32 of the 16/2 unit
+xsrc   delay pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1
++      ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ 1/16 of the 16/2 unit, wide enough to track it
 xclear delay rzokb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ holds the delay at zero until the trip
-xcap   vdd delay vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1
-+      ad=2.9 as=2.9 pd=25.58 ps=25.58                  $ 0.67 pF gate, inverted below the threshold
+xcap   delay vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11        $ 0.25 pF
 
 * An en pulse of a few ns collapses the bias before the interlock's 1 pF
 * node can reset, so en clears the delay itself, in about 2 ns.

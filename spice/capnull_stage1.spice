@@ -73,12 +73,30 @@ xcaspb mirror biasp loadb vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4
 *------------------------------------------------------------------------------
 xbiasnsrc biasn pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 +     ad=2.32  as=2.32  pd=16.58 ps=16.58          $ half a pb unit
-xbiasndio biasn biasn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.75
+xbiasndio biasn biasn biasnfoot vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.75
 +     ad=0.145 as=0.145 pd=1.58  ps=1.58           $ moderate inversion tracks the cascode
 xbiaspsnk biasp nb vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=2.5
 +     ad=0.3625 as=0.3625 pd=3.08 ps=3.08          $ quarter nb unit
-xbiaspdio biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5.5
+xbiaspdio biasp biasp biasphead vdd sky130_fd_pr__pfet_01v8 w=1 l=5.5
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ loads saturated cold, sink saturated hot
+
+* Cascode bias park
+* While rzok is low, biasp sits at vss and biasn at vdd, where every cascode
+* conducts, and their diodes are switched out, so the park draws no current.
+* Left to their diodes, both lines would start the next wake from the side
+* where the cascodes are off, and the released loop would slew into the rail.
+xrzokp    rzokb rzok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
++     ad=0.2436 as=0.2436 pd=2.26 ps=2.26          $ rzok inverter, long to leak little
+xrzokn    rzokb rzok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++     ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ as its pfet
+xbiasppark biasp rzokb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
++     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ empties 0.3 pF of biasp in about 10 ns
+xbiasnpark biasn rzok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
++     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ lifts biasn in about 10 ns
+xbiaspsw  biasphead rzokb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++     ad=0.58  as=0.58  pd=4.58  ps=4.58           $ under 2 mV at 1.25 uA
+xbiasnsw  biasnfoot rzok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ under 5 mV at 2.5 uA
 
 *------------------------------------------------------------------------------
 * Start-up interlock
