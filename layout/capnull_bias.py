@@ -13,12 +13,12 @@ from devices import *
 
 DEVICES = {
     # beta multiplier
-    "m1":      dict(kind="nfet", w=5.0,  l=2.50, nf=1),
-    "m2half":  dict(kind="nfet", w=20.0, l=2.50, nf=4),     # four of the eight M2 units
-    "m2c":     dict(kind="nfet", w=16.0, l=0.50, nf=4),     # M2ca to M2cd
-    "m4":      dict(kind="pfet", w=16.0, l=2.00, nf=1),
-    "m3":      dict(kind="pfet", w=16.0, l=2.00, nf=1),
-    "m3c":     dict(kind="pfet", w=16.0, l=0.50, nf=1),
+    "m1":      dict(kind="nfet", w=10.0, l=2.50, nf=2),
+    "m2half":  dict(kind="nfet", w=40.0, l=2.50, nf=8),     # four of the eight M2 devices
+    "m2c":     dict(kind="nfet", w=32.0, l=0.50, nf=8),     # M2ca to M2cd
+    "m4":      dict(kind="pfet", w=32.0, l=2.00, nf=2),
+    "m3":      dict(kind="pfet", w=32.0, l=2.00, nf=2),
+    "m3c":     dict(kind="pfet", w=32.0, l=0.50, nf=2),
     # cascode bias
     "m8":      dict(kind="pfet", w=16.0, l=2.00, nf=1),
     "m9":      dict(kind="nfet", w=0.6,  l=2.00, nf=1),
@@ -38,11 +38,11 @@ DEVICES = {
     "kickoff": dict(kind="nfet", w=0.42, l=0.15, nf=1),
 }
 
-# End dummies of the beta multiplier, one M1 unit each
-DEVICES["dummy"] = dict(DEVICES["m1"])
+# End dummies of the beta multiplier, one finger of M1 each
+DEVICES["dummy"] = dict(DEVICES["m1"], w=DEVICES["m1"]["w"] / DEVICES["m1"]["nf"], nf=1)
 
 RESISTORS = {
-    "rs": dict(w=0.69, l=37.5),
+    "rs": dict(w=0.69, l=18.75),
 }
 
 Mos.sizes = DEVICES
@@ -64,11 +64,11 @@ PMOS_OFFSET = -3.50           # pmos row off the centre, keeps its posts clear o
 
 TRACKS = ["nb", "pb", "ncas", "pcas", "kick", "enb", "en"]
 
-NMOS = [("dummy_left", "dummy", None), ("m2left", "m2half", "DSDSD"), ("m1", "m1", None),
-        ("m2right", "m2half", "DSDSD"), ("dummy_right", "dummy", None), ("m2c", "m2c", "DSDSD"),
+NMOS = [("dummy_left", "dummy", None), ("m2left", "m2half", "DSDSDSDSD"), ("m1", "m1", None),
+        ("m2right", "m2half", "DSDSDSDSD"), ("dummy_right", "dummy", None), ("m2c", "m2c", "DSDSDSDSD"),
         ("m10", "m10", None), ("m5", "m5", None), ("m9", "m9", None), ("m7", "m7", None),
         ("m12", "m12", None), ("kickoff", "kickoff", None), ("nboff", "nboff", None), ("enn", "enn", None)]
-PMOS = [("m8", "m8", "DS"), ("mirror", {"A": "m4", "B": "m3"}, "ASB"), ("m3c", "m3c", None),
+PMOS = [("m8", "m8", "DS"), ("mirror", {"A": "m4", "B": "m3"}, "ASBSA"), ("m3c", "m3c", None),
         ("m11", "m11", None), ("m6", "m6", "DS"), ("m6en", "m6en", "DS"), ("pboff", "pboff", "DS"),
         ("enp", "enp", None)]
 
@@ -158,7 +158,8 @@ def draw_bias(canvas, x0, y0):
 
     # M8 beside the M4 diode and M3
     m8, mirror, m3c = p["m8"], p["mirror"], p["m3c"]
-    tie_gate(canvas, mirror, mirror.strips_of("A")[0])
+    for strip in mirror.strips_of("A"):
+        tie_gate(canvas, mirror, strip)
     canvas.rect("m1", m8.gate.left, m8.gate.bottom, mirror.gate.right, m8.gate.top)
     channel.gate_post(m8, "pb", gap(m8))
     channel.strip_post(m8, m8.strips_of("D")[0], "ncas")

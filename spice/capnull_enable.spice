@@ -13,8 +13,8 @@
 * en inverter
 xinp  enb  en   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 +     ad=0.4872 as=0.4872 pd=3.94 ps=3.94                  $ fast, drives the timing switch
-xinn  enb  en   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-+     ad=0.2436 as=0.2436 pd=2.26 ps=2.26                  $ as its pfet
+xinn  enb  en   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5
++     ad=0.2436 as=0.2436 pd=2.26 ps=2.26                  $ long, off and leaking while disabled
 
 *------------------------------------------------------------------------------
 * Timing node

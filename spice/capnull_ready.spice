@@ -7,9 +7,10 @@
 *------------------------------------------------------------------------------
 * Delay
 *------------------------------------------------------------------------------
-* A bias-unit fraction charges a MOS capacitor from the interlock's trip, so
-* the delay follows the channel's own currents. It ends about 1.5 times the
-* slowest settling after the trip, over mismatch at ss_1v7_m40.
+* A bias-unit fraction charges a MIM capacitor from the interlock's trip,
+* which is also the output hold's release, so the delay follows the channel's
+* own currents as its settling does. It ends about 0.13 us after the slowest
+* settling over mismatch at ss_1v7_m40.
 xrzp   rzokb rzok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ rzok inverter
 xrzn   rzokb rzok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
@@ -18,16 +19,15 @@ xsrc   delay pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ 1/16 of the 16/2 unit, wide enough to track it
 xclear delay rzokb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ holds the delay at zero until the trip
-xcap   delay vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11        $ 0.25 pF
+xcap   delay vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11          $ 0.25 pF, flat over supply and temperature
 
-* An en pulse of a few ns collapses the bias before the interlock's 1 pF
-* node can reset, so en clears the delay itself, in about 2 ns.
+* ready falls with the pin's en at once, and the delay is cleared with it.
 xenp   enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ en inverter
 xenn   enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ least size
 xenclr delay enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ empties 0.67 pF in about 2 ns
++      ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ empties 0.25 pF in about 1 ns
 
 *------------------------------------------------------------------------------
 * Output

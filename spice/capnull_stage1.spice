@@ -93,10 +93,10 @@ xbiasppark biasp rzokb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ empties 0.3 pF of biasp in about 10 ns
 xbiasnpark biasn rzok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ lifts biasn in about 10 ns
-xbiaspsw  biasphead rzokb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+     ad=0.58  as=0.58  pd=4.58  ps=4.58           $ under 2 mV at 1.25 uA
-xbiasnsw  biasnfoot rzok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ under 5 mV at 2.5 uA
+xbiaspsw  biasphead rzokb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
++     ad=0.58  as=0.58  pd=4.58  ps=4.58           $ under 5 mV at 1.25 uA, long to leak little hot
+xbiasnsw  biasnfoot rzok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
++     ad=0.29  as=0.29  pd=2.58  ps=2.58           $ under 10 mV at 2.5 uA, as its pfet
 
 *------------------------------------------------------------------------------
 * Start-up interlock
