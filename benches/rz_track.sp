@@ -38,8 +38,11 @@ xbias   vdd   0    vdd pb nb capnull_bias
 *------------------------------------------------------------------------------
 * The servo sets out1 so that stage A sinks exactly its own load current with
 * its output held at vout. Its 1 F hold keeps the loop out of the AC analysis.
+* Its output is bounded to the supply by a tanh, since a plain 1e8
+* transresistance let the operating point at the trip land on a false root
+* with out1 above 1 kV.
 
-hservo  sense 0     vholda 1e8
+bservo  sense 0     v = {vdd}*tanh(1e8*i(vholda)/{vdd})
 rservo  sense bias1 1g
 cservo  bias1 0     1
 
@@ -78,7 +81,9 @@ set acgood = 0
 set tripgood = 0
 if trip = 1
   let tstop = 20u + tramp
-  tran 100n $&tstop 0 100n
+  * The trip is read within one step. A 100 ns step, 1.7 mV of this ramp, read
+  * it up to 1.4 mV early, and a 10 ns step lands within 0.1 mV of a 3 ns one.
+  tran 10n $&tstop 0 10n
   let trip_level = v(rzok) - 0.5*v(vdd)
   let t_low = 0
   let t_trip = 0
@@ -108,8 +113,15 @@ let iresid   = abs(i(vholda))
 let ireplica = i(vsensec)
 let vgate    = v(xcomp.rzgate)
 let vsource  = v(vdd) - vgate
+let vdd_op   = v(vdd)
+let rzok_op  = v(rzok)
 echo "operating point: vgs6 $&vgs6 V, stage $&istage A, servo residual $&iresid A"
 echo "operating point: replica $&ireplica A, rz gate $&vgate V, replica source vsd $&vsource V"
+print vdd_op rzok_op
+if rzok_op < 0.5*vdd_op
+  echo "rz_track: interlock not tripped at the operating point"
+  quit 1
+end
 if istage > 50e-6
   if iresid < 1e-3*istage
     if vgs6 > 0.3
