@@ -16,22 +16,31 @@ PYTHON  ?= python3
 #------------------------------------------------------------------------------
 # Benches, one corner
 #------------------------------------------------------------------------------
-# The core and the bias are drawn, so the benches simulate their extracted
-# netlists, and every figure is tagged so. The model bench's figures are the
-# model's, but for the transistors' own follower UGF. A bench whose row is
-# missed still prints its figures, and make returns non-zero.
+# Each figure is tagged extracted only where every capnull block of its bench
+# is drawn, and schematic otherwise, as signoff's closing line and the run
+# folder it names say. An unread line prints the bench untagged and fails. The
+# model bench's figures are the model's, but for the transistors' own follower
+# UGF. A bench whose row is missed still prints its figures, and make returns
+# non-zero. OUT gives each bench its own run folder under it. The source is
+# known only at run time, so it is spliced into the quoted sed program.
 
 tag = sed -E -e '/^Not a sign-off/d' -e '/^row /d' \
         -e 's/: /:\n    /' -e 's/, /  ($(1))\n    /g' -e 's/=/ = /g' -e '/ = /s/$$/  ($(1))/'
 model_tag = $(call tag,model) | sed -E '/ugf_transistors/s/\(model\)$$/(extracted)/'
+out       = $(if $(OUT),--out $(OUT)/$(1))
 
 bench: layout
 	@status=0; \
 	for bench in $(BENCH); do \
 	  if [ $$bench = model ]; then \
-	    signoff sim $(CONFIG) model --corner $(CORNER) | $(model_tag) || status=1; \
+	    signoff sim $(CONFIG) model --corner $(CORNER) $(call out,model) | $(model_tag) || status=1; \
 	  else \
-	    signoff sim $(CONFIG) $$bench --corner $(CORNER) | $(call tag,extracted) || status=1; \
+	    output=$$(signoff sim $(CONFIG) $$bench --corner $(CORNER) $(call out,$$bench)) || status=1; \
+	    if source=$$(printf '%s\n' "$$output" | $(PYTHON) benches/netlist_source.py $$bench); then \
+	      printf '%s\n' "$$output" | $(call tag,'"$$source"'); \
+	    else \
+	      printf '%s\n' "$$output"; status=1; \
+	    fi; \
 	  fi; \
 	done; \
 	exit $$status
