@@ -34,6 +34,12 @@ DEVICES = {
     "clamp":     dict(kind="pfet", w=2.0,   l=0.50, nf=1),
     "refswitch": dict(kind="nfet", w=4.0,   l=0.50, nf=1),
     "hold":      dict(kind="pfet", w=8.0,   l=0.50, nf=2),     # one drain strip on out1
+    "rzokp":     dict(kind="pfet", w=0.84,  l=0.50, nf=1),
+    "rzokn":     dict(kind="nfet", w=0.42,  l=0.50, nf=1),
+    "biasppark": dict(kind="nfet", w=1.0,   l=0.50, nf=1),
+    "biasnpark": dict(kind="pfet", w=1.0,   l=0.50, nf=1),
+    "biaspsw":   dict(kind="pfet", w=2.0,   l=0.50, nf=1),
+    "biasnsw":   dict(kind="nfet", w=1.0,   l=0.50, nf=1),
     # stage 2
     "m6":        dict(kind="nfet", w=160.0, l=0.30, nf=16),
     "m7":        dict(kind="pfet", w=928.0, l=2.00, nf=58),
@@ -87,7 +93,7 @@ assert CAP_GAP + VOUT_X - POST / 2 >= CAPM_M3_OTHER
 # Tracks from the bottom, metal2 and metal4 alternating. The pair's nets take
 # metal4, because the pair's metal2 buses run beside the channel's left end.
 TRACKS = ["nb", "folda", "biasn", "foldb", "foot", "out1", "rzok", "plate", "vout", "inp",
-          "rzgate", "tail", "mirror", "rdyb", "biasp", "tailgate", "pb", "en"]
+          "rzgate", "tail", "mirror", "rdyb", "biasp", "tailgate", "pb", "en", "rzokb"]
 
 
 def sink_pattern():
@@ -183,13 +189,15 @@ def draw_pair(canvas, channel, x0, middle):
 #------------------------------------------------------------------------------
 
 STAGE1_NMOS = [("sinks", {"A": "sinka", "B": "sinkb"}, sink_pattern()), ("casna", "casna", None),
-               ("casnb", "casnb", None), ("biasndio", "biasndio", None), ("biaspsnk", "biaspsnk", None)]
+               ("casnb", "casnb", None), ("biasndio", "biasndio", "DS"), ("biasnsw", "biasnsw", "DS"),
+               ("biaspsnk", "biaspsnk", None), ("rzokn", "rzokn", None), ("biasppark", "biasppark", None)]
 STAGE1_NMOS_REF_SHIFT = 2.0    # keeps the reference posts clear of the pmos posts above
 STAGE1_NMOS_REF = [("refsink", "refsink", None), ("refswitch", "refswitch", None)]
 STAGE1_PMOS = [("tailref", {"T": "tail", "R": "ref"}, mirror_pattern()), ("m1r", "m1r", None),
                ("clamp", "clamp", None), ("loads", {"A": "loada", "B": "loadb"}, load_pattern()),
                ("caspa", "caspa", None), ("caspb", "caspb", None), ("biasnsrc", "biasnsrc", None),
-               ("biaspdio", "biaspdio", None)]
+               ("biaspdio", "biaspdio", "DS"), ("biaspsw", "biaspsw", "DS"), ("rzokp", "rzokp", None),
+               ("biasnpark", "biasnpark", None)]
 
 
 def draw_stage1(canvas, channel, x0, y0):
@@ -215,10 +223,10 @@ def draw_stage1(canvas, channel, x0, y0):
     pmos_box = db.DBox(rows_left + NWELL_MARGIN, pmos_ring_bottom, right + TAP, pmos_top + TAP)
     pmos_ring = tap_ring(canvas, "ntap", pmos_box)
     canvas.box("nwell", grow(pmos_box, NWELL_MARGIN))
-    for name in ("sinks", "refsink", "biasndio", "biaspsnk"):
+    for name in ("sinks", "refsink", "biasnsw", "biaspsnk", "rzokn", "biasppark"):
         for strip in n[name].strips_of("S"):
             drop(canvas, strip, nmos_ring["bottom"].top)
-    for name in ("tailref", "clamp", "loads", "biasnsrc", "biaspdio"):
+    for name in ("tailref", "clamp", "loads", "biasnsrc", "biaspsw", "rzokp", "biasnpark"):
         for strip in p[name].strips_of("S"):
             drop(canvas, strip, pmos_ring["top"].bottom)
     ports["vss"] = ("m1", nmos_ring["bottom"].center())
@@ -256,11 +264,21 @@ def draw_stage1(canvas, channel, x0, y0):
     channel.gate_post(refswitch, "rzok", gap(refswitch))
     channel.strip_post(refswitch, refswitch.strips_of("D")[0], "tailgate")
 
-    # cascode bias sinks
-    tie_gate(canvas, n["biasndio"], n["biasndio"].strips[1])
-    channel.gate_post(n["biasndio"], "biasn", gap(n["biasndio"]))
+    # cascode bias sinks, the biasn diode through its switch
+    biasndio, biasnsw = n["biasndio"], n["biasnsw"]
+    tie_gate(canvas, biasndio, biasndio.strips_of("D")[0])
+    channel.gate_post(biasndio, "biasn", gap(biasndio))
+    link(canvas, biasndio.strips_of("S")[0], biasnsw.strips_of("D")[0],
+         biasnsw.diff.bottom + 0.07, biasnsw.diff.top - 0.07)
+    channel.gate_post(biasnsw, "rzok", gap(biasnsw))
     channel.gate_post(n["biaspsnk"], "nb", gap(n["biaspsnk"]))
     channel.strip_post(n["biaspsnk"], n["biaspsnk"].strips[1], "biasp")
+
+    # cascode bias park, nmos side
+    channel.gate_post(n["rzokn"], "rzok", gap(n["rzokn"]))
+    channel.strip_post(n["rzokn"], n["rzokn"].strips_of("D")[0], "rzokb")
+    channel.gate_post(n["biasppark"], "rzokb", gap(n["biasppark"]))
+    channel.strip_post(n["biasppark"], n["biasppark"].strips_of("D")[0], "biasp")
 
     # tail and reference
     tailref, m1r = p["tailref"], p["m1r"]
@@ -287,8 +305,18 @@ def draw_stage1(canvas, channel, x0, y0):
     # cascode bias sources
     channel.gate_post(p["biasnsrc"], "pb", gap(p["biasnsrc"]))
     channel.strip_post(p["biasnsrc"], p["biasnsrc"].strips[1], "biasn")
-    tie_gate(canvas, p["biaspdio"], p["biaspdio"].strips[1])
-    channel.gate_post(p["biaspdio"], "biasp", gap(p["biaspdio"]))
+    biaspdio, biaspsw = p["biaspdio"], p["biaspsw"]
+    tie_gate(canvas, biaspdio, biaspdio.strips_of("D")[0])
+    channel.gate_post(biaspdio, "biasp", gap(biaspdio))
+    link(canvas, biaspdio.strips_of("S")[0], biaspsw.strips_of("D")[0],
+         biaspsw.diff.bottom + 0.07, biaspsw.diff.top - 0.07)
+    channel.gate_post(biaspsw, "rzokb", gap(biaspsw))
+
+    # cascode bias park, pmos side
+    channel.gate_post(p["rzokp"], "rzok", gap(p["rzokp"]))
+    channel.strip_post(p["rzokp"], p["rzokp"].strips_of("D")[0], "rzokb")
+    channel.gate_post(p["biasnpark"], "rzok", gap(p["biasnpark"]))
+    channel.strip_post(p["biasnpark"], p["biasnpark"].strips_of("D")[0], "biasn")
 
     bounds = db.DBox(x0, min(y0, pair_sides["bottom"].bottom - NWELL_MARGIN),
                      right + TAP + NWELL_MARGIN, max(pmos_box.top + NWELL_MARGIN, pair_sides["top"].top + NWELL_MARGIN))
