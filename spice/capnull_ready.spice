@@ -36,12 +36,18 @@ xenclr delay enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 * The first inverter is long, since delay crosses its threshold slowly. en
 * and rzok gate the output directly, so ready falls with either at once, and
 * the delay node that rides up with a fast supply ramp cannot raise it.
+*
+* xd2p and xop are off with the full supply across them while disabled. At
+* 0.15 um the pfet leaks about 90 nA per um at ff_1v9_105, and at 0.25 um
+* under 0.02 nA per um for 60% of the drive, so both are 0.25 um long. xop is
+* widened to keep its drive. xd2p keeps its width, because early falls slowly
+* through xd1n and more gate load on it delays ready.
 xd1p   early delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ limits crossover current
 xd1n   early delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ long as its pfet
-xd2p   late  early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ least size, twice the nfet
+xd2p   late  early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ long for leakage, width kept
 xd2n   late  early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ least size
 xnap   readyb late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
@@ -56,9 +62,9 @@ xnbn   stack1 en   stack2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1
 +      ad=0.3654 as=0.3654 pd=3.1 ps=3.1                $ as xnan
 xncn   stack2 rzok vss    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1
 +      ad=0.3654 as=0.3654 pd=3.1 ps=3.1                $ as xnan
-xop    ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ edges of about 1 ns into 50 fF
+xop    ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 nf=1
++      ad=0.986 as=0.986 pd=7.38 ps=7.38                $ 1 ns edges into 50 fF, long for leakage
 xon    ready readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ half the pfet, edges matched
++      ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ matches the drive of xop
 
 .ends capnull_ready
