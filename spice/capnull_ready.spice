@@ -9,8 +9,9 @@
 *------------------------------------------------------------------------------
 * A bias-unit fraction charges a MIM capacitor from the interlock's trip,
 * which is also the output hold's release, so the delay follows the channel's
-* own currents as its settling does. It ends about 0.13 us after the slowest
-* settling over mismatch at ss_1v7_m40.
+* own currents as its settling does. It is sized so that 30 mismatch samples
+* at ss_1v7_m40 are within 0.5 mV of final when ready rises, and ready still
+* comes within 0.9 us of en at ss_1v7_105.
 xrzp   rzokb rzok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ rzok inverter
 xrzn   rzokb rzok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
@@ -19,7 +20,7 @@ xsrc   delay pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ 1/16 of the 16/2 unit, wide enough to track it
 xclear delay rzokb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ holds the delay at zero until the trip
-xcap   delay vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11          $ 0.25 pF, flat over supply and temperature
+xcap   delay vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5      $ 0.23 pF, flat over supply and temperature
 
 * ready falls with the pin's en at once, and the delay is cleared with it.
 xenp   enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1

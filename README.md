@@ -11,21 +11,23 @@ second stage, so Rz follows 1/gm6 over process and temperature.
 
 ## 1 Block Diagram
 
-The channel holds its own constant-gm bias, the amplifier core, the wake-up delay and the
-feedback divider.
+The channel holds its own constant-gm bias, the amplifier core, the enable's minimum disable
+time, the wake-up delay and the feedback divider.
 
 ```
-            capnull_bias                                en
-            (beta multiplier, res_high_po Rs,      <---------------------------+
-             start-up, enable)                                                 |
-                 | pb, nb                                                      |
-                 v                                                             |
+                 capnull_enable (minimum disable time)  ien           en
+                 <-------------------------------------------------------+
+            capnull_bias                                                  |
+            (beta multiplier, res_high_po Rs,                             |
+             start-up, enable)                                            |
+                 | pb, nb                                                 |
+                 v                                                        |
  vin --> inp +------------------------- capnull_core --------------------------+
              | capnull_stage1          capnull_comp           capnull_stage2   |
              | PMOS pair, folded  out1  Cc + triode Rz,  out1  NMOS common      |
      +-> inn | into NMOS cascodes ----> gate from a      ----> source, PMOS     |--+--> vout
      |       | PMOS cascode mirror,     stage-2 replica,        load            |  |    ADC switch
-     |       | output hold              Rz-ready interlock                     |  |    and 2 pF
+     |       | output hold, bias park   Rz-ready interlock                     |  |    and 2 pF
      |       +----------------------------------+------------------------------+  |
      |                                          | rzok                            |
      |                                capnull_ready (delay, en gate) --> ready    |
@@ -41,7 +43,7 @@ table below.
 |---|---|---|
 | vdd | supply | 1.7 to 1.9 V |
 | vss | supply | Ground |
-| en | input, 1.8 V CMOS | High runs the channel. Low turns the bias, both stages and the start-up branch off and holds vout low |
+| en | input, 1.8 V CMOS | High runs the channel. Low turns the bias, both stages and the start-up branch off and holds vout low. Every disable lasts at least 10 to 30 ns inside the channel |
 | vin | input | Divided rail, 0.15 to 0.70 V, from a source of about 10 kOhm |
 | vout | output | 2 vin into the ADC's track switch and 2 pF, 0.3 to 1.4 V |
 | ready | output, 1.8 V CMOS | High once wake-up is complete, for a load of up to 50 fF |
@@ -58,21 +60,35 @@ stage 2 carries half its current, so the Rz gate is up, and releases below a thi
 | Brown-out | high, vdd below the release | stage 1 off | released, low | held low, at most 0.1 V | low |
 
 The hold follows the interlock itself. While rzok is low a pfet pulls out1 to vdd, so M6 holds
-vout at vss against the load of stage 2. At the trip the hold lets go, and the loop settles
-while the delay of capnull_ready counts (a bias-unit fraction into a 0.67 pF MOS capacitor, no
-counter). ready means that wake-up is complete, not that vout is settled at every later
-instant: an input step, a droop or the ADC's own kickback moves vout while ready stays high.
-ready falls at once with en or with the interlock, because both gate it directly. The hold is
-shown down to 1.2 V of supply, the depth of the wake bench's brown-out. At ss_1v7_m40 and 1.0 V
-it cannot pull vout under 0.1 V, and at three crossings of the corner ranges it lags the
-release, as signoff/pending lists.
+vout at vss against the load of stage 2, and stage 1's cascode biases are parked where the
+cascodes conduct (biasp at vss, biasn at vdd, their diodes switched out). At the trip the hold
+and the park let go together. The cascode biases then approach their levels from the side where
+the mirror already works, so the loop settles to 2 vin without passing it, while the delay of
+capnull_ready counts (a sixteenth of a bias unit into a 0.23 pF MIM capacitor, no counter).
+ready means that wake-up is complete, not that vout is settled at every later instant: an input
+step, a droop or the ADC's own kickback moves vout while ready stays high. ready falls at once
+with en or with the interlock, because both gate it directly.
 
-The figure below shows a wake after a 50 ns disable at ss_1v7_105, the corner of the slowest
-wake-up in the sign-off run (0.530 us to vout within 1 mV). It comes from `make wakeup`
-(one run of the wake bench with the core and bias extracted and the divider and capnull_ready
-as schematics). The interlock trips 0.28 us after en rises, vout leaves the held level as out1
-comes down from vdd, and ready rises 1.35 us after en. At ss_1v7_m40 the same run puts ready
-1.06 to 1.10 us after en, and at ff_1v9_m40 0.83 to 0.85 us.
+capnull_enable stretches every disable. Its internal enable follows en's fall at once and its
+rise only after a timing node has refilled, so even a 1 ns en-low pulse resets the bias and the
+interlock completely and the channel goes through an ordinary wake. Without it, a pulse of 1 ns
+left the interlock tripped while nb fell by a third, and ready returned 1.65 us later.
+
+The hold is shown down to 1.2 V of supply, the depth of the wake bench's brown-out. At
+ss_1v7_m40 and 1.0 V it cannot pull vout under 0.1 V, and at three crossings of the corner
+ranges it lags the release, as signoff/pending lists.
+
+ready does not yet fall in a fast supply dip below the range, so in a dip it can say valid
+while vout is not. The dip deck (benches/dip.sp, outside CI, core and bias extracted) takes the
+supply from the corner's level down in 100 ns, holds it for 1 us and brings it back in 100 ns,
+at vin 0.70 V. At ss_1v7_m40 a dip to 1.3 V releases the interlock, but ready is still high
+while vout is 139.9 mV off on the falling edge. At ff_1v9_105 the same dip never releases it,
+and ready stays high with vout 224.7 mV off. A dip to 1.45 V releases neither, with vout 22.7 mV
+(ss_1v7_m40) and 49.4 mV (ff_1v9_105) off while ready is high. The brown-out row of the states
+table therefore holds for a supply that falls slowly below the release, as on the wake bench's
+10 us edges, and a dip condition for ready is listed in signoff/pending as not built.
+
+@@WAKEFIG@@
 
 ![Wake-up at ss_1v7_105](doc/datasheet/wake_up.png)
 
@@ -80,16 +96,17 @@ comes down from vdd, and ready rises 1.35 us after en. At ss_1v7_m40 the same ru
 
 Each block is one hand-written SPICE subcircuit in spice/. The core and the bias are also drawn
 by klayout.db scripts in layout/, and every sign-off figure simulates their extracted
-netlists. The divider and capnull_ready stay schematics. The table gives the ports in their
+netlists. The divider, capnull_enable and capnull_ready stay schematics. The table gives the ports in their
 order.
 
 | Block | Ports | Function |
 |---|---|---|
-| capnull_bias | vdd vss en pb nb | Beta multiplier (K = 8, cascoded, 5 uA unit) with a res_high_po Rs and a start-up branch that turns off. en low holds pb at vdd, nb at vss and the start-up branch off |
-| capnull_stage1 | vdd vss inp inn pb nb out1 rzok | PMOS pair (4 x 40/0.15 a side), NMOS fold and cascodes, wide-swing PMOS cascode mirror, tail held off and out1 pulled up until rzok |
+| capnull_enable | vdd vss en ien | Minimum disable time. ien falls with en at once and rises 10 to 30 ns after en rises |
+| capnull_bias | vdd vss en pb nb | Beta multiplier (K = 8, cascoded, 5 uA unit, its loop at two units) with a res_high_po Rs and a start-up branch that turns off. en (ien from capnull_enable) low holds pb at vdd, nb at vss and the start-up branch off |
+| capnull_stage1 | vdd vss inp inn pb nb out1 rzok | PMOS pair (4 x 40/0.15 a side), NMOS fold and cascodes, wide-swing PMOS cascode mirror, tail held off, out1 pulled up and the cascode biases parked until rzok |
 | capnull_stage2 | vdd vss out1 pb vout | M6 (160/0.3) at gm/Id near 20, PMOS load of 58 bias units (290 uA) |
 | capnull_comp | vdd vss en out1 vout pb rzok | Cc = 1.0 pF MIM in series with a triode Mz of 31 fingers, gate from a replica of stage 2, and the Rz-ready interlock, reset while en is low |
-| capnull_ready | vdd vss en pb rzok ready | Wake-up delay from the trip (about 1/32 of a bias unit into a 0.67 pF MOS capacitor) and the ready output, gated by en and rzok |
+| capnull_ready | vdd vss en pb rzok ready | Wake-up delay from the trip (1/16 of a bias unit into a 0.23 pF MIM capacitor) and the ready output, gated by en and rzok |
 | capnull_divider | vout fb vss | Rf = Rg = 50 kOhm, four 12.5 kOhm units each, 0.2 pF lead capacitor across Rf |
 | capnull_core | vdd vss en inp inn pb nb vout rzok | Stage 1, stage 2 and the compensation, drawn as one cell |
 | capnull | vdd vss en vin vout ready | The channel |

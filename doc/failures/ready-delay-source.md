@@ -10,7 +10,7 @@ MOS capacitor leaves inversion as the delay node rises toward vdd less a thresho
 happens earlier when cold, so its charge moved with temperature too.
 
 Fix: the source is a 4/8 pfet, 1/16 of the unit at a width where it tracks, and the capacitor
-is a 0.25 pF MIM to vss, which does not move with the supply or temperature. The delay from
+is a 0.23 pF MIM to vss, which does not move with the supply or temperature. The delay from
 the trip now scales with the unit current as the loop's settling does. With the bias at two
 units, ready rises 0.38 to 0.89 us after en over the five corners (schematic), 0.70 to 0.78 us
 over 30 samples at ss_1v7_m40, and the ready error stays at or under 0.52 mV there.
