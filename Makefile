@@ -89,7 +89,7 @@ extract: layout
 CROSSINGS        := signoff/crossings/capnull_crossings.toml
 MARGINS          := signoff/crossings/capnull_margins.toml
 CROSSING_CORNERS := ss_1v7_m40,ff_1v7_105,ss_1v7_105_rclow,ss_1v7_m40_rclow,ff_1v9_m40_rchigh,ff_1v9_105_rchigh
-CROSSING_BENCHES := transfer loopgain startup rz_track settle wake psrr
+CROSSING_BENCHES := transfer loopgain startup rz_track settle wake rewake psrr dip
 INTERLOCK_CORNERS := fs_1v7_m40,sf_1v7_m40
 INTERLOCK_BENCHES := startup rz_track
 
