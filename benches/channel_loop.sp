@@ -37,6 +37,15 @@ if (idd < 100e-6) or (abs(v(vout) - v(set)) > 0.05)
   quit 1
 end
 
+* The interlock must be tripped at the operating point, or stage 1 is off
+let vdd_op = v(vdd)
+let rzok_op = v(rzok)
+print vdd_op rzok_op
+if rzok_op < 0.5*vdd_op
+  echo "channel_loop: the interlock is not tripped at the operating point"
+  quit 1
+end
+
 * Voltage injection
 ac dec 40 1 1g
 let tv = -v(fb)/v(inn)

@@ -21,6 +21,15 @@ if idd < 100e-6
   echo "noise: bias has not started"
   quit 1
 end
+
+* The interlock must be tripped at the operating point, or stage 1 is off
+let vdd_op = v(vdd)
+let rzok_op = v(xdut.rzok)
+print vdd_op rzok_op
+if rzok_op < 0.5*vdd_op
+  echo "noise: the interlock is not tripped at the operating point"
+  quit 1
+end
 noise v(vout) vsrc dec 20 10 1meg
 setplot noise2
 let vn_uvrms = inoise_total*1e6

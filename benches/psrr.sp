@@ -16,7 +16,7 @@ xadc vdd 0 vout adc_load
 
 .control
 set num_threads=1
-save v(vdd) v(vout) i(vsup)
+save v(vdd) v(vout) i(vsup) v(xdut.rzok)
 op
 let idd = -i(vsup)
 print idd v(vout)
@@ -24,6 +24,15 @@ print idd v(vout)
 * The bias must have started, and the output must sit at twice the input
 if (idd < 100e-6) or (abs(v(vout) - 0.85) > 0.05)
   echo "psrr: operating point not reached"
+  quit 1
+end
+
+* The interlock must be tripped at the operating point, or stage 1 is off
+let vdd_op = v(vdd)
+let rzok_op = v(xdut.rzok)
+print vdd_op rzok_op
+if rzok_op < 0.5*vdd_op
+  echo "psrr: the interlock is not tripped at the operating point"
   quit 1
 end
 
