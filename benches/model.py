@@ -252,7 +252,9 @@ def follower_deck(lines, defined, header, netlist, vcm, model_card=None):
     Its own vdd and vcm give way to the run's, and its includes of cells that
     the run's netlist defines are dropped. With a model card, the model takes
     the place of xbias and xcore, so both followers see the same source, load
-    and probe.
+    and probe. The deck's own nodesets give way to the run's start, and the
+    model, which has no interlock, gets rzok tied to the supply so that the
+    deck's check of the interlock reads it as tripped.
     """
     deck = [lines[0], f".include {header}", f".include {netlist}", f".param vcm={vcm:.10g}"]
     if model_card:
@@ -268,6 +270,8 @@ def follower_deck(lines, defined, header, netlist, vcm, model_card=None):
             replaced["param"] += 1
             if line.strip().lower() == ".param":
                 continue
+        if keyword == ".nodeset":
+            continue
         match = INCLUDE.match(line)
         if match:
             if pathlib.Path(match.group(1)).stem in defined:
@@ -284,6 +288,8 @@ def follower_deck(lines, defined, header, netlist, vcm, model_card=None):
             nets = dict(zip(ports, words[1:-1]))
             line = "ncore " + " ".join(nets[port] for port in MODEL_PORTS) + " capnull_model"
             replaced["xcore"] += 1
+            deck += [line, f"vrzok {nets['rzok']} {nets['vdd']} 0"]
+            continue
         deck.append(line)
         if model_card and keyword == ".control":
             deck.append("pre_osdi capnull.osdi")

@@ -1,7 +1,9 @@
 # capnull at the Crossings of its Corner Ranges
 
 The sign-off corners tie process, supply, temperature and the passive corner together in the
-sense that hurts each. The crossings pull them apart: a slow process at the cold end, a fast
+sense that hurts each. Sections 2 to 8 record the runs of the channel before its cascode-bias
+park, its minimum disable time and its two-unit bias loop. Section 9 records the rerun of
+`make crossings` on the channel as it now stands. The crossings pull them apart: a slow process at the cold end, a fast
 process hot at the low supply, and the res_high_po and MIM corner set against the
 transistors. Each block's shortest bench is run once at each crossing by `make crossings`,
 outside CI, and every transistor's saturation margin is read at both ends of the input range.
@@ -277,3 +279,72 @@ Three rows are missed at crossings, and each stands in signoff/pending.
 The interlock part of `make crossings` also ran startup at fs_1v7_m40 and sf_1v7_m40 with the
 hold row on both ramps. The highest vout from 0.8 V of supply to the trip there was 75.8 mV at
 fs_1v7_m40 and 181.9 mV at sf_1v7_m40, the case above.
+
+## 9 Rerun with the Cascode Park, the Minimum Disable Time and the Two-Unit Bias
+
+`make crossings` was rerun on 2026-12-25 after stage 1 gained its cascode-bias park, the
+channel gained capnull_enable, the bias loop went to two units and the ready delay to a MIM
+capacitor. It took 46 min on 8 cores shared with other runs. The core and the bias are
+extracted, and the divider, capnull_enable and capnull_ready are schematics. The new rewake
+and dip decks ran with the other benches.
+
+The saturation margins are unchanged in kind. The pair replica xm1r drops into triode at vin
+0.15 V at ff_1v7_105 (-0.051 V) and ff_1v9_105_rchigh (-0.158 V) by design. Every other device
+of stage 1, stage 2 and the bias keeps at least +0.054 V (the mirror load xloada at ss_1v7_m40),
+and the replica pfet xmr of the compensation +0.039 V at ss_1v7_m40_rclow. The two-unit bias
+keeps its cascodes xm2ca to xm2cd at +0.084 V at ss_1v7_105_rclow. The park, the enable and the
+new switches are listed apart as logic or switches.
+
+The table gives the block benches' figures at each crossing, the worst of each row's points.
+
+| Corner            | PM (deg)    | UGF (MHz)   | Settling (ns) | Start-up (us) | rz_tracking   | PSRR 1 kHz / 1 MHz (dB) |
+|-------------------|-------------|-------------|---------------|---------------|---------------|-------------------------|
+| ss_1v7_m40        | 63.2        | 22.8        | 123.6         | 0.38          | 0.853 to 1.032 | 55.79 / 42.35          |
+| ff_1v7_105        | 61.6        | 36.3        | 68.4          | 0.27          | 1.055 to 1.205 | 49.50 / 44.12          |
+| ss_1v7_105_rclow  | 58.8        | 40.6        | 64.6          | 0.38          | 1.064 to 1.188 | 50.13 / 44.92          |
+| ss_1v7_m40_rclow  | 55.8        | 41.0        | 62.7          | 0.54          | 0.969 to 1.140 | 54.20 / 46.57          |
+| ff_1v9_m40_rchigh | 64.7        | 21.4        | 129.9         | 0.19          | 0.894 to 1.111 | 53.61 / 41.68          |
+| ff_1v9_105_rchigh | 67.4        | 20.6        | 134.7         | 0.22          | 0.944 to 1.097 | 53.94 / 42.19          |
+
+The gain is 1.9998 to 1.9999 at every crossing. The modes are in the next table, the worst of
+each row's points.
+
+| Corner            | Wake overshoot (mV) | ready delay (us) | Ready error (mV) | Disabled (uA) | Hold released (mV) | Hold on ramps (mV) |
+|-------------------|---------------------|------------------|------------------|---------------|--------------------|--------------------|
+| ss_1v7_m40        | 11.9                | 0.776 / 0.786    | 0.261            | 0.004         | 4.3                | 84.3               |
+| ff_1v7_105        | 14.6                | 0.545 / 0.550    | 0.102            | 0.011         | 22.2               | 68.4               |
+| ss_1v7_105_rclow  | 11.6                | 0.681 / 0.683    | 0.112            | 0.008         | 14.6               | 71.9               |
+| ss_1v7_m40_rclow  | 10.5                | 0.569 / 0.575    | 0.244            | 0.004         | 4.3                | 77.0               |
+| ff_1v9_m40_rchigh | 21.3                | 0.573 / 0.573    | 0.425            | 0.006         | 614.3              | 88.9               |
+| ff_1v9_105_rchigh | 19.4                | 0.695 / 0.704    | 0.260            | 0.013         | 269.6              | 77.5               |
+
+The ready delay is the worst of the rewake bench's disables and then the wake bench's 1 ms
+disable. Three rows are still missed at crossings, and each stands in signoff/pending.
+
+- psrr_dc reads 49.50 dB at ff_1v7_105 against 50 dB. ss_1v7_105_rclow now meets it at
+  50.13 dB.
+- hold_released reads 614.3 mV at ff_1v9_m40_rchigh and 269.6 mV at ff_1v9_105_rchigh, 50 ns
+  after the release in the brown-out at vin 0.7 V, against 366.2 and 251.1 mV before. The
+  mechanism of section 8 is unchanged, and the peak is at the start of the window. With the
+  cascode park removed (the planted fault's patch on a copy, same run) it reads 524.1 mV at
+  ff_1v9_m40_rchigh, so the park adds about 90 mV there and the rest of the change about
+  160 mV. That rest was not traced further.
+- hold_released_ramp reads 207.5 mV at sf_1v7_m40 on the 100 us ramp, against 181.9 mV before.
+
+The interlock part ran startup and rz_track with trip = 1 at fs_1v7_m40 and sf_1v7_m40 over 30
+samples. The tail turns on at 1.512 to 1.557 V at fs_1v7_m40 and 1.371 to 1.432 V at
+sf_1v7_m40, so interlock_trip holds by 43 mV. Rz times gm6 at the trip is 1.68 to 3.17 at
+fs_1v7_m40 and 1.94 to 3.88 at sf_1v7_m40, every run measured. Every sample starts within
+1.81 us and rides the droop with at most 2.48 mV.
+
+The loopgain bench with trip = 1 (`signoff sim signoff/crossings/capnull_crossings.toml
+loopgain --corner fs_1v7_m40,sf_1v7_m40 --at trip=1 --at vcm=0.3,0.7 --samples 0`) gives the
+follower's phase margin with the supply 10 mV above the trip. At sf_1v7_m40 (trip 1.407 V) it
+is 65.5 deg at vcm 0.3 V and 86.2 deg at 0.7 V, where the unity-gain frequency falls to
+4.9 MHz. At fs_1v7_m40 (trip 1.538 V) ngspice found no operating point at either level, by
+Newton or by its transient fallback, which ends in the bias's state with no current. A scratch
+copy of the bench set 20 mV above the trip gave 62.95 deg at vcm 0.7 V and again no operating
+point at 0.3 V. That crossing has no figure, as signoff/pending lists.
+
+The dip deck at the six crossings, to 1.3 V, gives 139.7 to 282.7 mV of error with ready high;
+ready falls only where the interlock releases, as the README's states section describes.
