@@ -7,7 +7,7 @@ SHELL       := /bin/bash
 
 CONFIG  := signoff/capnull.toml
 CORNER  ?= tt_1v8_27
-BENCHES := transfer dcgain loopgain channel_loop thd settle offset idd startup wake psrr noise rz_track adc_switch model
+BENCHES := transfer dcgain loopgain channel_loop thd settle offset idd startup wake rewake psrr noise rz_track adc_switch model
 BENCH   ?= $(BENCHES)
 PYTHON  ?= python3
 
@@ -137,8 +137,9 @@ datasheet:
 #------------------------------------------------------------------------------
 # Wake-up figure
 #------------------------------------------------------------------------------
-# One wake bench run with its record switched on, at the corner of the
-# slowest wake, drawn into doc/datasheet/wake_up.png.
+# One wake bench run with its record switched on, after a 20 us disable at
+# the corner where the output overshot most before the cascode park, drawn
+# into doc/datasheet/wake_up.png.
 
 wakeup: layout
 	PYTHONPATH=datasheet $(PYTHON) datasheet/wake_figure.py

@@ -10,7 +10,7 @@
 * so it holds at least cload at every corner: 2.82 pF nominal, 3.16 pF high.
 .param cside={sqrt(cload/1.78e-15) - 0.055}                    $ MIM side in um
 .include spice/capnull_core.spice
-.nodeset v(rzok)={vhold} v(pb)={pbset} v(nb)={nbset} v(drv)={vcm} v(ld)={vcm}
+.nodeset v(rzok)={vhold} v(pb)={pbset} v(nb)={nbset}
 
 * At ss_1v7_m40 and vcm 0.3 V ngspice may reach the operating point only by
 * its transient fallback. Run by hand, that point agreed with the Newton one

@@ -47,15 +47,16 @@ def read_trace(path):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="wake_figure.py")
-    parser.add_argument("--corner", default="ss_1v7_105")
+    parser.add_argument("--corner", default="ff_1v9_m40")
     parser.add_argument("--vin", default="0.7")
+    parser.add_argument("--tdis", default="2e-5", help="length of the disable before the wake, s")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet" / "wake_up.png"))
     parser.add_argument("--run", default=str(ROOT / "build" / "wake_figure"))
     parser.add_argument("--schematic", action="store_true", help="simulate the schematics of the drawn blocks")
     options = parser.parse_args(argv[1:])
 
     command = ["signoff", "sim", "signoff/capnull.toml", "wake", "--corner", options.corner,
-               "--at", f"vin={options.vin}", "--at", "tdis=5e-8", "--at", "trace=1",
+               "--at", f"vin={options.vin}", "--at", f"tdis={options.tdis}", "--at", "trace=1",
                "--samples", "0", "--out", options.run] + (["--schematic"] if options.schematic else [])
     try:
         # The run leaves the wake rows of the other disables unmeasured, so
@@ -81,7 +82,7 @@ def main(argv):
         import figures
         figures.wake(options.out, time[window] - last, en[window], ready[window], vout[window],
                      rzok[window], [("trip", t_trip - last), ("ready", t_ready - last)],
-                     f"Wake after a 50 ns disable, {options.corner}, vin {options.vin} V, "
+                     f"Wake after a {float(options.tdis) * 1e6:g} us disable, {options.corner}, vin {options.vin} V, "
                      f"{'schematic' if options.schematic else 'extracted core and bias'}")
         print(f"wake_figure: trip {1e6 * (t_trip - last):.3f} us, ready {1e6 * (t_ready - last):.3f} us "
               f"after en; {options.out}")

@@ -419,3 +419,74 @@ pulse, and the delay clear's leakage at 105 C (0.013 nA against about 0.6 uA of 
 After a dip to 1.0 V the bias recovers slowly (ready returns 3.8 us after the supply is back
 above 1.6 V), because nb is left at 0.57 V where the start-up branch does not fire. No row
 covers that recovery.
+
+8 Review of the Modes as Built
+==============================
+
+The landed enable, hold and ready circuits were reviewed by one fresh reviewer, by reading and
+with decks of its own on the extracted core and bias, and the plan that followed was read by
+another. Seven faults were shown (R17 to R23). Unless a row names another run, the figures in
+the last column come from the extracted core and bias, with the divider, capnull_enable and
+capnull_ready as schematics, in ``signoff run signoff/capnull.toml`` of @@CIRUN@@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure now
+   * - R17
+     - Every wake after power-up with en low, or after a long disable, drove vout to the rail
+       (1.699 V at ss_1v7_m40 and 1.902 V at ff_1v9_m40, final 1.40 V), because the interlock
+       tripped while biasp was still at 1.65 V and the mirror had no current.
+     - High
+     - While rzok is low, biasp is parked at vss and biasn at vdd with their diodes switched
+       out, so both approach their levels from the side where the cascodes conduct.
+     - wake_overshoot, @@WO@@; wake_overshoot_mismatch, @@WOM@@. The planted
+       fault cascode_park_removed is caught by wake_overshoot (@@WOF@@).
+   * - R18
+     - The wake bench set its held figure to zero when a disable left the interlock tripped, and
+       a 1 ns en-low pulse did leave it tripped while nb fell to 0.27 V and vout swung from 1.28
+       to 1.58 V.
+     - Medium
+     - The wake bench fails such a run. capnull_enable stretches every disable to at least 10 to
+       30 ns inside the channel, so any pulse resets the bias and the interlock completely.
+     - wake_overshoot, ready_delay and ready_error_rewake after 1 and 5 ns disables in the
+       rewake bench; no wake run failed on the check.
+   * - R19
+     - ready stays high through a fast supply dip below the range while vout is off.
+     - Medium
+     - Not built. The README's states table and the dip deck's figures say so.
+     - signoff/pending (ready_dip): 139.9 and 224.7 mV of error with ready high in a dip to
+       1.3 V at ss_1v7_m40 and ff_1v9_105 (dip deck, outside CI).
+   * - R20
+     - ready rose 1.05 to 1.10 us after en at ss_1v7_m40 and 1.35 us at ss_1v7_105.
+     - Low
+     - The delay is a 1/16-unit pfet into a 0.23 pF MIM from the trip, which is also the hold's
+       release, and the bias loop runs at two units so that the output no longer follows pb's
+       slow recovery.
+     - ready_delay, @@RD@@; ready_error_mismatch, @@REM@@.
+   * - R21
+     - interlock_rz is out of reach by analysis, two of its 60 runs printed no figure, and what
+       Rz times gm6 of 1.6 to 3 costs at the trip was not shown.
+     - Low
+     - rz_track's out1 servo is bounded, so every sample prints. The pending reason gives the
+       analysis. A loopgain run at the trip supply bounds the cost.
+     - interlock_rz, @@RZ@@ in all 60 runs (pending); trip_pm, @@TPM@@.
+   * - R22
+     - The pocket bench no longer ran, the AC benches reached their operating points only by
+       ngspice's transient fallback without checking the interlock, and make bench tagged every
+       figure extracted.
+     - Low
+     - The pocket bench follows the bias's ports. @@AC@@ make bench takes its tag from signoff's
+       own line on the blocks simulated from their schematics.
+     - pocket_diode rerun at five corners (37.8 to 63.8 fF); the AC benches' runs.
+   * - R23
+     - While disabled at ff_1v9_105 the channel drew 238 nA, 230 nA of it in capnull_ready's
+       least-length output pfets.
+     - Low
+     - Those pfets at 0.25 um, the new enable and park devices at 0.5 um or longer.
+     - disabled_current_hot, @@DCH@@.

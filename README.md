@@ -259,11 +259,13 @@ OPEN, its one failing row (interlock_rz) standing in signoff/pending.
 ## 8 Use
 
 `make bench` runs the benches through `signoff sim` at one corner and prints each figure
-tagged with its source.
+tagged with its source: extracted where every capnull block of the bench is drawn, schematic
+where the bench also holds the divider, capnull_enable or capnull_ready, and model for the
+model. It runs the mismatch rows' samples too. OUT gives each bench its own run folder.
 
 ```
 make bench CORNER=ss_1v7_m40
-make bench CORNER=ff_1v9_105 BENCH=loopgain
+make bench CORNER=ff_1v9_105 BENCH=loopgain OUT=build/bench
 ```
 
 `make layout` draws the core and the bias, and `make extract` writes their netlists to
@@ -312,12 +314,27 @@ ff_1v9_105 a 1 ms disable lets leakage act. `make wakeup` runs it once at the co
 slowest wake with its record switched on, and datasheet/wake_figure.py draws en, the
 interlock, ready and vout into doc/datasheet/wake_up.png.
 
+The rewake bench (benches/rewake.sp) powers the channel up with en low, wakes it, then
+disables it for 20 us, 50 ns, 5 ns or 1 ns and wakes it again. It prints the highest vout above
+its final value from en rising to ready in the first wake and from en falling to ready in the
+second, the time from en to ready, and the error of vout when ready rises, each the worse of
+the two wakes. A wake whose en or ready edge is missing, or a disable in which ready does not
+fall, fails the run.
+
+The loopgain, channel_loop, noise and psrr benches print rzok at their operating point and fail
+when the interlock is not tripped. With trip = 1, loopgain ramps the supply as the startup
+bench does and measures the follower 10 mV above the supply at which rzok rises.
+
 The psrr bench drives AC on the common supply with the channel at mid-scale and prints the
 input-referred rejection, 20 log10(2 |vdd| / |vout|), at 1 kHz and 1 MHz.
 
 ```
 make wakeup
 ```
+
+The dip deck (benches/dip.sp) takes the supply down to vlow in 100 ns, holds it for 1 us and
+brings it back, with en tied to the supply, and prints the largest error of vout while ready is
+high. It runs at the crossings, outside CI, since ready has no dip condition yet.
 
 ## 9 Documents
 
