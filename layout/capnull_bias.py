@@ -42,7 +42,7 @@ DEVICES = {
 DEVICES["dummy"] = dict(DEVICES["m1"], w=DEVICES["m1"]["w"] / DEVICES["m1"]["nf"], nf=1)
 
 RESISTORS = {
-    "rs": dict(w=0.69, l=18.75),
+    "rs": dict(w=0.69, l=18.17),
 }
 
 Mos.sizes = DEVICES

@@ -27,7 +27,7 @@ xm2e  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=10   l=2.5 nf=2 ad=2.9    as
 xm2f  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=10   l=2.5 nf=2 ad=2.9    as=2.9    pd=21.16  ps=21.16  $ as M1, K = 8
 xm2g  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=10   l=2.5 nf=2 ad=2.9    as=2.9    pd=21.16  ps=21.16  $ as M1, K = 8
 xm2h  m2d  nb   src  vss  sky130_fd_pr__nfet_01v8 w=10   l=2.5 nf=2 ad=2.9    as=2.9    pd=21.16  ps=21.16  $ as M1, K = 8
-xrs   src  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=18.75                                          $ two units of 5 uA at tt
+xrs   src  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=18.17                                          $ two units of 5 uA at tt, the heads counted
 
 * cascodes on the K side
 xm2ca pb   ncas m2d  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.5 nf=2 ad=2.32   as=2.32   pd=17.16  ps=17.16  $ two fingers of M2 each
