@@ -17,6 +17,7 @@ and 0.65 us at ss_1v7_m40, and pb still undershot), and the kick drawn into nb i
 (nb rose first, the kick ended with pb still at 1.62 V and the loop never started).
 
 Fix: the beta multiplier's loop runs at two units, with every device two fingers of the old
-unit and Rs halved, so the pb diode's transconductance doubles and its time constant halves.
+unit and Rs at half its resistance (18.17 um long, the failure note on Rs's heads), so the pb
+diode's transconductance doubles and its time constant halves.
 pb is now within 7.4 mV of final 0.6 us after en at ss_1v7_m40 (28.4 mV before), and the
 worst ready error over the same 60 runs is 0.52 mV, with the delay scaled to suit.

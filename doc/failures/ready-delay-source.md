@@ -12,5 +12,7 @@ happens earlier when cold, so its charge moved with temperature too.
 Fix: the source is a 4/8 pfet, 1/16 of the unit at a width where it tracks, and the capacitor
 is a 0.23 pF MIM to vss, which does not move with the supply or temperature. The delay from
 the trip now scales with the unit current as the loop's settling does. With the bias at two
-units, ready rises 0.38 to 0.89 us after en over the five corners (schematic), 0.70 to 0.78 us
-over 30 samples at ss_1v7_m40, and the ready error stays at or under 0.52 mV there.
+units and a 0.23 pF capacitor, ready rises 0.37 to 0.89 us after en over the five corners
+(rewake and wake benches, extracted core and bias), and the ready error over 30 samples of the
+wake bench at ss_1v7_m40 stays at or under 0.42 mV. The source still runs fast while pb is low
+after the start-up kick, so the margin is thinnest at ff_1v9_m40, as signoff/pending lists.
