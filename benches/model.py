@@ -311,8 +311,9 @@ def guess(vcm, values):
     start it at the loop's own balance.
     """
     pb, nb = values["bias"]
+    supply = float(os.environ["SIGNOFF_VDD"])
     return (f".nodeset v(drv)={vcm:.6g} v(ld)={vcm:.6g} v(xcore.out1)={values['v1q']:.6g} "
-            f"v(pb)={pb:.6g} v(nb)={nb:.6g}")
+            f"v(pb)={pb:.6g} v(nb)={nb:.6g} v(rzok)={supply:.6g}")
 
 
 def follower(context, vcm, model=None, start=None):

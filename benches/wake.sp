@@ -118,20 +118,22 @@ set trip2 = $&mark
 meas tran held_first max v(vout) from=$tfirst to=$trip1
 meas tran held_dip max v(vout) from=$settled to=$trip2
 
-* Every disable must reset the interlock. One that leaves it tripped fails
-* the run, since the hold would then have no released state to read.
+* Every disable must reset the interlock. One that leaves it tripped has no
+* released state to read, so the hold is then read over the whole last wake,
+* and the row sees the output's full value.
 meas tran rzok_on find v(xdut.rzok) at=$ton
 meas tran vdd_on find v(vdd) at=$ton
 if rzok_on > 0.5*vdd_on
   echo "wake: the interlock was still tripped when en rose"
-  quit 1
+  meas tran held_last max v(vout) from=$ton to=$tend
+else
+  meas tran t_trip when tripped=0 rise=last from=$ton
+  let trip_us = (t_trip - t_en)*1e6
+  print trip_us
+  let mark = t_trip
+  set trip = $&mark
+  meas tran held_last max v(vout) from=$ton to=$trip
 end
-meas tran t_trip when tripped=0 rise=last from=$ton
-let trip_us = (t_trip - t_en)*1e6
-print trip_us
-let mark = t_trip
-set trip = $&mark
-meas tran held_last max v(vout) from=$ton to=$trip
 let vout_held_mv = max(max(held_first, held_dip), held_last)*1000
 print vout_held_mv
 

@@ -55,7 +55,7 @@ DEVICES = {
     "hyst":      dict(kind="nfet", w=4.15,  l=0.30, nf=1),
     "hsw":       dict(kind="nfet", w=2.0,   l=0.30, nf=1),
     "invp":      dict(kind="pfet", w=0.42,  l=1.00, nf=1),
-    "invn":      dict(kind="nfet", w=0.42,  l=1.00, nf=1),
+    "invn":      dict(kind="nfet", w=1.26,  l=1.00, nf=1),
     "rst":       dict(kind="pfet", w=1.0,   l=0.15, nf=1),
 }
 

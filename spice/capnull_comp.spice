@@ -46,8 +46,8 @@ xcrdy  vdd rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=10 nf=1
 +   ad=0.87 as=0.87 pd=6.58 ps=6.58               $ 0.25 pF gate to vdd, rides out pb kicks
 xinvp  rzok  rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 +   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ long, to limit crossover current
-xinvn  rzok  rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
-+   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvn  rzok  rdyb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 nf=1
++   ad=0.3654 as=0.3654 pd=3.1 ps=3.1             $ three times the pfet, so rzok falls within the hold's window
 
 * Without the reset, rdyb floats on its gate capacitor while disabled and
 * rzok stays latched, so the next wake runs stage 1 before the Rz gate is up.
