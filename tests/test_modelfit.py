@@ -215,8 +215,8 @@ def test_model_follower_replaces_the_core():
     deck = model.follower_deck(LOOPGAIN, {"capnull_core"}, "h.spice", "c.spice", 0.3,
                                ".model capnull_model capnull gm1=1e-4")
     assert "ncore vdd 0 inp ld drv capnull_model" in deck
-    assert "vrzok rzok vdd 0" in deck
     assert not any(line.startswith(".nodeset") for line in deck)
+    assert not any("rzok_op" in line for line in deck)
     assert not any(line.startswith(("xcore ", "xbias ")) for line in deck)
     assert deck[deck.index(".control") + 1] == "pre_osdi capnull.osdi"
 
