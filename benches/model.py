@@ -333,8 +333,13 @@ def follower(context, vcm, model=None, start=None):
             defined.add(words[1])
     deck = follower_deck(LOOPGAIN.read_text().splitlines(), defined, context["header"],
                          context["netlist"], vcm, card(model) if model else None)
+    control = next(index for index, line in enumerate(deck) if line.strip().lower() == ".control")
     if start:
-        deck.insert(next(index for index, line in enumerate(deck) if line.strip().lower() == ".control"), start)
+        deck.insert(control, start)
+
+    # The default 50 Newton iterations a gmin step left the follower with Cc
+    # on the mirror's diode side without a balance at ff_1v9_m40.
+    deck.insert(control, ".option itl2=1000")
     path = context["folder"] / f"follower{'_model' if model else ''}_{vcm:g}.sp"
     path.write_text("\n".join(deck) + "\n")
     run(path, context["folder"], ["loop.dat"])
