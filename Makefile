@@ -7,7 +7,7 @@ SHELL       := /bin/bash
 
 CONFIG  := signoff/capnull.toml
 CORNER  ?= tt_1v8_27
-BENCHES := transfer dcgain loopgain channel_loop thd settle offset idd startup wake rewake psrr noise rz_track adc_switch model
+BENCHES := transfer dcgain loopgain looptrip channel_loop thd settle offset idd startup wake rewake psrr noise rz_track adc_switch model
 BENCH   ?= $(BENCHES)
 PYTHON  ?= python3
 
@@ -91,7 +91,7 @@ MARGINS          := signoff/crossings/capnull_margins.toml
 CROSSING_CORNERS := ss_1v7_m40,ff_1v7_105,ss_1v7_105_rclow,ss_1v7_m40_rclow,ff_1v9_m40_rchigh,ff_1v9_105_rchigh
 CROSSING_BENCHES := transfer loopgain startup rz_track settle wake rewake psrr dip
 INTERLOCK_CORNERS := fs_1v7_m40,sf_1v7_m40
-INTERLOCK_BENCHES := startup rz_track
+INTERLOCK_BENCHES := startup rz_track looptrip
 
 crossings: layout
 	@status=0; \

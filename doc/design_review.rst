@@ -427,7 +427,7 @@ The landed enable, hold and ready circuits were reviewed by one fresh reviewer, 
 with decks of its own on the extracted core and bias, and the plan that followed was read by
 another. Seven faults were shown (R17 to R23). Unless a row names another run, the figures in
 the last column come from the extracted core and bias, with the divider, capnull_enable and
-capnull_ready as schematics, in ``signoff run signoff/capnull.toml`` of @@CIRUN@@.
+capnull_ready as schematics, in ``signoff run signoff/capnull.toml`` of the clean-clone CI of 2026-12-25 on the final design.
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +445,7 @@ capnull_ready as schematics, in ``signoff run signoff/capnull.toml`` of @@CIRUN@
      - High
      - While rzok is low, biasp is parked at vss and biasn at vdd with their diodes switched
        out, so both approach their levels from the side where the cascodes conduct.
-     - wake_overshoot, @@WO@@; wake_overshoot_mismatch, @@WOM@@. The planted
+     - wake_overshoot, 17.4 mV at worst (ff_1v9_m40, 1 ns disable); wake_overshoot_mismatch, 16.9 to 17.8 mV over 30 samples at ff_1v9_m40. The planted
        fault cascode_park_removed is caught by wake_overshoot (@@WOF@@).
    * - R18
      - The wake bench set its held figure to zero when a disable left the interlock tripped, and
@@ -468,20 +468,20 @@ capnull_ready as schematics, in ``signoff run signoff/capnull.toml`` of @@CIRUN@
      - The delay is a 1/16-unit pfet into a 0.23 pF MIM from the trip, which is also the hold's
        release, and the bias loop runs at two units so that the output no longer follows pb's
        slow recovery.
-     - ready_delay, @@RD@@; ready_error_mismatch, @@REM@@.
+     - ready_delay, 0.884 us at worst (ss_1v7_105), 0.855 to 0.915 us over 30 samples there; ready_error_mismatch, 0.517 mV at most over 30 samples at ss_1v7_m40.
    * - R21
      - interlock_rz is out of reach by analysis, two of its 60 runs printed no figure, and what
        Rz times gm6 of 1.6 to 3 costs at the trip was not shown.
      - Low
      - rz_track's out1 servo is bounded, so every sample prints. The pending reason gives the
        analysis. A loopgain run at the trip supply bounds the cost.
-     - interlock_rz, @@RZ@@ in all 60 runs (pending); trip_pm, @@TPM@@.
+     - interlock_rz, 1.66 to 3.13 in all 60 runs (pending); trip_pm, 62.3 to 65.4 deg at ss_1v7_m40 (looptrip), and 63.0 to 85.8 deg at fs_1v7_m40 and sf_1v7_m40 in the crossings.
    * - R22
      - The pocket bench no longer ran, the AC benches reached their operating points only by
        ngspice's transient fallback without checking the interlock, and make bench tagged every
        figure extracted.
      - Low
-     - The pocket bench follows the bias's ports. @@AC@@ make bench takes its tag from signoff's
+     - The pocket bench follows the bias's ports. loopgain, channel_loop, noise and psrr print rzok at their operating point and fail when the interlock is not tripped (loopgain still needs the transient fallback, which signoff notes), and the loop at the trip supply is a bench of its own. make bench takes its tag from signoff's
        own line on the blocks simulated from their schematics.
      - pocket_diode rerun at five corners (37.8 to 63.8 fF); the AC benches' runs.
    * - R23
@@ -489,7 +489,7 @@ capnull_ready as schematics, in ``signoff run signoff/capnull.toml`` of @@CIRUN@
        least-length output pfets.
      - Low
      - Those pfets at 0.25 um, the new enable and park devices at 0.5 um or longer.
-     - disabled_current_hot, @@DCH@@.
+     - disabled_current_hot, 0.0123 uA after 20 us and 0.0055 uA after 1 ms at ff_1v9_105.
 
 9 Review of the Wake Change
 ===========================
@@ -536,7 +536,7 @@ dips. Three faults were shown.
        unity-gain frequency about 4% low, because res_high_po has head resistance.
      - Low
      - Rs at 18.17 um, which matches the one-unit loop's current within 0.1% at tt, ss and ff.
-     - ugf and ugf_mismatch, @@UGF@@.
+     - ugf and ugf_mismatch, 23.6 MHz at worst (ss_1v7_105), and 22.07 MHz at least over 30 samples at ss_1v7_m40.
 
 The reviewer also found sound, on the schematic: every en-low pulse from 0.1645 to 100 ns reset
 the bias and the interlock completely (below 0.164 ns nothing reset and ready stayed high, and

@@ -88,7 +88,12 @@ and ready stays high with vout 224.7 mV off. A dip to 1.45 V releases neither, w
 table therefore holds for a supply that falls slowly below the release, as on the wake bench's
 10 us edges, and a dip condition for ready is listed in signoff/pending as not built.
 
-@@WAKEFIG@@
+The figure below shows a wake after a 20 us disable at ff_1v9_m40, the corner where the
+output rose to 1.902 V before the cascode park. It comes from `make wakeup` (one run of the wake
+bench with the core and bias extracted and the divider, capnull_enable and capnull_ready as
+schematics), on the final design. The interlock trips 0.161 us after en rises, vout leaves the
+held level as out1 comes down from vdd and rises to its final 1.400 V without passing it, and ready
+rises 0.372 us after en, with vout 0.379 mV from final.
 
 ![Wake-up at ss_1v7_105](doc/datasheet/wake_up.png)
 
@@ -115,10 +120,12 @@ Mz and its replica Ma sit in isolated p-wells, with each body tied to its own so
 Rz gate fits under 1.7 V at ss_1v7_m40. Stage 1 stays off until the replica carries half its
 current, and the interlock has about 50 mV of hysteresis. The project row interlock_trip holds
 the supply at which the tail turns on to 1.60 V or less over 30 samples at ss_1v7_m40 on the
-100 us ramp (1.472 to 1.527 V in the sign-off run), and the crossings reach 1.567 V at
-fs_1v7_m40 (doc/crossings.md, section 6). Stage 1 does start before Rz is fully within its
-tracking band: interlock_rz asks for Rz times gm6 of at most 1.25 at the trip and reads 1.59 to
-3.02 in the same run, so it stands in signoff/pending after three recorded attempts.
+100 us ramp (1.475 to 1.521 V in the sign-off run), and the crossings reach 1.557 V at
+fs_1v7_m40 (doc/crossings.md, section 9). Stage 1 does start before Rz is fully within its
+tracking band: interlock_rz asks for Rz times gm6 of at most 1.25 at the trip and reads 1.66 to
+3.13 in the same run, so it stands in signoff/pending after three recorded attempts and an
+analysis that puts it out of reach. trip_pm shows what that costs: the follower keeps 62.3 deg
+of phase margin or more with the supply at the trip.
 
 ## 4 Layout
 
@@ -128,8 +135,10 @@ dummies and its own guard ring, interdigitated fold sinks and mirror loads, guar
 the NMOS and PMOS groups, Mz and Ma in their own p-wells in deep n-well, and Cc with its top
 plate on vout. Stage 1's out1 hold is placed in the output stage's PMOS ring beside Mr, as two
 fingers that share one drain on out1, and the interlock reset sits over the rdyb capacitor, so
-neither adds area. en takes one more track of the channel. The enable switches of the bias
-extend its rows to the right. The areas and the wiring capacitance of the extracted cells come
+neither adds area. en takes one more track of the channel, and rzokb another. The cascode-bias
+park sits at the right end of stage 1's rows, the diode switches beside their diodes with a
+metal1 link each. The enable switches of the bias extend its rows to the right, and the
+two-unit loop draws every device of the beta multiplier as two fingers of the old unit. The areas and the wiring capacitance of the extracted cells come
 from `signoff run signoff/capnull_core.toml` of 2026-12-25, which passes DRC (KLayout and Magic)
 and LVS on both cells.
 
@@ -143,64 +152,69 @@ and LVS on both cells.
 ## 5 Results
 
 Every figure below comes from `signoff run signoff/capnull.toml` in the clean-clone CI of
-2026-12-25, with the core and the bias extracted from their layouts and the divider and
-capnull_ready as schematics. The corners are tt_1v8_27, ss_1v7_m40, ss_1v7_105, ff_1v9_m40 and
-ff_1v9_105. Each row gives the typical figure and the worst over the corners, with its corner.
-The source column says what the bench simulates: extracted where it holds only the core and the
-bias, schematic where it also holds the divider or capnull_ready (signoff then prints the row
-as met on the schematic), and model for the Verilog-A model.
+2026-12-25 on the final design, with the core and the bias extracted from their layouts and the
+divider, capnull_enable and capnull_ready as schematics. The corners are tt_1v8_27,
+ss_1v7_m40, ss_1v7_105, ff_1v9_m40 and ff_1v9_105. Each row gives the typical figure and the
+worst over the corners, with its corner. The source column says what the bench simulates:
+extracted where it holds only the core and the bias, schematic where it also holds the divider,
+capnull_enable or capnull_ready (signoff then prints the row as met on the schematic), and
+model for the Verilog-A model.
 
 | Row | Limit | tt_1v8_27 | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
-| Closed-loop gain, 0.15 to 0.70 V in | 1.98 to 2.02 | 1.99989 | 1.99982 (ff_1v9_105) | schematic | met |
-| Open-loop DC gain at 0.85 V out | >= 66 dB | 92.1 dB | 85.7 dB (ff_1v9_105) | schematic | met |
+| Closed-loop gain, 0.15 to 0.70 V in | 1.98 to 2.02 | 1.9999 | 1.9998 (ff_1v9_105) | schematic | met |
+| Open-loop DC gain at 0.85 V out | >= 66 dB | 92.2 dB | 85.5 dB (ff_1v9_105) | schematic | met |
 | Phase margin, 2.5 pF follower, vcm 0.3 and 0.7 V | >= 55 deg | 62.3 deg | 57.5 deg (ff_1v9_m40) | extracted | met |
-| Unity-gain frequency, 2.5 pF follower | >= 20 MHz | 30.0 MHz | 23.5 MHz (ss_1v7_105) | extracted | met |
-| Phase margin of the gain-of-2 loop, vin 0.15 to 0.70 V | >= 55 deg | 80.1 deg | 75.5 deg (ff_1v9_m40) | schematic | met |
-| Start-up, 1 us and 100 us supply ramps | <= 10 us | 0.23 us | 0.36 us (ss_1v7_m40, 1 us ramp) | schematic | met |
-| THD, 1.0 Vpp out at 100 kHz | <= -60 dB | -82.8 dB | -77.7 dB (ss_1v7_m40) | schematic | met |
-| Settling of a 0.5 V step to 0.1% | <= 250 ns | 92.9 ns | 125.3 ns (ss_1v7_105) | schematic | met |
-| Input offset, sigma of 100 fixed-seed samples | <= 3 mV | 2.55 mV | (typical only) | extracted | met |
-| Supply current at mid-scale | <= 1 mA | 0.417 mA | (typical only) | schematic | met |
-| Input noise, 10 Hz to 1 MHz, .noise estimate (stretch) | <= 60 uVrms | 47.4 uVrms | 56.5 uVrms (ss_1v7_105) | schematic | met |
-| Model UGF error against the extracted transistors | <= 15% | 2.44% | 3.09% (ff_1v9_m40) | model | met |
+| Unity-gain frequency, 2.5 pF follower | >= 20 MHz | 30.1 MHz | 23.6 MHz (ss_1v7_105) | extracted | met |
+| Phase margin of the gain-of-2 loop, vin 0.15 to 0.70 V | >= 55 deg | 80.1 deg | 75.6 deg (ff_1v9_m40) | schematic | met |
+| Start-up, 1 us and 100 us supply ramps | <= 10 us | 0.27 us | 0.42 us (ss_1v7_105, 1 us ramp) | schematic | met |
+| THD, 1.0 Vpp out at 100 kHz | <= -60 dB | -86.6 dB | -81.3 dB (ss_1v7_m40) | schematic | met |
+| Settling of a 0.5 V step to 0.1% | <= 250 ns | 91.0 ns | 122.8 ns (ss_1v7_105) | schematic | met |
+| Input offset, sigma of 100 fixed-seed samples | <= 3 mV | 2.47 mV | (typical only) | extracted | met |
+| Supply current at mid-scale | <= 1 mA | 0.428 mA | (typical only) | schematic | met |
+| Input noise, 10 Hz to 1 MHz, .noise estimate (stretch) | <= 60 uVrms | 47.5 uVrms | 56.6 uVrms (ss_1v7_105) | schematic | met |
+| Model UGF error against the extracted transistors | <= 15% | 2.08% | 2.76% (ff_1v9_m40) | model | met |
 | Model SFDR, 0.3 to 1.4 V out (stretch) | >= 70 dB | 102.1 dB | 97.2 dB (ss_1v7_105) | model | met |
 
-The project's own rows are in the table below, from the same run. The modes rows come from the
-wake bench at vin 0.15 and 0.70 V, after a 20 us disable and a 50 ns one at every corner, and
-after a 1 ms disable at ff_1v9_105.
+The project's own rows are in the table below, from the same run. The wake rows come from the
+wake bench at vin 0.15 and 0.70 V, after a 20 us disable and a 50 ns one at every corner and
+after a 1 ms disable at ff_1v9_105, and from the rewake bench after power-up with en low and
+after disables of 20 us, 50 ns, 5 ns and 1 ns.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Rz times gm6 at 0.3, 0.85 and 1.4 V out (rz_tracking) | 0.8 to 1.25 | 0.861 (ss_1v7_m40) to 1.203 (ff_1v9_105) | schematic stage 2 and compensation | met |
-| Start-up on the 100 us ramp, 30 samples at ss_1v7_m40 | <= 10 us | 0.02 us at most | schematic | met |
-| Ring through a 50 mV droop, 30 samples at ss_1v7_m40 | <= 10 mV | 2.21 to 2.73 mV | schematic | met |
-| Follower UGF, 30 samples at ss_1v7_105 and ss_1v7_m40 | >= 20 MHz | 21.83 MHz at least (ss_1v7_m40) | extracted | met |
-| Supply current while disabled (disabled_current) | <= 1 uA | 0.242 uA (ff_1v9_105) | schematic | met |
-| The same after 1 ms, ff_1v9_105 (disabled_current_long) | <= 1 uA | 0.237 uA | schematic | met |
-| Wake-up, en to vout within 1 mV (wake_up, wake_up_long) | <= 1 us | 0.530 us (ss_1v7_105, 50 ns disable) | schematic | met |
-| vout while disabled (hold_disabled, hold_disabled_long) | <= 10 mV | 0.161 mV (ff_1v9_105) | schematic | met |
-| vout while en is high and the interlock released (hold_released) | <= 0.1 V | 38.1 mV (ff_1v9_m40, brown-out) | schematic | met |
-| vout from 0.8 V of supply to the trip (hold_released_ramp) | <= 0.1 V | 83.3 mV (ss_1v7_m40, 1 us ramp) | schematic | met |
-| vout error when ready rises (ready_error, ready_error_long) | <= 1 mV | 0.156 mV (ss_1v7_m40) | schematic | met |
-| The same, 30 samples at ss_1v7_m40 (ready_error_mismatch) | <= 1 mV | 0.613 mV | schematic | met |
-| Input-referred supply rejection at 1 kHz (psrr_dc) | >= 50 dB | 53.11 dB (ff_1v9_105) | schematic | met |
-| Input-referred supply rejection at 1 MHz (psrr_1mhz) | >= 40 dB | 42.12 dB (ss_1v7_105) | schematic | met |
-| The same at 1 kHz, stretch (psrr_dc_stretch) | >= 60 dB | 53.11 dB (ff_1v9_105) | schematic | missed, pending |
-| Tail-on supply, 30 samples at ss_1v7_m40 (interlock_trip) | <= 1.60 V | 1.472 to 1.527 V | schematic | met |
-| Rz times gm6 at the trip, 30 samples at ss_1v7_m40 (interlock_rz) | <= 1.25 | 1.59 to 3.02, no figure in 2 of 60 runs | schematic stage 2 and compensation | missed, pending |
-| Follower phase margin, 30 samples at ff_1v9_m40 (pm_mismatch) | >= 55 deg | 55.38 deg at least | extracted | met |
+| Rz times gm6 at 0.3, 0.85 and 1.4 V out (rz_tracking) | 0.8 to 1.25 | 0.862 (ss_1v7_m40) to 1.204 (ff_1v9_105) | schematic stage 2 and compensation | met |
+| Start-up on the 100 us ramp, 30 samples at ss_1v7_m40 | <= 10 us | 0 us in every sample | schematic | met |
+| Ring through a 50 mV droop, 30 samples at ss_1v7_m40 | <= 10 mV | 2.26 to 2.79 mV | schematic | met |
+| Follower UGF, 30 samples at ss_1v7_105 and ss_1v7_m40 | >= 20 MHz | 22.07 MHz at least (ss_1v7_m40) | extracted | met |
+| Supply current while disabled (disabled_current) | <= 1 uA | 0.0123 uA (ff_1v9_105) | schematic | met |
+| The same after 1 ms, ff_1v9_105 (disabled_current_long) | <= 1 uA | 0.0055 uA | schematic | met |
+| The same at ff_1v9_105, 20 us and 1 ms (disabled_current_hot) | <= 0.1 uA | 0.0123 uA | schematic | met |
+| Wake-up, en to vout within 1 mV (wake_up, wake_up_long) | <= 1 us | 0.604 us (ss_1v7_105, 20 us disable) | schematic | met |
+| Output above final from en to ready (wake_overshoot) | <= 0.1 V | 17.4 mV (ff_1v9_m40, 1 ns disable) | schematic | met |
+| The same, 30 samples at ff_1v9_m40 (wake_overshoot_mismatch) | <= 0.1 V | 16.9 to 17.8 mV | schematic | met |
+| en to ready (ready_delay, ready_delay_wake, ready_delay_long) | <= 1 us | 0.884 us (ss_1v7_105, 20 us disable) | schematic | met |
+| The same, 30 samples at ss_1v7_105 (ready_delay_mismatch) | <= 1 us | 0.855 to 0.915 us | schematic | met |
+| vout while disabled (hold_disabled, hold_disabled_long) | <= 10 mV | 0.186 mV (ss_1v7_m40) | schematic | met |
+| vout while en is high and the interlock released (hold_released) | <= 0.1 V | 39.3 mV (ss_1v7_105, brown-out) | schematic | met |
+| vout from 0.8 V of supply to the trip (hold_released_ramp) | <= 0.1 V | 84.4 mV (ss_1v7_m40, 1 us ramp) | schematic | met |
+| vout error when ready rises (ready_error, ready_error_long, ready_error_rewake) | <= 1 mV | 0.393 mV (ff_1v9_m40) | schematic | met |
+| The same, 30 samples at ss_1v7_m40 (ready_error_mismatch) | <= 1 mV | 0.517 mV | schematic | met |
+| Input-referred supply rejection at 1 kHz (psrr_dc) | >= 50 dB | 53.08 dB (ff_1v9_105) | schematic | met |
+| Input-referred supply rejection at 1 MHz (psrr_1mhz) | >= 40 dB | 41.87 dB (ss_1v7_105) | schematic | met |
+| The same at 1 kHz, stretch (psrr_dc_stretch) | >= 60 dB | 53.08 dB (ff_1v9_105) | schematic | missed, pending |
+| Tail-on supply, 30 samples at ss_1v7_m40 (interlock_trip) | <= 1.60 V | 1.475 to 1.521 V | schematic | met |
+| Rz times gm6 at the trip, 30 samples at ss_1v7_m40 (interlock_rz) | <= 1.25 | 1.66 to 3.13, every run measured | schematic stage 2 and compensation | missed, pending |
+| Follower phase margin at the trip supply, ss_1v7_m40 (trip_pm) | >= 45 deg | 62.3 to 65.4 deg | extracted | met |
+| Follower phase margin, 30 samples at ff_1v9_m40 (pm_mismatch) | >= 55 deg | 55.76 deg at least | extracted | met |
 
 For comparison, a fixed res_high_po Rz sized to 1/gm6 at tt gives Rz times gm6 of 0.942 to
 1.040 in the same run. The constant-gm bias sets gm6 through its own res_high_po Rs, so the
 poly resistor tracks 1/gm6 closely in this channel. The MOS Rz follows M6 over the output range
 instead. doc/crossings.md gives the crossings of the corner ranges. Three rows miss there
-(psrr_dc at two hot 1.7 V crossings, and both hold rows at three), and each stands in
+(psrr_dc at ff_1v7_105, and both hold rows at three crossings), and each stands in
 signoff/pending with every other open item. The planted faults are each caught in the same
-run: the mis-scaled replica by rz_tracking (1.377 to 1.943), the ungated start-up branch by
-disabled_current (43.0 to 113.6 uA), the removed interlock reset by hold_disabled (up to 118.9
-mV), Cc on the mirror's diode side by model_ugf (26.2 to 36.7%), and the replica's gate strap
-by LVS of the core.
+run: @@FAULTS@@, and the replica's gate strap by LVS of the core.
 
 ## 6 Model
 
@@ -322,8 +336,10 @@ the two wakes. A wake whose en or ready edge is missing, or a disable in which r
 fall, fails the run.
 
 The loopgain, channel_loop, noise and psrr benches print rzok at their operating point and fail
-when the interlock is not tripped. With trip = 1, loopgain ramps the supply as the startup
-bench does and measures the follower 10 mV above the supply at which rzok rises.
+when the interlock is not tripped. loopgain still reaches that point through ngspice's
+transient fallback, which signoff notes. The looptrip bench ramps the supply as the startup
+bench does and measures the follower 10 mV above the supply at which rzok rises, its operating
+point started from the levels that the ramp reached there.
 
 The psrr bench drives AC on the common supply with the channel at mid-scale and prints the
 input-referred rejection, 20 log10(2 |vdd| / |vout|), at 1 kHz and 1 MHz.

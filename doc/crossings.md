@@ -284,7 +284,8 @@ fs_1v7_m40 and 181.9 mV at sf_1v7_m40, the case above.
 
 `make crossings` was rerun on 2026-12-25 after stage 1 gained its cascode-bias park, the
 channel gained capnull_enable, the bias loop went to two units and the ready delay to a MIM
-capacitor. It took 46 min on 8 cores shared with other runs. The core and the bias are
+capacitor. Rs then went from 18.75 to 18.17 um and the interlock's inverter nfet from 0.42 to
+1.26 um wide, after this run, and only the looptrip runs below were made with them. It took 46 min on 8 cores shared with other runs. The core and the bias are
 extracted, and the divider, capnull_enable and capnull_ready are schematics. The new rewake
 and dip decks ran with the other benches.
 
@@ -337,14 +338,13 @@ sf_1v7_m40, so interlock_trip holds by 43 mV. Rz times gm6 at the trip is 1.68 t
 fs_1v7_m40 and 1.94 to 3.88 at sf_1v7_m40, every run measured. Every sample starts within
 1.81 us and rides the droop with at most 2.48 mV.
 
-The loopgain bench with trip = 1 (`signoff sim signoff/crossings/capnull_crossings.toml
-loopgain --corner fs_1v7_m40,sf_1v7_m40 --at trip=1 --at vcm=0.3,0.7 --samples 0`) gives the
-follower's phase margin with the supply 10 mV above the trip. At sf_1v7_m40 (trip 1.407 V) it
-is 65.5 deg at vcm 0.3 V and 86.2 deg at 0.7 V, where the unity-gain frequency falls to
-4.9 MHz. At fs_1v7_m40 (trip 1.538 V) ngspice found no operating point at either level, by
-Newton or by its transient fallback, which ends in the bias's state with no current. A scratch
-copy of the bench set 20 mV above the trip gave 62.95 deg at vcm 0.7 V and again no operating
-point at 0.3 V. That crossing has no figure, as signoff/pending lists.
+The looptrip bench (`signoff sim signoff/crossings/capnull_crossings.toml looptrip --corner
+fs_1v7_m40,sf_1v7_m40 --samples 0`) gives the follower's phase margin with the supply 10 mV above
+the trip, its operating point started from the levels that the ramp reached there. At
+fs_1v7_m40 (trip 1.542 V) it is 63.1 deg at vcm 0.3 V and 63.0 deg at 0.7 V. At sf_1v7_m40 (trip
+1.411 V) it is 65.4 deg at 0.3 V and 85.8 deg at 0.7 V, where the unity-gain frequency falls to
+5.3 MHz. An earlier form of the bench, which started the operating point from rzok, pb and nb
+alone, found none at fs_1v7_m40 (failure note on the loop at the trip supply).
 
 The dip deck at the six crossings, to 1.3 V, gives 139.7 to 282.7 mV of error with ready high;
 ready falls only where the interlock releases, as the README's states section describes.

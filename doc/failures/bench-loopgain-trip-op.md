@@ -9,9 +9,12 @@ at vcm 0.7 V converged, and swapping the offset moved the failure to the other l
 Cause: at the trip the interlock is between its two states, and the bias has a state with no
 current, so a Newton start from nothing finds neither reliably.
 
-Fix: the supply is held 10 mV above the trip, inside the hysteresis, and the operating point
-starts from rzok high and from the pb and nb levels that the ramp itself reached at that
-supply, passed to .nodeset through parameters. Both levels then converge without the fallback
-at ss_1v7_m40 (65.7 and 62.4 deg), and at sf_1v7_m40 in the crossings. At fs_1v7_m40 no
-operating point was found at vcm 0.3 V even 20 mV above the trip (a scratch copy of the bench),
-so that crossing has no figure at 0.3 V, as signoff/pending lists.
+Fix: the trip run is a bench of its own, looptrip, so the loopgain bench keeps its own start.
+The supply is held 10 mV above the trip, inside the hysteresis, and the operating point starts
+from rzok high, rdyb and kick low, and the pb, nb, out1 and output levels that the ramp itself
+reached at that supply, passed to .nodeset through parameters. A first form with rzok, pb and
+nb alone converged at ss_1v7_m40 by hand but not at vcm 0.3 V in the clean-clone CI, nor at
+fs_1v7_m40, and its nodesets on pb and nb in the loopgain bench sent 13 of 120 mismatch runs of
+ugf_mismatch to a wrong point. With the fuller start, looptrip converges without the fallback at
+ss_1v7_m40 (65.4 and 62.3 deg), fs_1v7_m40 (63.1 and 63.0 deg) and sf_1v7_m40 (65.4 and 85.8
+deg).
