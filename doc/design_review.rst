@@ -446,7 +446,7 @@ capnull_ready as schematics, in ``signoff run signoff/capnull.toml`` of the clea
      - While rzok is low, biasp is parked at vss and biasn at vdd with their diodes switched
        out, so both approach their levels from the side where the cascodes conduct.
      - wake_overshoot, 17.4 mV at worst (ff_1v9_m40, 1 ns disable); wake_overshoot_mismatch, 16.9 to 17.8 mV over 30 samples at ff_1v9_m40. The planted
-       fault cascode_park_removed is caught by wake_overshoot (@@WOF@@).
+       fault cascode_park_removed is caught by wake_overshoot (up to 1597 mV, 32 of 40 runs over the limit).
    * - R18
      - The wake bench set its held figure to zero when a disable left the interlock tripped, and
        a 1 ns en-low pulse did leave it tripped while nb fell to 0.27 V and vout swung from 1.28

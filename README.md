@@ -139,13 +139,13 @@ neither adds area. en takes one more track of the channel, and rzokb another. Th
 park sits at the right end of stage 1's rows, the diode switches beside their diodes with a
 metal1 link each. The enable switches of the bias extend its rows to the right, and the
 two-unit loop draws every device of the beta multiplier as two fingers of the old unit. The areas and the wiring capacitance of the extracted cells come
-from `signoff run signoff/capnull_core.toml` of 2026-12-25, which passes DRC (KLayout and Magic)
-and LVS on both cells.
+from `signoff run signoff/capnull_core.toml` in the clean-clone CI of 2026-12-25 on the final
+design, which passes DRC (KLayout and Magic) and LVS on both cells.
 
-| Cell | Area | Wiring capacitance | Devices |
+| Cell | Area | Wiring capacitance | Devices after merging, LVS |
 |---|---|---|---|
-| capnull_core | 13541 um2 | 1457 fF | 42 |
-| capnull_bias | 2926 um2 | 213 fF | 31 |
+| capnull_core | 14209 um2 | 1491 fF | 51 |
+| capnull_bias | 4035 um2 | 272 fF | 26 |
 
 ![capnull_core layout](doc/capnull_core_layout.png)
 
@@ -214,7 +214,10 @@ poly resistor tracks 1/gm6 closely in this channel. The MOS Rz follows M6 over t
 instead. doc/crossings.md gives the crossings of the corner ranges. Three rows miss there
 (psrr_dc at ff_1v7_105, and both hold rows at three crossings), and each stands in
 signoff/pending with every other open item. The planted faults are each caught in the same
-run: @@FAULTS@@, and the replica's gate strap by LVS of the core.
+run: the mis-scaled replica by rz_tracking (1.377 to 1.943), the ungated start-up branch by
+disabled_current (43.0 to 113.6 uA), the removed interlock reset by hold_disabled (up to 118.5
+mV), Cc on the mirror's diode side by model_ugf (26.4 to 36.5%), the removed cascode park by
+wake_overshoot (up to 1597 mV), and the replica's gate strap by LVS of the core.
 
 ## 6 Model
 
@@ -266,9 +269,12 @@ module (PYTHON_EXE names that Python), Magic and Netgen, Python 3 with NumPy and
 `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending. .ci/run installs pytest, NumPy and Matplotlib, checks the tools and runs
-`make test`. On 2026-12-25 it took 12 min 35 s and, on the final commit, 13 min 24 s on a clean
-clone with an empty HOME, on 8 cores. signoff/capnull_core.toml ended SIGNOFF PASS, and signoff/capnull.toml ended SIGNOFF
-OPEN, its one failing row (interlock_rz) standing in signoff/pending.
+`make test`. On the final design it took 23 min 7 s on a clean clone with an empty HOME, on 8
+cores, against an aim of 20 min. The wake rows add about 10 min to the 13 min that CI took
+before them, most of it in the rewake bench's 40 points, its two mismatch rows and the rerun of
+wake_overshoot under the cascode-park fault. signoff/capnull_core.toml ended SIGNOFF PASS, and
+signoff/capnull.toml ended SIGNOFF OPEN, its one failing row (interlock_rz) standing in
+signoff/pending.
 
 ## 8 Use
 
