@@ -79,7 +79,8 @@ ss_1v7_m40 and 1.0 V it cannot pull vout under 0.1 V, and at three crossings of 
 ranges it lags the release, as signoff/pending lists.
 
 ready does not yet fall in a fast supply dip below the range, so in a dip it can say valid
-while vout is not. The dip deck (benches/dip.sp, outside CI, core and bias extracted) takes the
+while vout is not. The dip deck (benches/dip.sp, outside CI, core and bias extracted, run before Rs and the
+interlock's inverter nfet took their final sizes) takes the
 supply from the corner's level down in 100 ns, holds it for 1 us and brings it back in 100 ns,
 at vin 0.70 V. At ss_1v7_m40 a dip to 1.3 V releases the interlock, but ready is still high
 while vout is 139.9 mV off on the falling edge. At ff_1v9_105 the same dip never releases it,
