@@ -7,7 +7,7 @@ SHELL       := /bin/bash
 
 CONFIG  := signoff/capnull.toml
 CORNER  ?= tt_1v8_27
-BENCHES := transfer dcgain loopgain looptrip channel_loop thd settle offset idd startup wake rewake psrr noise rz_track adc_switch model
+BENCHES := transfer dcgain loopgain looptrip channel_loop thd settle offset idd startup wake rewake psrr noise rz_track adc_switch track model
 BENCH   ?= $(BENCHES)
 PYTHON  ?= python3
 

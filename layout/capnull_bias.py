@@ -187,15 +187,17 @@ def draw_bias(canvas, x0, y0):
     channel.gate_post(p["enp"], "en", gap(p["enp"]))
     channel.strip_post(p["enp"], p["enp"].strips_of("D")[0], "enb")
 
-    channel.draw()
-
+    # Pins on the left edge, where the core's tracks arrive
     ports = {
         "vss": ("m1", nmos_ring["bottom"].center()),
         "vdd": ("m1", pmos_ring["top"].center()),
     }
+    bounds = canvas.cell.dbbox()
     for net in ("en", "pb", "nb"):
         layer, y = channel.tracks[net]
-        ports[net] = (layer, db.DPoint(min(channel.reach[net]) + 0.5, y))
+        channel.reach[net].append(bounds.left + TRACK[layer] / 2)
+        ports[net] = (layer, db.DPoint(bounds.left + 0.30, y))
+    channel.draw()
     return ports
 
 

@@ -515,26 +515,32 @@ def draw_miller(canvas, channel, ring, gap_left):
     vout_y = capm.center().y
     channel.post("vout", vout_x, [(vout_y, "m4")])
     wire(canvas, "m4", capm.right - 1.00, vout_y, vout_x, vout_y, 1.00)
+    return top
 
 
 def draw_core(canvas):
     channel = Channel(canvas, channel_bottom(), TRACKS)
     stage1 = draw_stage1(canvas, channel, 0.0, 0.0)
     output = draw_output(canvas, channel, stage1["bounds"].right + BLOCK_GAP, 0.0)
-    draw_miller(canvas, channel, stage1["pmos_ring"], stage1["bounds"].right)
-    channel.draw()
-
+    plate = draw_miller(canvas, channel, stage1["pmos_ring"], stage1["bounds"].right)
     join_rings(canvas, stage1["nmos_ring"], output["nmos_ring"])
     join_rings(canvas, stage1["pmos_ring"], output["pmos_ring"])
-
     ports = dict(stage1["ports"])
-    for net in ("pb", "nb", "vout", "rzok"):
-        layer, y = channel.tracks[net]
-        ports[net] = (layer, db.DPoint(min(channel.reach[net]) + 0.5, y))
 
-    # en has one post, so its track is only the via pad under the label
-    layer, y = channel.tracks["en"]
-    ports["en"] = (layer, db.DPoint(channel.reach["en"][0], y))
+    # Pins at the edge: the bias and ready nets leave on the right, the
+    # inputs and the output on top
+    bounds = canvas.cell.dbbox()
+    for net in ("nb", "rzok", "pb", "en"):
+        layer, y = channel.tracks[net]
+        channel.reach[net].append(bounds.right - TRACK[layer] / 2)
+        ports[net] = (layer, db.DPoint(bounds.right - 0.30, y))
+    for net, x, low, high in list(channel.posts):
+        if net in ("inp", "inn"):
+            canvas.rect("m3", x - POST / 2, high, x + POST / 2, bounds.top)
+            ports[net] = ("m3", db.DPoint(x, bounds.top - 0.30))
+    canvas.rect("m4", plate.center().x - 0.50, plate.top - 1.00, plate.center().x + 0.50, bounds.top)
+    ports["vout"] = ("m4", db.DPoint(plate.center().x, bounds.top - 0.50))
+    channel.draw()
     return ports
 
 
