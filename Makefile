@@ -73,9 +73,11 @@ layout:
 	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE is not set (a Python with the klayout module)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/capnull_core.py
 	$(PYTHON_EXE) layout/capnull_bias.py
+	$(PYTHON_EXE) layout/capnull_divider.py
 
 extract: layout
 	signoff extract signoff/capnull_core.toml capnull_core capnull_bias
+	signoff extract signoff/capnull_divider.toml capnull_divider
 
 #------------------------------------------------------------------------------
 # Crossings of the corner ranges

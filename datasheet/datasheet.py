@@ -591,7 +591,7 @@ class Sheet:
                   f"point and sample. The status is the sign-off's own.")
         self.text("The source is extracted when every capnull block in the bench is simulated "
                   "from its extracted layout. It is schematic when any block is still a schematic "
-                  "(the divider in every channel bench), or when the bench simulates no capnull "
+                  "(capnull_enable and capnull_ready in every bench of the whole channel), or when the bench simulates no capnull "
                   "block, as for the ADC switch rows, which judge the benches' own load. Model rows "
                   "come from the Verilog-A model, and model_ugf compares the model with the "
                   "extracted transistors.")

@@ -100,9 +100,9 @@ rises 0.372 us after en, with vout 0.379 mV from final.
 
 ## 3 Blocks
 
-Each block is one hand-written SPICE subcircuit in spice/. The core and the bias are also drawn
-by klayout.db scripts in layout/, and every sign-off figure simulates their extracted
-netlists. The divider, capnull_enable and capnull_ready stay schematics. The table gives the ports in their
+Each block is one hand-written SPICE subcircuit in spice/. The core, the bias and the divider are
+also drawn by klayout.db scripts in layout/, and every sign-off figure simulates their extracted
+netlists. capnull_enable and capnull_ready stay schematics. The table gives the ports in their
 order.
 
 | Block | Ports | Function |
@@ -149,6 +149,37 @@ design, which passes DRC (KLayout and Magic) and LVS on both cells.
 | capnull_bias | 4035 um2 | 272 fF | 26 |
 
 ![capnull_core layout](doc/capnull_core_layout.png)
+
+The divider's eight res_high_po units lie side by side in the order F G G F F G G F (F for Rf,
+G for Rg), so the centroids of Rf and Rg coincide, with a dummy unit at each end whose heads are
+both on vss. Each unit joins the next one of its own resistor at alternate ends, in metal1
+between neighbours and in metal2 otherwise, and fb is tapped where the fourth Rf unit meets the
+first Rg unit. A p-tap ring on vss encloses the units. Cf is placed left of the ring with its
+top plate on vout, and vout and fb leave the cell's left edge, where the core is placed.
+
+`signoff run signoff/capnull_divider.toml -j 2` passes DRC (KLayout and Magic), LVS (9 devices
+and 3 ports match, with the end dummies dropped), pex and the row divider_gain,
+whose DC ratio reads 2.0000 at both ends of the output range at all three corners of that
+configuration (extracted). The divider's cell size and ports below come from the same run, for
+the placement of the channel's macro. Places are in the cell's own um, with x = 0 at its left
+edge and y = 0 at the bottom of the ring's metal.
+
+| Port | Layer | Place (um) |
+|---|---|---|
+| vout | metal4 | left edge, x = 0, y = 3.845 to 4.845 |
+| fb | metal3 | left edge, x = 0, y = 20.145 to 20.745 |
+| vss | metal1 | p-tap ring, x = 11.9 to 44.96, y = 0 to 24.79, 0.5 wide |
+
+The cell is 45.085 by 25.04 um (1128.9 um2 with the implants) and carries 27.1 fF of wiring
+capacitance, 9.2 fF of it between vout and fb. With the drawn divider in the channel,
+`signoff sim signoff/capnull.toml channel_loop --corner ff_1v9_m40 -j 2` gives a phase margin of
+the gain-of-2 loop of 75.47 deg at least (75.60 deg with the schematic divider), and the
+transfer bench gives a gain of 1.9999 at tt_1v8_27, both with the core, the bias and the
+divider extracted and capnull_enable and capnull_ready as schematics where the bench holds them.
+
+![capnull_divider layout](doc/capnull_divider_layout.png)
+
+*Layout of capnull_divider, rendered from build/gds/capnull_divider.gds by layout/plot_layout.py.*
 
 ## 5 Results
 
