@@ -11,7 +11,7 @@ BENCHES := transfer dcgain loopgain looptrip channel_loop thd settle offset idd 
 BENCH   ?= $(BENCHES)
 PYTHON  ?= python3
 
-.PHONY: bench test pytest signoff pending layout extract crossings model sweeps datasheet wakeup
+.PHONY: bench test pytest signoff pending layout pictures extract crossings model sweeps datasheet wakeup
 
 #------------------------------------------------------------------------------
 # Benches, one corner
@@ -69,11 +69,26 @@ pending:
 #------------------------------------------------------------------------------
 # The layout script needs the klayout module, which only $(PYTHON_EXE) has.
 
+# The macro's LVS netlist is the channel's schematic without its cw_ wire
+# load estimates, which the drawn wiring replaces.
+
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE is not set (a Python with the klayout module)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/capnull_core.py
 	$(PYTHON_EXE) layout/capnull_bias.py
 	$(PYTHON_EXE) layout/capnull_divider.py
+	$(PYTHON_EXE) layout/capnull.py
+	@mkdir -p build/lvs
+	sed '/^cw_/d' spice/capnull.spice > build/lvs/capnull.spice
+
+# Pictures of the drawn cells for the datasheet, rendered from their GDS
+
+CELLS := capnull capnull_core capnull_bias capnull_divider capnull_ready capnull_enable
+
+pictures: layout
+	@for cell in $(CELLS); do \
+	  $(PYTHON_EXE) layout/plot_layout.py build/gds/$$cell.gds doc/$${cell}_layout.png; \
+	done
 
 extract: layout
 	signoff extract signoff/capnull_core.toml capnull_core capnull_bias

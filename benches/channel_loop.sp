@@ -17,10 +17,10 @@ xdiv  vout fb 0 capnull_divider
 xadc  vdd 0 vout adc_load
 
 * Wire load estimates, as in the channel
-cw_pb  pb  0 20f
-cw_nb  nb  0 15f
-cw_fb  fb  0 10f
-cw_vin inp 0 10f
+cw_pb  pb  0 15f
+cw_nb  nb  0 1f
+cw_fb  fb  0 2f
+cw_vin inp 0 1f
 
 * Probe between the divider tap and inn
 vprobe inn fb dc 0 ac 1

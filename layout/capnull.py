@@ -10,22 +10,34 @@ import klayout.db as db
 from devices import *
 import capnull_bias
 import capnull_core
+import capnull_divider
+import capnull_enable
+import capnull_ready
 
 #------------------------------------------------------------------------------
 # Floor plan (um)
 #------------------------------------------------------------------------------
 # The core lies along the bottom with the bias to its right. Between them a
 # column of metal3 jogs joins the core's pins on its right edge to the bias's
-# on its left edge and to the blocks above the bias. The vss ring (metal1 and
-# metal2) sits inside the vdd ring (metal3), so every pin leaves on metal4
-# over both.
+# on its left edge and to the enable over the bias. The enable and ready are
+# flipped, vss on top, so their vdd meets the bias's. A band of tracks over
+# the enable carries rzok, pb and en on to the ready's pins. The divider sits
+# over stage 1, between the pair's risers and Cc, so fb stays short. The vss
+# ring (metal1 and metal2) sits inside the vdd ring (metal3), so every pin
+# leaves on metal4 over both.
 
 RING      = 1.60              # width of each supply ring
 RING_GAP  = 1.00              # block to ring, and ring to ring
 JOG_PITCH = 1.00              # metal3 jogs of the column
-JOGS      = ["rzok", "pb", "ien", "nb"]
+JOGS      = ["rzok", "pb", "ien", "nb", "en"]
 COLUMN    = (len(JOGS) + 1) * JOG_PITCH
 PIN       = 1.00              # metal4 pin width
+DIVIDER   = 2.00              # divider's ring to Cc's bottom plate
+OVER      = 0.60              # divider over stage 1's n-well
+STACK     = 1.50              # enable and ready over the bias
+GAP       = 7.00              # pin column between the enable and ready
+GAP_PITCH = 1.50              # its posts, whose metal4 pins rise side by side
+BAND      = 0.60              # routing band over the enable
 
 LEF_LAYERS = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4"}
 
@@ -38,7 +50,7 @@ class Block:
     """One block drawn into its own cell and placed in the top cell."""
 
     def __init__(self, layout, module, name, draw):
-        Mos.sizes = module.DEVICES
+        Mos.sizes = getattr(module, "DEVICES", {})
         self.cell = layout.create_cell(name)
         self.local = draw(Canvas(layout, self.cell))
         self.trans = db.DTrans()
@@ -58,6 +70,25 @@ class Block:
     def pin(self, net):
         layer, point = self.local[net]
         return layer, self.trans * point
+
+    def shape(self, layer, point):
+        """Bounding box of the block's shape on layer that holds point."""
+        local = self.trans.inverted() * point
+        for shape in self.cell.shapes(self.cell.layout().layer(*LAYERS[layer])).each():
+            if shape.dbbox().contains(local):
+                return shape.dbbox().transformed(self.trans)
+        raise ValueError(f"no {layer} of {self.cell.name} at {point}")
+
+    def ceiling(self, left, right):
+        """Highest edge of the block's shapes between left and right."""
+        span = db.DBox(left, self.box.bottom, right, self.box.top)
+        local = span.transformed(self.trans.inverted())
+        highest = None
+        for index in self.cell.layout().layer_indexes():
+            for shape in self.cell.shapes(index).each_overlapping(local):
+                edge = shape.dbbox().transformed(self.trans).top
+                highest = edge if highest is None else max(highest, edge)
+        return span.bottom if highest is None else highest
 
     def edge_m1(self, side):
         """Metal1 shapes along the bottom or top edge, in top-cell coordinates."""
@@ -119,6 +150,12 @@ def rings(canvas, inner):
     return sides
 
 
+def straps(canvas, left, right, bottom, top, width=2.0, step=8.0):
+    """Vertical metal1 straps spread between left and right."""
+    for x in cut_positions(left + 0.5, right - 0.5, width, step - width):
+        canvas.rect("m1", x, bottom, x + width, top)
+
+
 def vss_straps(canvas, edges, ring):
     """Metal1 from each block's bottom vss edge down to the vss ring."""
     for edge in edges:
@@ -137,51 +174,102 @@ def vdd_straps(canvas, edges, ring, step=8.0):
 # Macro
 #------------------------------------------------------------------------------
 
+def stub(canvas, pin, x):
+    """Straight wire from a block's edge pin to x; returns the post's end."""
+    layer, point = pin
+    wire(canvas, layer, point.x, point.y, x, point.y, TRACK.get(layer, WIRE[layer]))
+    return point.y, layer
+
+
 def draw_macro(layout, top):
     canvas = Canvas(layout, top)
     core = Block(layout, capnull_core, "capnull_core", capnull_core.draw_core)
     bias = Block(layout, capnull_bias, "capnull_bias", lambda c: capnull_bias.draw_bias(c, 0.0, 0.0))
+    divider = Block(layout, capnull_divider, "capnull_divider", capnull_divider.draw_divider)
+    enable = Block(layout, capnull_enable, "capnull_enable", lambda c: capnull_enable.draw_enable(c, 0.0, 0.0))
+    ready = Block(layout, capnull_ready, "capnull_ready", lambda c: capnull_ready.draw_ready(c, 0.0, 0.0))
 
     # blocks
     margin = 2 * (RING + RING_GAP)
     core.place(top, margin, margin)
     bias.place(top, core.box.right + COLUMN, margin)
-    inner = core.box + bias.box
+    enable.place(top, bias.box.left, bias.box.top + STACK, mirror=True)
+    ready.place(top, enable.box.right + GAP, bias.box.top + STACK, mirror=True)
+    _, lead = core.pin("vout")
+    cc = core.shape("capm", lead + db.DVector(0.0, -5.00))
+    right = cc.left - CAPM_M3 - DIVIDER
+    left = right - divider.cell.dbbox().width()
+    divider.place(top, left, core.ceiling(left, right) + OVER)
+    inner = core.box + bias.box + enable.box + ready.box
     sides = rings(canvas, inner)
 
     # supplies
     vss_straps(canvas, core.edge_m1("bottom") + bias.edge_m1("bottom"), sides["vss"][0])
+    for edge in enable.edge_m1("bottom") + ready.edge_m1("bottom"):
+        straps(canvas, edge.left, edge.right, edge.bottom, sides["vss"][1].bottom + 0.10)
     vdd_straps(canvas, core.edge_m1("top"), sides["vdd"][1])
+    bias_vdd = bias.edge_m1("top")[0]
+    for edge in ready.edge_m1("top"):
+        straps(canvas, max(edge.left, bias_vdd.left), min(edge.right, bias_vdd.right), bias_vdd.bottom, edge.top)
+    x = bias_vdd.right - 1.00
+    via(canvas, x, bias_vdd.center().y, "m1", "m3", 1.00, 0.0)
+    wire(canvas, "m3", x, bias_vdd.center().y, sides["vdd"][3].center().x, bias_vdd.center().y, 1.00)
+    link = enable.edge_m1("top")[0]
+    canvas.rect("m1", link.right - 1.00, link.bottom, ready.edge_m1("top")[0].left + 1.00, link.top)
 
-    # jogs between the core and the bias
-    ends = {"rzok": [core.pin("rzok")], "pb": [core.pin("pb"), bias.pin("pb")],
-            "ien": [core.pin("en"), bias.pin("en")], "nb": [core.pin("nb"), bias.pin("nb")]}
-    for index, net in enumerate(JOGS):
-        jog(canvas, core.box.right + (index + 1) * JOG_PITCH, ends[net])
+    # jogs between the core, the bias and the enable
+    band = Channel(canvas, enable.box.top + BAND, ["rzok", "pb", "en"])
+    jogs = {net: core.box.right + (index + 1) * JOG_PITCH for index, net in enumerate(JOGS)}
+    for net, ends in (("rzok", [core.pin("rzok")]), ("pb", [core.pin("pb"), bias.pin("pb")]),
+                      ("en", [enable.pin("en")])):
+        band.post(net, jogs[net], [stub(canvas, pin, jogs[net]) for pin in ends])
+    jog(canvas, jogs["ien"], [core.pin("en"), bias.pin("en"), enable.pin("ien")])
+    jog(canvas, jogs["nb"], [core.pin("nb"), bias.pin("nb")])
 
-    # pins
+    # ready's pins in the column beside it; en and ready go on to the top
+    above = band.top + 1.00
+    column = {net: ready.box.left - (index + 1) * GAP_PITCH for index, net in enumerate(["pb", "rzok", "en", "ready"])}
+    for net in ("pb", "rzok"):
+        band.post(net, column[net], [stub(canvas, ready.pin(net), column[net])])
+    band.post("en", column["en"], [stub(canvas, ready.pin("en"), column["en"]), (above, "m3")])
+    end = stub(canvas, ready.pin("ready"), column["ready"])
+    via(canvas, column["ready"], end[0], end[1], "m3")
+    wire(canvas, "m3", column["ready"], end[0], column["ready"], above, POST)
+    band.draw()
+
+    # divider: fb from the pair's inn riser, vout in metal4 over the units into Cc's top plate
+    layer, gate = core.pin("inn")
+    _, tap = divider.pin("fb")
+    wire(canvas, "m3", gate.x, tap.y, tap.x, tap.y)
+    _, start = divider.pin("vout")
+    wire(canvas, "m4", start.x, start.y, cc.left + 1.00, start.y, 1.00)
+
+    # pins, each with its shapes for the LEF
     outer = sides["vdd"][1]
-    ports = {}
+    pins = {}
     for net, block, port in (("vin", core, "inp"), ("vout", core, "vout")):
-        layer, point = block.pin(port)
-        ports[net] = ("m4", rise(canvas, layer, point, outer.top).center())
-    ports["vdd"] = ("m3", sides["vdd"][2].center())
-    stub = canvas.rect("m2", 0.0, sides["vss"][2].center().y - PIN, sides["vss"][2].right, sides["vss"][2].center().y + PIN)
-    ports["vss"] = ("m2", db.DPoint(stub.left + 0.30, stub.center().y))
-    return ports
+        pins[net] = [("m4", rise(canvas, *block.pin(port), outer.top))]
+    for net in ("en", "ready"):
+        pins[net] = [("m4", rise(canvas, "m3", db.DPoint(column[net], above), outer.top))]
+    pins["vdd"] = [("m3", side) for side in sides["vdd"]]
+    left = sides["vss"][2]
+    pins["vss"] = [("m2", canvas.rect("m2", 0.0, left.center().y - PIN, left.right, left.center().y + PIN))]
+    return pins
 
 
 #------------------------------------------------------------------------------
 # LEF abstract
 #------------------------------------------------------------------------------
-# Every pin is its metal at the cell's edge, and the rest of each metal layer
-# is one obstruction, cut away around the pins.
+# Every pin is its metal at the cell's edge. Each metal layer that the macro
+# uses is obstructed over the whole cell but for the pins, since the blocks'
+# wiring leaves no room for routing over them.
 
 def write_lef(path, top, pins):
     layout = top.layout()
     box = top.dbbox()
-    lines = [f"VERSION 5.7 ;", f"MACRO capnull", f"  CLASS BLOCK ;", f"  ORIGIN 0 0 ;",
-             f"  FOREIGN capnull 0 0 ;", f"  SIZE {box.width():.3f} BY {box.height():.3f} ;"]
+    lines = ["VERSION 5.7 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", "",
+             "MACRO capnull", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN capnull 0 0 ;",
+             f"  SIZE {box.width():.3f} BY {box.height():.3f} ;"]
     uses = {"vdd": "POWER", "vss": "GROUND"}
     directions = {"vin": "INPUT", "en": "INPUT", "vout": "OUTPUT", "ready": "OUTPUT"}
     for net, shapes in pins.items():
@@ -191,20 +279,22 @@ def write_lef(path, top, pins):
             lines += [f"      LAYER {LEF_LAYERS[layer]} ;",
                       f"        RECT {rect.left:.3f} {rect.bottom:.3f} {rect.right:.3f} {rect.top:.3f} ;"]
         lines += ["    END", f"  END {net}"]
+
     lines.append("  OBS")
     for layer, name in LEF_LAYERS.items():
-        region = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[layer])))
-        if region.is_empty():
+        if db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[layer]))).is_empty():
             continue
-        for _, shapes in pins.items():
+        region = db.Region(box.to_itype(layout.dbu))
+        for shapes in pins.values():
             for pin_layer, rect in shapes:
                 if pin_layer == layer:
-                    region -= db.Region(rect.to_itype(layout.dbu).enlarged(int(0.3 / layout.dbu)))
+                    region -= db.Region(rect.to_itype(layout.dbu))
         lines.append(f"    LAYER {name} ;")
-        for part in region.merged().decompose_trapezoids_to_region(db.Region.TD_htrapezoids).each():
+        mode = db.TrapezoidDecompositionMode.TD_htrapezoids.to_i()
+        for part in region.merged().decompose_trapezoids_to_region(mode).each():
             rect = part.bbox().to_dtype(layout.dbu)
             lines.append(f"      RECT {rect.left:.3f} {rect.bottom:.3f} {rect.right:.3f} {rect.top:.3f} ;")
-    lines += ["  END", "END capnull", "END LIBRARY", ""]
+    lines += ["  END", "END capnull", "", "END LIBRARY", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
 
@@ -222,15 +312,19 @@ def main():
     layout.dbu = 0.001
     top = layout.create_cell("capnull")
     canvas = Canvas(layout, top)
-    ports = draw_macro(layout, top)
-    for net, (layer, point) in ports.items():
-        canvas.label(layer, net, point.x, point.y)
+    pins = draw_macro(layout, top)
+    for net, shapes in pins.items():
+        layer, box = shapes[0]
+        canvas.label(layer, net, box.center().x, box.center().y)
 
     for folder in ("gds", "lef"):
         os.makedirs(os.path.join(args.out, folder), exist_ok=True)
     gds = os.path.join(args.out, "gds", "capnull.gds")
+    lef = os.path.join(args.out, "lef", "capnull.lef")
     layout.write(gds)
+    write_lef(lef, top, pins)
     print(gds)
+    print(lef)
 
 
 if __name__ == "__main__":

@@ -534,10 +534,11 @@ def draw_core(canvas):
         layer, y = channel.tracks[net]
         channel.reach[net].append(bounds.right - TRACK[layer] / 2)
         ports[net] = (layer, db.DPoint(bounds.right - 0.30, y))
-    for net, x, low, high in list(channel.posts):
-        if net in ("inp", "inn"):
-            canvas.rect("m3", x - POST / 2, high, x + POST / 2, bounds.top)
-            ports[net] = ("m3", db.DPoint(x, bounds.top - 0.30))
+    for net in ("inp", "inn"):
+        riser = ports[net][1].x
+        high = max(top for other, x, _, top in channel.posts if other == net and abs(x - riser) < 1e-6)
+        canvas.rect("m3", riser - POST / 2, high, riser + POST / 2, bounds.top)
+        ports[net] = ("m3", db.DPoint(riser, bounds.top - 0.30))
     canvas.rect("m4", plate.center().x - 0.50, plate.top - 1.00, plate.center().x + 0.50, bounds.top)
     ports["vout"] = ("m4", db.DPoint(plate.center().x, bounds.top - 0.50))
     channel.draw()

@@ -11,13 +11,19 @@ xready vdd vss en pb rzok ready              capnull_ready
 xdiv   vout fb vss                           capnull_divider
 
 * Wire load estimates
-* The core and the bias are drawn, but the wiring between the blocks is not.
-cw_pb   pb   vss 20f                                             $ bias to every source
-cw_nb   nb   vss 15f
-cw_fb   fb   vss 10f                                             $ divider tap to inn
-cw_vin  vin  vss 10f
-cw_en   en   vss 10f
-cw_ien  ien  vss 5f
-cw_rzok rzok vss 5f
+* The blocks are extracted on their own, so the wiring between them is added
+* here, each net's from the drawn macro (layout/wire_load.py on the extracted
+* macro and blocks of 2026-12-26), rounded up to the whole fF. Coupling is
+* counted as load to vss. make layout drops every cw_ line from the macro's
+* LVS netlist, whose drawn wiring replaces them.
+cw_pb    pb    vss 15f
+cw_nb    nb    vss 1f
+cw_fb    fb    vss 2f
+cw_vin   vin   vss 1f
+cw_en    en    vss 9f
+cw_ien   ien   vss 6f
+cw_rzok  rzok  vss 12f
+cw_vout  vout  vss 4f
+cw_ready ready vss 4f
 
 .ends capnull
