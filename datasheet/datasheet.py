@@ -60,6 +60,25 @@ PORTS = {
     },
 }
 
+LAYOUT_CELLS = ["capnull", "capnull_core", "capnull_bias", "capnull_divider", "capnull_ready",
+                "capnull_enable"]
+
+# Drawn blocks, each with its own configuration and run
+BLOCKS = ["capnull_core", "capnull_bias", "capnull_divider", "capnull_ready", "capnull_enable",
+          "capnull_macro"]
+LEF_PIN = re.compile(r"^\s*PIN\s+(\S+)")
+LEF_LAYER = re.compile(r"^\s*LAYER\s+(\S+)\s*;")
+LEF_RECT = re.compile(r"^\s*RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;")
+LEF_SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;")
+
+STATES = [
+    ["Disabled", "low", "off, pb at vdd and nb at vss, start-up held off", "reset", "held low (10 mV at most)", "low"],
+    ["Waking", "high", "bias starting, stage 1 held off", "released", "held low (0.1 V at most)", "low"],
+    ["Settling", "high", "running", "tripped, delay counting", "moving to 2 vin", "low"],
+    ["Enabled", "high", "running", "tripped, delay elapsed", "2 vin", "high"],
+    ["Brown-out", "high, vdd below the release", "stage 1 off", "released", "held low (0.1 V at most)", "low"],
+]
+
 UNITS = {
     "gm1": "S", "gm6": "S", "r1": "Ohm", "r2": "Ohm", "rz": "Ohm", "c1": "F", "c2": "F",
     "cc": "F", "cf": "F", "isl": "A", "iq": "A", "vmid": "V", "v1q": "V", "a3": "1/V^2",
@@ -181,6 +200,52 @@ def read_ports(cell):
 #------------------------------------------------------------------------------
 # Figures of a row
 #------------------------------------------------------------------------------
+
+def read_lef(path):
+    """Size and pin shapes of a LEF macro: ((width, height), {pin: [(layer, rect)]})."""
+    require(path, "LEF abstract of make layout")
+    size, pins, pin, layer = None, {}, None, None
+    for number_, line in enumerate(path.read_text().splitlines(), 1):
+        if line.strip().startswith("OBS"):
+            pin = None
+            continue
+        match = LEF_SIZE.match(line)
+        if match:
+            size = (float(match.group(1)), float(match.group(2)))
+            continue
+        match = LEF_PIN.match(line)
+        if match:
+            pin = match.group(1)
+            pins[pin] = []
+            continue
+        match = LEF_LAYER.match(line)
+        if match:
+            layer = match.group(1)
+            continue
+        if line.strip().startswith("RECT"):
+            match = LEF_RECT.match(line)
+            if not match:
+                raise DatasheetError(f"{path}:{number_}: unreadable RECT")
+            if pin is not None:
+                pins[pin].append((layer, tuple(float(group) for group in match.groups())))
+    if size is None:
+        raise DatasheetError(f"{path}: no SIZE")
+    empty = [name for name, shapes in pins.items() if not shapes]
+    if not pins or empty:
+        raise DatasheetError(f"{path}: pins without shapes: {', '.join(empty) or 'no pins'}")
+    return size, pins
+
+
+def pin_edge(rect, size):
+    """The cell edge that a pin rectangle touches."""
+    left, bottom, right, top = rect
+    width, height = size
+    for edge, touches in (("left", left <= 1e-6), ("bottom", bottom <= 1e-6),
+                          ("right", right >= width - 1e-6), ("top", top >= height - 1e-6)):
+        if touches:
+            return edge
+    return "inside"
+
 
 def corner_of(where):
     return re.split(r"[ ,]", where, maxsplit=1)[0]
@@ -493,7 +558,7 @@ class Sheet:
         self.out = pathlib.Path(args.out)
         self.figures = pathlib.Path(args.figures)
         self.run = pathlib.Path(args.run)
-        self.core_run = pathlib.Path(args.core_run)
+        self.block_folder = pathlib.Path(args.blocks)
         self.sweeps = pathlib.Path(args.sweeps)
         self.model = pathlib.Path(args.model) if args.model else self.run / "spec" / "model"
         self.figure_count = 0
@@ -521,12 +586,18 @@ class Sheet:
         self.date = run_date(self.run)
         self.specs, self.corners = read_config(ROOT / self.args.config)
 
-        core_spec = self.core_run / "spec"
-        self.core_table = read_table(core_spec / "table.md")
-        self.core_values = read_values(core_spec / "values.csv")
-        self.core_date = run_date(self.core_run)
-        self.core_specs, self.core_corners = read_config(ROOT / self.args.core_config)
-        self.core_report = read_json(self.core_run / "report.json", "sign-off report of the core")
+        self.blocks = []
+        for name in BLOCKS:
+            run = self.block_folder / name
+            specs, corners = read_config(ROOT / "signoff" / f"{name}.toml")
+            self.blocks.append({
+                "name": name, "run": run, "specs": specs, "corners": corners,
+                "table": read_table(run / "spec" / "table.md"),
+                "values": read_values(run / "spec" / "values.csv"),
+                "date": run_date(run),
+                "report": read_json(run / "report.json", f"sign-off report of {name}"),
+            })
+        self.lef_size, self.lef_pins = read_lef(ROOT / self.args.lef)
 
         self.sweep_rows = read_sweeps(self.sweeps)
         for name in ["linearity.png"] + [f"spectrum_{row['corner']}.png" for row in self.sweep_rows]:
@@ -534,8 +605,9 @@ class Sheet:
         self.parameters = read_model_parameters(self.model)
         self.followers = read_model_followers(self.model)
 
-        for cell in ("capnull_core", "capnull_bias"):
-            require(ROOT / "doc" / f"{cell}_layout.png", "layout picture")
+        for cell in LAYOUT_CELLS:
+            require(ROOT / "doc" / f"{cell}_layout.png", "layout picture of make pictures")
+        require(ROOT / "doc" / "datasheet" / "wake_up.png", "wake-up figure of make wakeup")
 
     def run_name(self, run):
         try:
@@ -552,9 +624,10 @@ class Sheet:
 
     def header(self):
         self.text("# capnull Datasheet")
+        dates = sorted({block["date"] for block in self.blocks})
         self.text(f"*Generated by datasheet/datasheet.py (`make datasheet`) from the sign-off run "
-                  f"in {self.run_name(self.run)} of {self.date} and the core's run in "
-                  f"{self.run_name(self.core_run)} of {self.core_date}. Do not edit by hand.*")
+                  f"in {self.run_name(self.run)} of {self.date} and the drawn blocks' runs in "
+                  f"{self.run_name(self.block_folder)} of {listing(dates)}. Do not edit by hand.*")
 
     def description(self):
         self.text("## 1 Description")
@@ -583,18 +656,43 @@ class Sheet:
             self.text(table(["Pin", "Type", "Description"],
                             [[f"`{port}`", *PORTS[cell][port]] for port in ports]))
 
+        width, height = self.lef_size
+        self.text(f"The macro capnull is {width:.2f} by {height:.2f} um. Its pins sit on metal at the "
+                  f"cell's edge, as its LEF abstract (build/lef/capnull.lef, written by "
+                  f"layout/capnull.py) gives them. The table gives each pin's first shape, in um from "
+                  f"the cell's lower left corner.")
+        rows = []
+        for pin, shapes in self.lef_pins.items():
+            layer, rect = shapes[0]
+            rows.append([f"`{pin}`", layer, pin_edge(rect, self.lef_size),
+                         f"{(rect[0] + rect[2]) / 2:.2f}", f"{(rect[1] + rect[3]) / 2:.2f}",
+                         f"{rect[2] - rect[0]:.2f} x {rect[3] - rect[1]:.2f}", str(len(shapes))])
+        self.text(table(["Pin", "Layer", "Edge", "x (um)", "y (um)", "Size (um)", "Shapes"], rows))
+
+    def states(self):
+        self.text("## 4 Operating States")
+        self.text("en starts and stops the channel, and ready tells the ADC that wake-up is complete. "
+                  "The table gives the channel's states.")
+        self.text(table(["State", "en", "Bias and stages", "Interlock", "vout", "ready"], STATES))
+        self.text("A disable of any length, down to a 1 ns pulse on en, is stretched inside the "
+                  "channel to a full reset, so every wake is an ordinary one. The output hold lets go "
+                  "at the interlock's trip, and ready rises one delay later, once vout has settled. "
+                  "ready means wake-up complete: an input step, a supply droop or the ADC's own kick "
+                  "moves vout while ready stays high. Below the supply range the interlock holds "
+                  "stage 1 off and vout low. In a fast supply dip below the range ready can stay high "
+                  "while vout is off, which is an open item of the project.")
+
     def characteristics(self):
-        self.text("## 4 Electrical Characteristics")
+        self.text("## 5 Electrical Characteristics")
         self.text(f"Every row of {self.command(self.args.config)} of {self.date} is listed, with "
                   f"the corners {listing(self.corners)} unless a row names its own. The typical figure is the worst over the row's points at "
                   f"{TYPICAL}, and the worst figure is the one nearest its limit over every corner, "
                   f"point and sample. The status is the sign-off's own.")
         self.text("The source is extracted when every capnull block in the bench is simulated "
-                  "from its extracted layout. It is schematic when any block is still a schematic "
-                  "(capnull_enable and capnull_ready in every bench of the whole channel), or when the bench simulates no capnull "
-                  "block, as for the ADC switch rows, which judge the benches' own load. Model rows "
-                  "come from the Verilog-A model, and model_ugf compares the model with the "
-                  "extracted transistors.")
+                  "from its extracted layout. It is schematic when a block is a schematic, or when the "
+                  "bench simulates no capnull block, as for the ADC switch rows, which judge the "
+                  "benches' own load. Model rows come from the Verilog-A model, and model_ugf and "
+                  "model_sfdr_error compare the model with the extracted transistors.")
 
         header = ["Parameter", "Limit", "Unit", f"Typical ({TYPICAL})", "Worst", "At", "Source",
                   "Status"]
@@ -602,24 +700,38 @@ class Sheet:
         limits_file = pathlib.Path(self.args.config).with_suffix("").name + ".limits.toml"
         own = [line for line in lines if line["origin"] == limits_file]
         project = [line for line in lines if line["origin"] != limits_file]
-        core = characteristic_rows(self.core_specs, self.core_table, self.core_values, self.core_run)
-
-        self.text("### 4.1 Rows of the Specification")
+        self.text("### 5.1 Rows of the Specification")
         self.text("The table gives the rows that the specification sets.")
         self.text(table(header, [line["cells"] for line in own]))
-        self.text("### 4.2 Rows of the Project")
+        self.text("### 5.2 Rows of the Project")
         self.text("The table gives the project's own rows, with mismatch runs at the corners they "
                   "name and the ADC switch rows, which gate nothing.")
         self.text(table(header, [line["cells"] for line in project]))
-        self.text("### 4.3 Drawn Core")
-        self.text(f"The table gives the row of {self.command(self.args.core_config)} of "
-                  f"{self.core_date}, which simulates the extracted core and bias at "
-                  f"{listing(self.core_corners)}.")
-        self.text(table(header, [line["cells"] for line in core]))
+        self.text("### 5.3 Drawn Blocks")
+        self.text("Each drawn block has its own configuration, which passes DRC, LVS and extraction "
+                  "and simulates the block alone at tt_1v8_27 and two extreme corners. The macro's "
+                  "configuration does the same for the whole channel, with its LEF abstract, and "
+                  "reads the gain-of-2 loop inside the drawn macro. The table gives each one's row.")
+        rows = []
+        for block in self.blocks:
+            for line in characteristic_rows(block["specs"], block["table"], block["values"], block["run"]):
+                rows.append([f"{block['name']}: {line['cells'][0]}", *line["cells"][1:6],
+                             f"{self.command('signoff/' + block['name'] + '.toml')} of {block['date']}",
+                             line["cells"][7]])
+        self.text(table(header[:6] + ["Run", "Status"], rows))
         self.lines = lines
 
+        value, where = self.worst_where("track_time")
+        self.text("### 5.4 ADC Track Time")
+        self.text(f"When the ADC's bootstrapped switch closes onto its 2 pF left at the other end of "
+                  f"the range by another channel (1.4 V before 0.3 V out, and 0 V before 1.4 V out), "
+                  f"the capacitor is within 1 mV of its final value {number(value)} ns later at worst "
+                  f"({where_text(where)}). The ADC should therefore track for at least that long after "
+                  f"switching channels. Row track_time of {self.command(self.args.config)} of "
+                  f"{self.date}, {self.source('track_time')}.")
+
     def model_parameters(self):
-        self.text("## 5 Model Parameters")
+        self.text("## 6 Model Parameters")
         corners = [corner for corner in self.corners if corner in self.parameters]
         corners += [corner for corner in self.parameters if corner not in corners]
         absent = [corner for corner in self.corners if corner not in self.parameters]
@@ -649,10 +761,11 @@ class Sheet:
                         rows))
 
     def typical_curves(self, figures):
-        self.text("## 6 Typical Curves")
+        self.text("## 7 Typical Curves")
         self.loop_curve(figures)
         self.thd_curve(figures)
         self.step_curve(figures)
+        self.wake_curve()
         self.model_curves()
         self.layout_pictures()
 
@@ -682,7 +795,7 @@ class Sheet:
         path = require(self.run / "spec" / "loopgain" / folder_of(where) / "loop.dat",
                        "loop gain record")
         frequency, gain, pm, ugf = read_loop(path)
-        self.text("### 6.1 Follower Loop Gain")
+        self.text("### 7.1 Follower Loop Gain")
         self.text(f"The loop gain of the core as a unity-gain follower into 2.5 pF is shown at the "
                   f"corner and common-mode voltage of the lowest phase margin ({number(value)} deg).")
         out = self.figures / "loop_gain.png"
@@ -704,7 +817,7 @@ class Sheet:
         frequency = bins * fin / cycles
         harmonics = [(order, index * fin / cycles, dbc) for order, index, dbc in marks]
 
-        self.text("### 6.2 Distortion")
+        self.text("### 7.2 Distortion")
         self.text(f"The spectrum of vout is shown at the corner of the highest THD "
                   f"({number(value)} dB, the worse of vout and the capacitor). The record is "
                   f"coherent, {cycles} periods in {len(samples)} points, so no window is applied.")
@@ -732,7 +845,7 @@ class Sheet:
                 final = final_value(time, values, stop - 0.5e-6, stop)
                 edges.append((f"{probe}, {edge}", values, start, stop, final, style))
 
-        self.text("### 6.3 Step Response")
+        self.text("### 7.3 Step Response")
         self.text(f"The 0.5 V output step is shown at the corner of the slowest settling "
                   f"({number(value)} ns to 0.1%). The input rises at 20 us and falls at 25 us, and "
                   f"the lower plot gives each probe's error against its final value.")
@@ -743,7 +856,7 @@ class Sheet:
                          f"{where_text(where)}, {self.source('settling')}.")
 
     def model_curves(self):
-        self.text("### 6.4 Model Linearity")
+        self.text("### 7.5 Model Linearity")
         self.text("The model's sweeps are written by `make sweeps`, whose runs are too long for the "
                   "sign-off. The table gives one line for each corner. Note that the model carries "
                   "only the distortion of stage 2's cubic term and of the tanh of stage 1, so its "
@@ -764,32 +877,53 @@ class Sheet:
                         f"{number(row['fin_hz'])} Hz, {row['points']:.0f} points. Run `make sweeps` "
                         f"({row['run']}), model.")
 
+    def wake_curve(self):
+        self.text("### 7.4 Wake-up")
+        self.text("The wake-up is shown at the corner of the highest output overshoot, after a 20 us "
+                  "disable at vin 0.70 V. The hold keeps vout low until the interlock trips, the loop "
+                  "then settles while the ready delay counts, and ready rises with vout final.")
+        self.figure(ROOT / "doc" / "datasheet" / "wake_up.png",
+                    "en, ready and vout from en rising, ff_1v9_m40, vin 0.70 V. Run `make wakeup` "
+                    "(datasheet/wake_figure.py, one wake bench run under signoff sim with its record "
+                    "switched on), with the blocks that signoff/capnull.toml lists drawn as extracted.")
+
     def layout_pictures(self):
-        self.text("### 6.5 Layout")
-        self.text(f"The pictures show the drawn cells as written by `make layout` and rendered by "
-                  f"layout/plot_layout.py. Both cells pass DRC and LVS in "
-                  f"{self.command(self.args.core_config)} of {self.core_date}.")
-        for cell in ("capnull_core", "capnull_bias"):
+        self.text("### 7.6 Layout")
+        self.text("The pictures show the macro and each drawn block as written by `make layout` and "
+                  "rendered by `make pictures`. Each passes DRC and LVS in its own configuration.")
+        for cell in LAYOUT_CELLS:
             self.figure(ROOT / "doc" / f"{cell}_layout.png",
                         f"Layout of {cell}, rendered from build/gds/{cell}.gds by "
                         f"layout/plot_layout.py. A picture of the layout, not of a simulation.")
 
     def area(self):
-        self.text("## 7 Area")
-        figures = self.core_report.get("figures", {})
-        cells = [key[:-len(".area_um2")] for key in figures if key.endswith(".area_um2")]
-        if not cells:
-            raise DatasheetError(f"{self.core_run}/report.json: no area_um2 figure")
-        rows = []
-        for cell in cells:
-            area, wiring = figures[f"{cell}.area_um2"], figures.get(f"{cell}.wiring_fF")
-            if wiring is None:
-                raise DatasheetError(f"{self.core_run}/report.json: no wiring_fF of {cell}")
-            rows.append([cell, f"{area:.0f}", f"{wiring:.0f}"])
-        self.text(f"Area is reported and not bound by the specification. The table gives the area "
-                  f"and the extracted wiring capacitance of each drawn cell, from LVS and "
-                  f"extraction in {self.command(self.args.core_config)} of {self.core_date}.")
-        self.text(table(["Cell", "Area (um2)", "Wiring capacitance (fF)"], rows))
+        self.text("## 8 Area")
+        rows, blocks_area, macro = [], 0.0, None
+        for block in self.blocks:
+            figures = block["report"].get("figures", {})
+            cells = [key[:-len(".area_um2")] for key in figures if key.endswith(".area_um2")]
+            if not cells:
+                raise DatasheetError(f"{block['run']}/report.json: no area_um2 figure")
+            for cell in cells:
+                area, wiring = figures[f"{cell}.area_um2"], figures.get(f"{cell}.wiring_fF")
+                if wiring is None:
+                    raise DatasheetError(f"{block['run']}/report.json: no wiring_fF of {cell}")
+                if any(row[0] == cell for row in rows):
+                    continue
+                rows.append([cell, f"{area:.0f}", f"{wiring:.0f}", f"signoff/{block['name']}.toml of {block['date']}"])
+                if cell == "capnull":
+                    macro = area
+                else:
+                    blocks_area += area
+        if macro is None:
+            raise DatasheetError("no area of the macro capnull")
+        self.text("Area is reported and not bound by the specification. The table gives the area "
+                  "and the extracted wiring capacitance of the macro and of each drawn block, from "
+                  "LVS and extraction in each block's own configuration.")
+        self.text(table(["Cell", "Area (um2)", "Wiring capacitance (fF)", "Run"], rows))
+        self.text(f"The macro takes {macro:.0f} um2, {macro / blocks_area:.2f} times the "
+                  f"{blocks_area:.0f} um2 of its blocks, the rest being its supply rings, the "
+                  f"routing between the blocks and the gaps that the wells need.")
 
     #--------------------------------------------------------------------------
 
@@ -802,6 +936,7 @@ class Sheet:
         self.description()
         self.block_diagram(figures)
         self.pins()
+        self.states()
         self.characteristics()
         self.model_parameters()
         self.typical_curves(figures)
@@ -814,11 +949,11 @@ class Sheet:
 def main(argv):
     parser = argparse.ArgumentParser(description="Write the capnull datasheet from the last sign-off run.")
     parser.add_argument("--run", default="build/signoff/capnull")
-    parser.add_argument("--core-run", default="build/signoff/capnull_core")
+    parser.add_argument("--blocks", default="build/signoff", help="folder of the drawn blocks' runs")
+    parser.add_argument("--lef", default="build/lef/capnull.lef")
     parser.add_argument("--sweeps", default="doc/sweeps")
     parser.add_argument("--model", default=None, help="model bench run folders (default RUN/spec/model)")
     parser.add_argument("--config", default="signoff/capnull.toml")
-    parser.add_argument("--core-config", default="signoff/capnull_core.toml")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--figures", default="doc/datasheet")
     args = parser.parse_args(argv[1:])

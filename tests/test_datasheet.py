@@ -239,3 +239,46 @@ def test_model_without_followers_fails(tmp_path):
         '{"corner": "tt_1v8_27", "followers": {"0.3": {"ugf_model": 31e6}}}')
     with pytest.raises(DatasheetError, match="two UGF"):
         datasheet.read_model_followers(tmp_path / "model")
+
+
+#------------------------------------------------------------------------------
+# LEF pins
+#------------------------------------------------------------------------------
+
+LEF_CASES = CASES / "datasheet_lef"
+
+
+def test_lef_pins_and_size_are_read():
+    size, pins = datasheet.read_lef(LEF_CASES / "macro.lef")
+    assert size == (100.0, 50.0)
+    assert pins["vin"] == [("met4", (10.0, 48.0, 11.0, 50.0))]
+    assert [layer for layer, _ in pins["vss"]] == ["met2", "met1"]
+
+
+def test_lef_obstruction_is_not_a_pin():
+    _, pins = datasheet.read_lef(LEF_CASES / "macro.lef")
+    assert set(pins) == {"vin", "vss"}
+
+
+def test_pin_edges():
+    size = (100.0, 50.0)
+    assert datasheet.pin_edge((10.0, 48.0, 11.0, 50.0), size) == "top"
+    assert datasheet.pin_edge((0.0, 20.0, 4.0, 22.0), size) == "left"
+    assert datasheet.pin_edge((98.0, 20.0, 100.0, 22.0), size) == "right"
+    assert datasheet.pin_edge((10.0, 0.0, 11.0, 2.0), size) == "bottom"
+    assert datasheet.pin_edge((10.0, 10.0, 11.0, 12.0), size) == "inside"
+
+
+def test_garbled_lef_rect_fails():
+    with pytest.raises(DatasheetError, match="unreadable RECT"):
+        datasheet.read_lef(LEF_CASES / "garbled.lef")
+
+
+def test_lef_without_size_fails():
+    with pytest.raises(DatasheetError, match="no SIZE"):
+        datasheet.read_lef(LEF_CASES / "no_size.lef")
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.read_lef(tmp_path / "capnull.lef")
