@@ -73,6 +73,8 @@ layout:
 	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE is not set (a Python with the klayout module)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/capnull_core.py
 	$(PYTHON_EXE) layout/capnull_bias.py
+	$(PYTHON_EXE) layout/capnull_ready.py
+	$(PYTHON_EXE) layout/capnull_enable.py
 
 extract: layout
 	signoff extract signoff/capnull_core.toml capnull_core capnull_bias

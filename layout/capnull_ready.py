@@ -1,0 +1,163 @@
+#==============================================================================
+# capnull_ready.py    Layout of the capnull wake-up delay and ready
+#==============================================================================
+
+import klayout.db as db
+
+from devices import *
+
+#------------------------------------------------------------------------------
+# Device sizes
+#------------------------------------------------------------------------------
+
+DEVICES = {
+    # delay
+    "rzp":   dict(kind="pfet", w=0.84, l=0.15, nf=1),
+    "rzn":   dict(kind="nfet", w=0.42, l=0.15, nf=1),
+    "src":   dict(kind="pfet", w=4.0,  l=8.00, nf=1),
+    "clear": dict(kind="nfet", w=0.42, l=0.15, nf=1),
+    "enp":   dict(kind="pfet", w=0.84, l=0.15, nf=1),
+    "enn":   dict(kind="nfet", w=0.42, l=0.15, nf=1),
+    "enclr": dict(kind="nfet", w=2.0,  l=0.15, nf=1),
+    # output
+    "d1p":   dict(kind="pfet", w=0.84, l=0.50, nf=1),
+    "d1n":   dict(kind="nfet", w=0.42, l=0.50, nf=1),
+    "d2p":   dict(kind="pfet", w=0.84, l=0.25, nf=1),
+    "d2n":   dict(kind="nfet", w=0.42, l=0.15, nf=1),
+    "nap":   dict(kind="pfet", w=0.84, l=0.15, nf=1),
+    "nbp":   dict(kind="pfet", w=0.84, l=0.15, nf=1),
+    "ncp":   dict(kind="pfet", w=0.84, l=0.15, nf=1),
+    "nan":   dict(kind="nfet", w=1.26, l=0.15, nf=1),
+    "nbn":   dict(kind="nfet", w=1.26, l=0.15, nf=1),
+    "ncn":   dict(kind="nfet", w=1.26, l=0.15, nf=1),
+    "op":    dict(kind="pfet", w=3.4,  l=0.25, nf=1),
+    "on":    dict(kind="nfet", w=1.0,  l=0.15, nf=1),
+}
+
+CAPACITORS = {
+    "cap": dict(w=10.5, l=10.5),
+}
+
+Mos.sizes = DEVICES
+
+#------------------------------------------------------------------------------
+# Floor plan (um)
+#------------------------------------------------------------------------------
+# The MIM sits right of the rows inside the widened p-tap ring. delay takes a
+# metal4 track, which runs straight onto the top plate.
+
+CAP_GAP   = 1.50    # pmos ring to the capacitor
+CAP_DROP  = 2.00    # capacitor below the channel floor
+PORT_EDGE = 0.30    # port labels from the left edge
+
+TRACKS = ["readyb", "rzokb", "ready", "rzok", "en", "late", "early", "delay", "pb", "enb"]
+PORTS  = ["en", "pb", "rzok", "ready"]
+
+NMOS = [("rzn", "rzn", None), ("clear", "clear", None), ("enn", "enn", None), ("enclr", "enclr", None),
+        ("d1n", "d1n", None), ("d2n", "d2n", None), ("ncn", "ncn", None), ("nbn", "nbn", None),
+        ("nan", "nan", None), ("on", "on", None)]
+PMOS = [("rzp", "rzp", None), ("enp", "enp", None), ("src", "src", None), ("d1p", "d1p", None),
+        ("d2p", "d2p", None), ("nap", "nap", "SD"), ("nbp", "nbp", "DS"), ("ncp", "ncp", None),
+        ("op", "op", None)]
+
+
+#------------------------------------------------------------------------------
+# Ready
+#------------------------------------------------------------------------------
+
+def draw_ready(canvas, x0, y0):
+    finger = max(Mos.size_of(devices, pattern)[2] for _, devices, pattern in NMOS)
+    nmos_top = y0 + TAP + TAP_GAP + finger
+    channel = Channel(canvas, nmos_top + GATE_REACH + TAP_GAP + TAP, TRACKS)
+
+    # rows
+    n, nmos_right = nmos_row(canvas, NMOS, x0 + TAP + TAP_GAP, nmos_top)
+    pmos_ring_bottom = channel.top + NWELL_MARGIN
+    pmos_base = pmos_ring_bottom + TAP + TAP_GAP + GATE_REACH
+    p, pmos_right = pmos_row(canvas, PMOS, x0 + NWELL_MARGIN + TAP + TAP_GAP, pmos_base)
+    right = max(nmos_right, pmos_right) + TAP_GAP
+    pmos_top = max(mos.diff.top for mos in p.values()) + TAP_GAP
+
+    # capacitor and rings
+    size = CAPACITORS["cap"]
+    capm, plate, top_plate = mim(canvas, size, right + TAP + CAP_GAP, channel.bottom - CAP_DROP)
+    pmos_box = db.DBox(x0 + NWELL_MARGIN, pmos_ring_bottom, right + TAP, pmos_top + TAP)
+    pmos_ring = tap_ring(canvas, "ntap", pmos_box)
+    canvas.box("nwell", grow(pmos_box, NWELL_MARGIN))
+    nmos_ring = tap_ring(canvas, "ptap", db.DBox(x0, y0, plate.right + CAP_GAP + TAP, channel.bottom))
+    cell_right = nmos_ring["right"].right
+    rail = pmos_ring["top"]
+    canvas.rect("m1", rail.right, rail.bottom, cell_right, rail.top)
+
+    for name in ("rzn", "clear", "enn", "enclr", "d1n", "d2n", "ncn", "on"):
+        for strip in n[name].strips_of("S"):
+            drop(canvas, strip, nmos_ring["bottom"].top)
+    for name in ("rzp", "src", "enp", "d1p", "d2p", "nap", "nbp", "ncp", "op"):
+        for strip in p[name].strips_of("S"):
+            drop(canvas, strip, pmos_ring["top"].bottom)
+
+    # bottom plate to vss
+    plate_x = capm.center().x
+    canvas.rect("m3", plate_x - 1.0, nmos_ring["bottom"].bottom, plate_x + 1.0, plate.bottom)
+    via(canvas, plate_x, nmos_ring["bottom"].center().y, "m1", "m3", width=1.6)
+
+    # rzok and en inverters
+    for mos, gate, drain in ((n["rzn"], "rzok", "rzokb"), (p["rzp"], "rzok", "rzokb"),
+                             (n["enn"], "en", "enb"), (p["enp"], "en", "enb")):
+        channel.gate_post(mos, gate, gap(mos))
+        channel.strip_post(mos, mos.strips_of("D")[0], drain)
+
+    # delay node
+    for mos, gate in ((n["clear"], "rzokb"), (n["enclr"], "enb"), (p["src"], "pb")):
+        channel.gate_post(mos, gate, gap(mos))
+        channel.strip_post(mos, mos.strips_of("D")[0], "delay")
+
+    # delay inverters
+    for mos, gate, drain in ((n["d1n"], "delay", "early"), (p["d1p"], "delay", "early"),
+                             (n["d2n"], "early", "late"), (p["d2p"], "early", "late")):
+        channel.gate_post(mos, gate, gap(mos))
+        channel.strip_post(mos, mos.strips_of("D")[0], drain)
+
+    # nand, nfets in series from vss up
+    ncn, nbn, nan = n["ncn"], n["nbn"], n["nan"]
+    for mos, gate in ((ncn, "rzok"), (nbn, "en"), (nan, "late")):
+        channel.gate_post(mos, gate, gap(mos))
+    for lower, upper in ((ncn, nbn), (nbn, nan)):
+        link(canvas, lower.strips_of("D")[0], upper.strips_of("S")[0],
+             upper.diff.bottom + 0.07, upper.diff.top - 0.07)
+    channel.strip_post(nan, nan.strips_of("D")[0], "readyb")
+
+    # nand pfets, two sharing a drain link
+    nap, nbp, ncp = p["nap"], p["nbp"], p["ncp"]
+    for mos, gate in ((nap, "late"), (nbp, "en"), (ncp, "rzok")):
+        channel.gate_post(mos, gate, gap(mos))
+    link(canvas, nap.strips_of("D")[0], nbp.strips_of("D")[0], nbp.diff.bottom + 0.07, nbp.diff.top - 0.07)
+    channel.strip_post(nap, nap.strips_of("D")[0], "readyb")
+    channel.strip_post(ncp, ncp.strips_of("D")[0], "readyb")
+
+    # output inverter
+    for mos in (n["on"], p["op"]):
+        channel.gate_post(mos, "readyb", gap(mos))
+        channel.strip_post(mos, mos.strips_of("D")[0], "ready")
+
+    channel.draw()
+
+    # delay track onto the top plate
+    layer, y = channel.tracks["delay"]
+    assert layer == "m4" and capm.bottom + 1.0 < y < capm.top - 1.0
+    wire(canvas, "m4", max(channel.reach["delay"]), y, capm.center().x, y, TRACK["m4"])
+
+    # signal ports at the left edge
+    ports = {
+        "vss": ("m1", nmos_ring["bottom"].center()),
+        "vdd": ("m1", db.DPoint((x0 + cell_right) / 2, rail.center().y)),
+    }
+    for net in PORTS:
+        layer, y = channel.tracks[net]
+        wire(canvas, layer, x0 + TRACK[layer] / 2, y, min(channel.reach[net]), y, TRACK[layer])
+        ports[net] = (layer, db.DPoint(x0 + PORT_EDGE, y))
+    return ports
+
+
+if __name__ == "__main__":
+    write_cell("capnull_ready", lambda canvas: draw_ready(canvas, 0.0, 0.0))

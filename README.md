@@ -100,14 +100,14 @@ rises 0.372 us after en, with vout 0.379 mV from final.
 
 ## 3 Blocks
 
-Each block is one hand-written SPICE subcircuit in spice/. The core and the bias are also drawn
-by klayout.db scripts in layout/, and every sign-off figure simulates their extracted
-netlists. The divider, capnull_enable and capnull_ready stay schematics. The table gives the ports in their
-order.
+Each block is one hand-written SPICE subcircuit in spice/. The core, the bias, capnull_ready
+and capnull_enable are also drawn by klayout.db scripts in layout/, and every sign-off figure
+simulates their extracted netlists. The divider stays a schematic. The table gives the ports in
+their order.
 
 | Block | Ports | Function |
 |---|---|---|
-| capnull_enable | vdd vss en ien | Minimum disable time. ien falls with en at once and rises 10 to 30 ns after en rises |
+| capnull_enable | vdd vss en ien | Minimum disable time. ien falls with en at once, and a 1 ns en-low pulse holds it low for 19 to 33 ns |
 | capnull_bias | vdd vss en pb nb | Beta multiplier (K = 8, cascoded, 5 uA unit, its loop at two units) with a res_high_po Rs and a start-up branch that turns off. en (ien from capnull_enable) low holds pb at vdd, nb at vss and the start-up branch off |
 | capnull_stage1 | vdd vss inp inn pb nb out1 rzok | PMOS pair (4 x 40/0.15 a side), NMOS fold and cascodes, wide-swing PMOS cascode mirror, tail held off, out1 pulled up and the cascode biases parked until rzok |
 | capnull_stage2 | vdd vss out1 pb vout | M6 (160/0.3) at gm/Id near 20, PMOS load of 58 bias units (290 uA) |
@@ -130,8 +130,8 @@ of phase margin or more with the supply at the trip.
 
 ## 4 Layout
 
-The layout scripts write build/gds/capnull_core.gds and build/gds/capnull_bias.gds, which are
-not committed. The core holds a two-dimensional common-centroid input pair (ABBA over BAAB) with
+The layout scripts write build/gds/capnull_core.gds, capnull_bias.gds, capnull_ready.gds and
+capnull_enable.gds, which are not committed. The core holds a two-dimensional common-centroid input pair (ABBA over BAAB) with
 dummies and its own guard ring, interdigitated fold sinks and mirror loads, guard rings around
 the NMOS and PMOS groups, Mz and Ma in their own p-wells in deep n-well, and Cc with its top
 plate on vout. Stage 1's out1 hold is placed in the output stage's PMOS ring beside Mr, as two
@@ -147,6 +147,24 @@ design, which passes DRC (KLayout and Magic) and LVS on both cells.
 |---|---|---|---|
 | capnull_core | 14209 um2 | 1491 fF | 51 |
 | capnull_bias | 4035 um2 | 272 fF | 26 |
+
+capnull_ready and capnull_enable are drawn for the channel's macro, with vdd along the top, vss
+along the bottom and every signal port on a channel track at the left edge. The MIM of the
+ready delay is placed right of the rows inside the widened p-tap ring, and the delay net's
+metal4 track runs onto its top plate. Each cell has its own configuration with one row on the
+block alone, and the figures below come from `signoff run signoff/capnull_ready.toml -j 2` and
+`signoff run signoff/capnull_enable.toml -j 2` on the drawn cells, which pass DRC (KLayout and
+Magic), LVS and pex.
+
+| Cell | Area | Width x height | Wiring capacitance | Devices, LVS |
+|---|---|---|---|---|
+| capnull_ready | 945 um2 | 47.98 x 19.71 um | 101 fF | 20 |
+| capnull_enable | 313 um2 | 21.76 x 14.39 um | 38 fF | 9 |
+
+The extraction puts 22.8 fF of wiring on the 0.23 pF delay node, 14.3 fF of it to vss. With
+every block but the divider extracted, ready rises 0.950 us after en at ss_1v7_105 on the
+rewake bench (0.987 us at most over 30 samples), against 0.884 us in the datasheet's run, where
+capnull_ready was a schematic.
 
 ![capnull_core layout](doc/capnull_core_layout.png)
 
