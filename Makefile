@@ -77,6 +77,8 @@ layout:
 	$(PYTHON_EXE) layout/capnull_core.py
 	$(PYTHON_EXE) layout/capnull_bias.py
 	$(PYTHON_EXE) layout/capnull_divider.py
+	$(PYTHON_EXE) layout/capnull_ready.py
+	$(PYTHON_EXE) layout/capnull_enable.py
 	$(PYTHON_EXE) layout/capnull.py
 	@mkdir -p build/lvs
 	sed '/^cw_/d' spice/capnull.spice > build/lvs/capnull.spice
@@ -93,6 +95,9 @@ pictures: layout
 extract: layout
 	signoff extract signoff/capnull_core.toml capnull_core capnull_bias
 	signoff extract signoff/capnull_divider.toml capnull_divider
+	signoff extract signoff/capnull_ready.toml capnull_ready
+	signoff extract signoff/capnull_enable.toml capnull_enable
+	signoff extract signoff/capnull_macro.toml capnull
 
 #------------------------------------------------------------------------------
 # Crossings of the corner ranges
