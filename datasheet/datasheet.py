@@ -237,14 +237,13 @@ def read_lef(path):
 
 
 def pin_edge(rect, size):
-    """The cell edge that a pin rectangle touches."""
+    """The cell edges that a pin rectangle touches."""
     left, bottom, right, top = rect
     width, height = size
-    for edge, touches in (("left", left <= 1e-6), ("bottom", bottom <= 1e-6),
-                          ("right", right >= width - 1e-6), ("top", top >= height - 1e-6)):
-        if touches:
-            return edge
-    return "inside"
+    edges = [edge for edge, touches in (("left", left <= 1e-6), ("bottom", bottom <= 1e-6),
+                                        ("right", right >= width - 1e-6), ("top", top >= height - 1e-6))
+             if touches]
+    return ", ".join(edges) or "inside"
 
 
 def corner_of(where):

@@ -267,6 +267,7 @@ def test_pin_edges():
     assert datasheet.pin_edge((98.0, 20.0, 100.0, 22.0), size) == "right"
     assert datasheet.pin_edge((10.0, 0.0, 11.0, 2.0), size) == "bottom"
     assert datasheet.pin_edge((10.0, 10.0, 11.0, 12.0), size) == "inside"
+    assert datasheet.pin_edge((0.0, 0.0, 100.0, 2.0), size) == "left, bottom, right"
 
 
 def test_garbled_lef_rect_fails():

@@ -129,74 +129,87 @@ of phase margin or more with the supply at the trip.
 
 ## 4 Layout
 
-The layout scripts write build/gds/capnull_core.gds, capnull_bias.gds, capnull_ready.gds and
-capnull_enable.gds, which are not committed. The core holds a two-dimensional common-centroid input pair (ABBA over BAAB) with
-dummies and its own guard ring, interdigitated fold sinks and mirror loads, guard rings around
-the NMOS and PMOS groups, Mz and Ma in their own p-wells in deep n-well, and Cc with its top
-plate on vout. Stage 1's out1 hold is placed in the output stage's PMOS ring beside Mr, as two
-fingers that share one drain on out1, and the interlock reset sits over the rdyb capacitor, so
-neither adds area. en takes one more track of the channel, and rzokb another. The cascode-bias
-park sits at the right end of stage 1's rows, the diode switches beside their diodes with a
-metal1 link each. The enable switches of the bias extend its rows to the right, and the
-two-unit loop draws every device of the beta multiplier as two fingers of the old unit. The areas and the wiring capacitance of the extracted cells come
-from `signoff run signoff/capnull_core.toml` in the clean-clone CI of 2026-12-25 on the final
-design, which passes DRC (KLayout and Magic) and LVS on both cells.
+### 4.1 Macro
 
-| Cell | Area | Wiring capacitance | Devices after merging, LVS |
+The channel is delivered as one macro, capnull, drawn by layout/capnull.py from the blocks'
+own scripts. The core lies along the bottom with the bias to its right. A column of metal3 jogs
+between them joins the core's pins on its right edge to the bias's on its left edge and to
+capnull_enable, which sits over the bias beside capnull_ready. Both are flipped, vss on top, so
+their vdd meets the bias's, and a band of tracks over the enable carries rzok, pb and en on to
+the ready's pins. The divider sits over stage 1 between the pair's risers and Cc, so fb is a
+short metal3 run from the pair's inn riser, and vout reaches it in metal4 from Cc's top plate.
+A vss ring in metal1 and metal2 sits inside a vdd ring in metal3, and every signal pin leaves
+the top edge on metal4 over both.
+
+The script writes build/gds/capnull.gds and the LEF abstract build/lef/capnull.lef (CLASS
+BLOCK, each pin on its own metal, every used metal layer obstructed over the cell but for the
+pins), and `make layout` writes the macro's LVS netlist, the channel's schematic less its wire
+load estimates, to build/lvs/capnull.spice. None of them is committed. The table gives the
+pins, in um from the cell's lower left corner.
+
+| Pin | Layer | Edge | Place (um) |
 |---|---|---|---|
-| capnull_core | 14209 um2 | 1491 fF | 51 |
-| capnull_bias | 4035 um2 | 272 fF | 26 |
+| vin | metal4 | top | x = 30.48 |
+| vout | metal4 | top | x = 103.58 |
+| ready | metal4 | top | x = 256.69 |
+| en | metal4 | top | x = 258.19 |
+| vdd | metal3 | the outer ring, at every edge | 1.6 wide |
+| vss | metal2 | left | y = 37.1, from the inner ring |
 
-capnull_ready and capnull_enable are drawn for the channel's macro, with vdd along the top, vss
-along the bottom and every signal port on a channel track at the left edge. The MIM of the
-ready delay is placed right of the rows inside the widened p-tap ring, and the delay net's
-metal4 track runs onto its top plate. Each cell has its own configuration with one row on the
-block alone, and the figures below come from `signoff run signoff/capnull_ready.toml -j 2` and
-`signoff run signoff/capnull_enable.toml -j 2` on the drawn cells, which pass DRC (KLayout and
-Magic), LVS and pex.
+The macro is 345.33 by 74.20 um (25622 um2), 1.24 times the 20631 um2 of its blocks, and its
+extraction holds 2119 fF of wiring capacitance. `signoff run signoff/capnull_macro.toml` passes
+DRC (KLayout and Magic), LVS, pex and the lef check, and reads the gain-of-2 loop's phase margin
+on the drawn macro (row channel_pm, benches/macro_loop.py). That bench copies the extracted
+netlist with the pair's 20 gate fingers on fb moved to a port of their own and injects between
+that port and fb, since the loop closes inside the one drawn cell. A divider tap drawn to the
+wrong unit (tests/faults/divider_tap.patch) is caught by the macro's LVS and by the divider's
+own.
 
-| Cell | Area | Width x height | Wiring capacitance | Devices, LVS |
-|---|---|---|---|---|
-| capnull_ready | 945 um2 | 47.98 x 19.71 um | 101 fF | 20 |
-| capnull_enable | 313 um2 | 21.76 x 14.39 um | 38 fF | 9 |
+The wiring between the blocks in signoff/capnull.toml, where each block is extracted alone,
+comes from the macro: layout/wire_load.py takes each channel net's capacitance in the extracted
+macro less that of the blocks' own extractions, and spice/capnull.spice carries the result,
+rounded up to the whole fF, as its cw_ estimates (pb 15 fF, rzok 12, en 9, ien 6, vout 4,
+ready 4, fb 2, vin 1 and nb 1 fF).
 
-The extraction puts 22.8 fF of wiring on the 0.23 pF delay node, 14.3 fF of it to vss. With
-every block but the divider extracted, ready rises 0.950 us after en at ss_1v7_105 on the
-rewake bench (0.987 us at most over 30 samples), against 0.884 us in the datasheet's run, where
-capnull_ready was a schematic.
+![capnull macro layout](doc/capnull_layout.png)
 
-![capnull_core layout](doc/capnull_core_layout.png)
+### 4.2 Blocks
+
+Every block is drawn by its own script in layout/ and signed off on its own configuration,
+which passes DRC (KLayout and Magic), LVS and pex and holds one row on the block alone at
+tt_1v8_27 and two extreme corners. The table gives each cell's size from those runs of
+2026-12-26.
+
+| Cell | Area | Wiring capacitance | Configuration and row |
+|---|---|---|---|
+| capnull_core | 14209 um2 | 1525 fF | signoff/capnull_core.toml, core_ugf (follower UGF into 2.5 pF) |
+| capnull_bias | 4035 um2 | 280 fF | signoff/capnull_bias.toml, bias_unit (unit current after a 10 us ramp, 3.2 to 8.2 uA) |
+| capnull_divider | 1129 um2 | 27 fF | signoff/capnull_divider.toml, divider_gain (vout over fb at DC, 1.995 to 2.005) |
+| capnull_ready | 945 um2 | 101 fF | signoff/capnull_ready.toml, trip_to_ready (rzok to ready, 0.27 to 0.66 us) |
+| capnull_enable | 313 um2 | 38 fF | signoff/capnull_enable.toml, disable_stretch (ien low after a 1 ns en pulse, 10 to 50 ns) |
+
+The core holds a two-dimensional common-centroid input pair (ABBA over BAAB) with dummies and
+its own guard ring, interdigitated fold sinks and mirror loads, guard rings around the NMOS and
+PMOS groups, Mz and Ma in their own p-wells in deep n-well, and Cc with its top plate on vout.
+Its bias and ready nets leave on channel tracks at its right edge, and inp, inn and vout at its
+top. The bias draws every device of its two-unit beta multiplier as two fingers of the unit,
+with Rs straight in its own p-tap ring, and its pins on its left edge.
 
 The divider's eight res_high_po units lie side by side in the order F G G F F G G F (F for Rf,
 G for Rg), so the centroids of Rf and Rg coincide, with a dummy unit at each end whose heads are
-both on vss. Each unit joins the next one of its own resistor at alternate ends, in metal1
-between neighbours and in metal2 otherwise, and fb is tapped where the fourth Rf unit meets the
-first Rg unit. A p-tap ring on vss encloses the units. Cf is placed left of the ring with its
-top plate on vout, and vout and fb leave the cell's left edge, where the core is placed.
+both on vss. Each unit joins the next one of its own resistor at alternate ends, and fb is
+tapped where the fourth Rf unit meets the first Rg unit. Cf is placed left of the units with
+its top plate on vout. The kit's res_high_po has no voltage coefficient, so divider_gain reads
+2.0000 and guards the drawn unit count and size; the units' matching is held by gain_mismatch
+on the channel.
 
-`signoff run signoff/capnull_divider.toml -j 2` passes DRC (KLayout and Magic), LVS (9 devices
-and 3 ports match, with the end dummies dropped), pex and the row divider_gain,
-whose DC ratio reads 2.0000 at both ends of the output range at all three corners of that
-configuration (extracted). The divider's cell size and ports below come from the same run, for
-the placement of the channel's macro. Places are in the cell's own um, with x = 0 at its left
-edge and y = 0 at the bottom of the ring's metal.
+capnull_ready and capnull_enable put vdd along the top, vss along the bottom and every signal
+port on a track at the left edge. The ready delay's MIM sits right of the rows, and the delay
+net's metal4 track runs onto its top plate. The extraction puts 22.8 fF of wiring on the
+0.23 pF delay node, which moves ready at ss_1v7_105 from 0.884 us with the schematic to 0.950 us
+(rewake bench, every other block extracted).
 
-| Port | Layer | Place (um) |
-|---|---|---|
-| vout | metal4 | left edge, x = 0, y = 3.845 to 4.845 |
-| fb | metal3 | left edge, x = 0, y = 20.145 to 20.745 |
-| vss | metal1 | p-tap ring, x = 11.9 to 44.96, y = 0 to 24.79, 0.5 wide |
-
-The cell is 45.085 by 25.04 um (1128.9 um2 with the implants) and carries 27.1 fF of wiring
-capacitance, 9.2 fF of it between vout and fb. With the drawn divider in the channel,
-`signoff sim signoff/capnull.toml channel_loop --corner ff_1v9_m40 -j 2` gives a phase margin of
-the gain-of-2 loop of 75.47 deg at least (75.60 deg with the schematic divider), and the
-transfer bench gives a gain of 1.9999 at tt_1v8_27, both with the core, the bias and the
-divider extracted and capnull_enable and capnull_ready as schematics where the bench holds them.
-
-![capnull_divider layout](doc/capnull_divider_layout.png)
-
-*Layout of capnull_divider, rendered from build/gds/capnull_divider.gds by layout/plot_layout.py.*
+![capnull_core layout](doc/capnull_core_layout.png)
 
 ## 5 Results
 
