@@ -33,6 +33,8 @@ vmarkdis   markdis   0 {tdis}
 vmarkend   markend   0 {tend}
 vmarktrace marktrace 0 {trace}
 
+.option klu
+
 .control
 set num_threads=1
 op
