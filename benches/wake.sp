@@ -21,9 +21,9 @@ vctl ctl 0 pwl(0 0 {tfirst} 0 {tfirst + 1n} 1.8 {toff} 1.8 {toff + 1n} 0
 + {ton} 0 {ton + 1n} 1.8)
 xdrive vddd 0 ctl en en_drive
 
-* Breakpoints every few ns for 6 us after the last wake, so that vout is
+* Breakpoints every few ns for 1.5 us after the last wake, so that vout is
 * timed to 1 mV on short steps while the rest of the run takes long ones
-vtick tick 0 pulse(0 1 {ton} 1n 1n 3n 10n 600)
+vtick tick 0 pulse(0 1 {ton} 1n 1n 3n 10n 150)
 
 vsrc src 0 dc {vin}
 rsrc src vin 10k                                               $ rail divider
@@ -41,6 +41,8 @@ vmarkdip markdip 0 {tdip}
 vmarktrace marktrace 0 {trace}
 vmarkstep markstep 0 {trace > 0.5 ? 1n : 20n}
 vmarkset markset 0 {toff + min(1u, tdis/2)}
+
+.option klu
 
 .control
 set num_threads=1
