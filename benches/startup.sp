@@ -20,6 +20,8 @@ xadc vdd 0 vout adc_load
 vmark90 mark90 0 {10u + 0.9*tramp}
 vmarkd  markd  0 {tdroop}
 
+.option klu
+
 .control
 set num_threads=1
 op
