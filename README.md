@@ -350,11 +350,13 @@ make bench CORNER=ss_1v7_m40
 make bench CORNER=ff_1v9_105 BENCH=loopgain OUT=build/bench
 ```
 
-`make layout` draws the core and the bias, and `make extract` writes their netlists to
-build/extracted/.
-`make test` runs the extractor tests, draws the layout, runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending. `make crossings` runs each block's
-shortest bench at the crossings of the corner ranges, outside CI.
+`make layout` draws every block and the macro into build/gds/, writes the macro's LEF abstract
+to build/lef/capnull.lef and its LVS netlist to build/lvs/capnull.spice. `make extract` writes
+the extracted netlists of every block and of the macro to build/extracted/, and `make
+pictures` renders each layout into doc/. `make test` runs the extractor tests, draws the
+layout, runs `signoff run` on every configuration in signoff/ (the channel, each drawn block
+and the macro) and prints signoff/pending. `make crossings` runs each block's shortest bench at
+the crossings of the corner ranges, outside CI.
 
 ```
 make test
@@ -420,11 +422,38 @@ The dip deck (benches/dip.sp) takes the supply down to vlow in 100 ns, holds it 
 brings it back, with en tied to the supply, and prints the largest error of vout while ready is
 high. It runs at the crossings, outside CI, since ready has no dip condition yet.
 
-## 9 Documents
+The track bench (benches/track.sp) settles the channel, then opens a bootstrapped switch that
+held the 2 pF at the other end of the range (1.4 V before 0.3 V out, 0 V before 1.4 V out)
+and closes the ADC's own switch 2 ns later. It prints the time until the capacitor stays within
+1 mV of its final value. The macro_loop bench (benches/macro_loop.py) reads the gain-of-2
+loop's phase margin on the extracted macro, and each block's own bench (bias_unit, divider,
+ready_trip, enable_pulse) simulates that block alone in its configuration.
+
+```
+make layout
+make extract
+make pictures
+```
+
+## 9 Views
+
+The table lists what a chip team receives. Generated views are written from the committed
+sources and are not committed.
+
+| View | Where | Made by |
+|---|---|---|
+| SPICE netlists of every block and of the channel | spice/ | hand-written |
+| Layout of every block and of the macro | build/gds/ | `make layout` |
+| LEF abstract of the macro | build/lef/capnull.lef | `make layout` |
+| Extracted netlists | build/extracted/ | `make extract` |
+| Verilog-A model of the core | model/capnull.va | hand-written |
+| Datasheet | doc/datasheet.md | `make datasheet` |
+
+## 10 Documents
 
 - doc/design_review.rst: the reviews of the architecture, the first circuit, the start-up
-  interlock, the signed-off channel, the modes, and the enable, hold and ready circuits, with
-  the run and figure for each fault.
+  interlock, the signed-off channel, the modes, the enable, hold and ready circuits, and the
+  macro, with the run and figure for each fault.
 - doc/attempts/: each recorded attempt at a row that stays open, with its figures and costs.
 - doc/crossings.md: the runs at the crossings of the corner ranges.
 - doc/datasheet.md: the datasheet, written by `make datasheet` and never edited by hand.
