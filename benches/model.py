@@ -5,7 +5,8 @@
 """Command bench of signoff. It runs in $SIGNOFF_DIR with the corner's
 $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. The stages and the
 compensation are simulated alone from their schematics, and the wiring of the
-drawn core is read from its extracted netlist.
+drawn core is read from its extracted netlist. The whole channel on
+transistors is simulated only to compare the model with it.
 """
 
 import json
@@ -28,8 +29,9 @@ SOURCE = ROOT / "model" / "capnull.va"
 #------------------------------------------------------------------------------
 # Operating points and records
 #------------------------------------------------------------------------------
-# The follower levels are those of the ugf row. The channel record swings the
-# output over the ADC's range, with the parameters taken at its middle.
+# The follower levels are those of the ugf row. The channel records swing the
+# output over the ADC's range, with the parameters taken at its middle. The
+# transistors' record is the thd bench's own, 4096 points over four periods.
 
 FOLLOWER_LEVELS = (0.3, 0.7)
 OUTPUT_SPAN     = (0.3, 1.4)
@@ -195,17 +197,17 @@ def comp(context, v1_op, level):
     }
 
 
-def parameters(context, vcm, level, cubic=None):
+def parameters(context, vcm, level, curve=False):
     """Model card values at one operating point, from the three blocks alone."""
     output = stage2(context, level)
     first = stage1(context, vcm, output["v1q"])
     compensation = comp(context, output["v1q"], level)
     wire = context["wiring"]
 
-    a3 = 0.0
-    if cubic:
+    a2 = a3 = 0.0
+    if curve:
         vout, out1 = output["transfer"]
-        _, a3 = modelfit.transfer_fit(vout, out1, level, *OUTPUT_SPAN)
+        _, a2, a3 = modelfit.transfer_fit(vout, out1, level, *OUTPUT_SPAN)
 
     return {
         "gm1":  first["gm1"],
@@ -218,6 +220,7 @@ def parameters(context, vcm, level, cubic=None):
         "cf":   output["cf"] + wire["cf"],
         "cc":   compensation["cc"],
         "rz":   compensation["rz"],
+        "a2":   a2,
         "a3":   a3,
         "vmid": level,
         "v1q":  output["v1q"],
@@ -233,7 +236,8 @@ def card_values(values):
 
 def card(values):
     fields = " ".join(f"{key}={values[key]:.8g}" for key in
-                      ("gm1", "r1", "c1", "isl", "gm6", "r2", "c2", "cf", "cc", "rz", "a3", "vmid", "v1q", "iq"))
+                      ("gm1", "r1", "c1", "isl", "gm6", "r2", "c2", "cf", "cc", "rz", "a2", "a3", "vmid",
+                       "v1q", "iq"))
     return f".model capnull_model capnull {fields}"
 
 
@@ -325,12 +329,17 @@ def guess(vcm, values):
             f"v(pb)={pb:.6g} v(nb)={nb:.6g}")
 
 
-def follower(context, vcm, model=None, start=None):
+def defined_cells(netlist):
     defined = set()
-    for line in context["netlist"].read_text().splitlines():
+    for line in netlist.read_text().splitlines():
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt":
             defined.add(words[1])
+    return defined
+
+
+def follower(context, vcm, model=None, start=None):
+    defined = defined_cells(context["netlist"])
     deck = follower_deck(LOOPGAIN.read_text().splitlines(), defined, context["header"],
                          context["netlist"], vcm, card(model) if model else None)
     control = next(index for index, line in enumerate(deck) if line.strip().lower() == ".control")
@@ -352,22 +361,80 @@ def follower(context, vcm, model=None, start=None):
         raise BenchError(f"{path.name}: {error}")
 
 
+def spectra(folder, prefix, fin, points):
+    """SFDR and HD2 of the vout and capacitor records of one channel run."""
+    figures = {}
+    for probe in ("vout", "cap"):
+        try:
+            times, values = thd.load(folder / f"{prefix}_{probe}.dat")
+            record, cycles = thd.coherent_record(times, values, fin)
+            if len(record) != points:
+                raise thd.ThdError(f"record holds {len(record)} points, not {points}")
+            figures[probe] = (thd.sfdr_db(record, cycles), thd.harmonic_db(record, cycles, 2))
+        except thd.ThdError as error:
+            raise BenchError(f"{prefix} record at {probe}: {error}")
+    return figures
+
+
 def channel_sfdr(context, model):
     settings = dict(CHANNEL_RECORD, vlow=OUTPUT_SPAN[0], vhigh=OUTPUT_SPAN[1])
     deck = build_deck("channel_model.sp", context["folder"], "sfdr", settings,
                       context["header"], context["netlist"], card(model))
     run(deck, context["folder"], ["channel_vout.dat", "channel_cap.dat"])
-    figures = {}
-    for probe in ("vout", "cap"):
-        try:
-            times, values = thd.load(context["folder"] / f"channel_{probe}.dat")
-            record, cycles = thd.coherent_record(times, values, settings["fin"])
-            if len(record) != settings["points"]:
-                raise thd.ThdError(f"record holds {len(record)} points, not {settings['points']}")
-            figures[probe] = thd.sfdr_db(record, cycles)
-        except thd.ThdError as error:
-            raise BenchError(f"channel record at {probe}: {error}")
-    return figures
+    return spectra(context["folder"], "channel", settings["fin"], settings["points"])
+
+
+#------------------------------------------------------------------------------
+# Channel on transistors
+#------------------------------------------------------------------------------
+
+THD_DECK    = ROOT / "benches" / "thd.sp"
+THD_RECORD  = dict(vpp=OUTPUT_SPAN[1] - OUTPUT_SPAN[0], fin=CHANNEL_RECORD["fin"], vmid=CHANNEL_MID)
+THD_POINTS  = 4096
+
+
+def thd_deck(lines, defined, header, netlist, settings):
+    """The thd bench, taken as signoff takes a plain deck, at the model's swing.
+
+    Its own .param line gives way to the run's vdd and to `settings`, and its
+    includes of cells that the run's netlist defines are dropped. wrdata gets
+    the ten digits that signoff sets for its own runs, since at ngspice's
+    default the record's time steps are no longer uniform.
+    """
+    deck = [lines[0], f".include {header}", f".include {netlist}",
+            ".param " + " ".join(f"{key}={value:.10g}" for key, value in settings.items())]
+    taken = 0
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".param":
+            names = {word.split("=")[0].lower() for word in words[1:]}
+            if names != set(settings) | {"vdd"}:
+                raise BenchError(f"{THD_DECK.name}: cannot take over its line {line!r}")
+            taken += 1
+            continue
+        match = INCLUDE.match(line)
+        if match:
+            if pathlib.Path(match.group(1)).stem in defined:
+                continue
+            if not os.path.isabs(match.group(1)):
+                line = f".include {ROOT / match.group(1)}"
+        deck.append(line)
+        if keyword == ".control":
+            deck.append("set numdgt=10")
+    if taken != 1:
+        raise BenchError(f"{THD_DECK.name}: expected one .param line to take over, found {taken}")
+    return deck
+
+
+def transistor_sfdr(context):
+    defined = defined_cells(context["netlist"])
+    deck = thd_deck(THD_DECK.read_text().splitlines(), defined, context["header"],
+                    context["netlist"], THD_RECORD)
+    path = context["folder"] / "thd_transistors.sp"
+    path.write_text("\n".join(deck) + "\n")
+    run(path, context["folder"], ["thd_vout.dat", "thd_cap.dat"])
+    return spectra(context["folder"], "thd", THD_RECORD["fin"], THD_POINTS)
 
 
 #------------------------------------------------------------------------------
@@ -377,7 +444,8 @@ def channel_sfdr(context, model):
 UNITS = {"gm1": ("gm1_us", 1e6), "r1": ("r1_mohm", 1e-6), "c1": ("c1_ff", 1e15),
          "isl": ("isl_ua", 1e6), "gm6": ("gm6_ms", 1e3), "r2": ("r2_kohm", 1e-3),
          "c2": ("c2_ff", 1e15), "cf": ("cf_ff", 1e15), "cc": ("cc_pf", 1e12),
-         "rz": ("rz_ohm", 1), "a3": ("a3_per_v2", 1), "v1q": ("v1q_v", 1), "iq": ("iq_ma", 1e3)}
+         "rz": ("rz_ohm", 1), "a2": ("a2_per_v", 1), "a3": ("a3_per_v2", 1), "v1q": ("v1q_v", 1),
+         "iq": ("iq_ma", 1e3)}
 
 
 def context_from_environment():
@@ -427,22 +495,32 @@ def main():
             print(f"ugf_model_mhz_{tag} = {model_ugf / 1e6:.4f}")
             print(f"ugf_transistors_mhz_{tag} = {transistor_ugf / 1e6:.4f}")
 
-        # Channel at mid-scale, full swing
-        values = parameters(context, CHANNEL_MID / 2, CHANNEL_MID, cubic=True)
-        sfdr = channel_sfdr(context, values)
+        # Channel at mid-scale, full swing, model against transistors
+        values = parameters(context, CHANNEL_MID / 2, CHANNEL_MID, curve=True)
+        model_spectra = channel_sfdr(context, values)
+        transistor_spectra = transistor_sfdr(context)
+        sfdr_model = min(figure[0] for figure in model_spectra.values())
+        sfdr_transistors = min(figure[0] for figure in transistor_spectra.values())
+        sfdr_error = modelfit.sfdr_error_db(sfdr_model, sfdr_transistors)
     except (BenchError, FitError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
 
     # Channel card at the top level, the follower cards below it
-    report = dict(corner=context["corner"], **card_values(values), sfdr_db=min(sfdr.values()),
-                  ugf_error_pct=max(errors), followers=followers)
+    channel = dict(sfdr_model_db=sfdr_model, sfdr_transistors_db=sfdr_transistors,
+                   sfdr_error_db=sfdr_error,
+                   hd2_model_dbc=max(figure[1] for figure in model_spectra.values()),
+                   hd2_transistors_dbc=max(figure[1] for figure in transistor_spectra.values()))
+    report = dict(corner=context["corner"], **card_values(values), sfdr_db=sfdr_model,
+                  ugf_error_pct=max(errors), followers=followers, channel=channel)
     (context["folder"] / "model_params.json").write_text(json.dumps(report, indent=2) + "\n")
     for key, (name, scale) in UNITS.items():
         print(f"{name} = {values[key] * scale:.5g}")
-    for probe, figure in sfdr.items():
+    for probe, (figure, _) in model_spectra.items():
         print(f"sfdr_{probe}_db = {figure:.3f}")
-    print(f"sfdr_db = {min(sfdr.values()):.3f}")
+    print(f"sfdr_db = {sfdr_model:.3f}")
+    for name, figure in channel.items():
+        print(f"{name} = {figure:.3f}")
     print(f"ugf_error_pct = {max(errors):.3f}")
     return 0
 

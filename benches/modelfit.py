@@ -83,8 +83,9 @@ def transfer_fit(vout, out1, vmid, low, high):
     """Cubic through the stage's inverse transfer about vmid.
 
     The fit is out1 = v1q + p1 x + p2 x^2 + p3 x^3 with x = vout - vmid, over
-    low to high. It returns v1q and a3 = p3/p1, the cubic term of the output
-    current (x + a3 x^3)/r2. The even term is fitted but not kept.
+    low to high. With the output held, gm6 (out1 - v1q) cancels the output
+    current (x + a2 x^2 + a3 x^3)/r2, so a2 = p2/p1 and a3 = p3/p1. It returns
+    v1q, a2 and a3.
     """
     vout = np.asarray(vout, dtype=float)
     out1 = np.asarray(out1, dtype=float)
@@ -99,7 +100,7 @@ def transfer_fit(vout, out1, vmid, low, high):
     p3, p2, p1, v1q = np.polyfit(x, out1[inside], 3)
     if p1 >= 0:
         raise FitError("out1 does not fall as vout rises (stage 2 must invert)")
-    return v1q, p3 / p1
+    return v1q, p2 / p1, p3 / p1
 
 
 def out1_at(vout, out1, level):
@@ -273,3 +274,10 @@ def ugf_error_pct(model, transistors):
     if model <= 0 or transistors <= 0:
         raise FitError(f"unity-gain frequencies {model:g} and {transistors:g} Hz must be positive")
     return 100.0 * abs(model - transistors) / transistors
+
+
+def sfdr_error_db(model, transistors):
+    for name, value in (("model", model), ("transistors", transistors)):
+        if not math.isfinite(value) or value <= 0:
+            raise FitError(f"SFDR of the {name} ({value:g} dB) is not a finite positive figure")
+    return abs(model - transistors)

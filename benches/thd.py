@@ -77,6 +77,15 @@ def thd_db(values, cycles, harmonics=HARMONICS):
     return 10 * math.log10(power / fundamental**2)
 
 
+def harmonic_db(values, cycles, order):
+    """Level of one harmonic below the fundamental."""
+    spectrum, fundamental = lines(values, cycles)
+    level = spectrum[harmonic_bin(order, cycles, len(values))]
+    if level <= 0:
+        return -math.inf
+    return 20 * math.log10(level / fundamental)
+
+
 def sfdr_db(values, cycles):
     """Fundamental over the largest other line of the spectrum, DC left out."""
     spectrum, fundamental = lines(values, cycles)

@@ -25,6 +25,7 @@ module capnull(vdd, vss, inp, inn, vout);
     parameter real cf   = 50e-15  from [0:inf);     // out1 to vout, Cgd of M6
     parameter real cc   = 1e-12   from (0:inf);     // Miller capacitor
     parameter real rz   = 180     from [0:inf);     // nulling resistor
+    parameter real a2   = 0       from (-inf:inf);  // quadratic term of stage 2, 1/V
     parameter real a3   = 0       from (-inf:inf);  // cubic term of stage 2, 1/V^2
     parameter real vmid = 0.85;                     // stage 2 output at out1 = v1q
     parameter real v1q  = 0.6;                      // out1 at the operating point
@@ -55,11 +56,12 @@ module capnull(vdd, vss, inp, inn, vout);
         //----------------------------------------------------------------------
         // Stage 2
         //----------------------------------------------------------------------
-        // The output conductance grows with the cube of the swing from vmid.
+        // The static curve of the stage is referred to vout, as its DC
+        // transfer is fitted, so a2 and a3 also carry the curvature of gm6.
 
         x = V(vout, vss) - vmid;
         I(vout, vss) <+ gm6 * (V(out1, vss) - v1q);
-        I(vout, vss) <+ (x + a3 * x * x * x) / r2;
+        I(vout, vss) <+ (x + a2 * x * x + a3 * x * x * x) / r2;
         I(vout, vss) <+ c2 * ddt(V(vout, vss));
 
         //----------------------------------------------------------------------

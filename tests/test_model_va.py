@@ -12,7 +12,7 @@ import pytest
 SOURCE = pathlib.Path(__file__).parent.parent / "model" / "capnull.va"
 
 CARD = dict(gm1=2.2e-4, r1=2.6e6, c1=0.55e-12, isl=30e-6, gm6=5.7e-3, r2=13e3, c2=0.4e-12,
-            cf=90e-15, cc=1.0e-12, rz=185.0, a3=0.3, vmid=0.85, v1q=0.67, iq=0.4e-3)
+            cf=90e-15, cc=1.0e-12, rz=185.0, a2=-0.17, a3=0.3, vmid=0.85, v1q=0.67, iq=0.4e-3)
 LOAD = 2.5e-12
 
 
@@ -108,7 +108,7 @@ def test_halved_cc_moves_the_response(tmp_path, osdi):
 # Large signal
 #------------------------------------------------------------------------------
 
-DC_CARD = dict(CARD, gm1=1e-4, isl=1e-5, r1=1e4, gm6=1e-3, r2=1e4, a3=2.0, v1q=0.6)
+DC_CARD = dict(CARD, gm1=1e-4, isl=1e-5, r1=1e4, gm6=1e-3, r2=1e4, a2=-0.5, a3=2.0, v1q=0.6)
 
 
 def held_output(tmp_path, osdi, card, vd, level):
@@ -125,11 +125,11 @@ def held_output(tmp_path, osdi, card, vd, level):
 
 
 @pytest.mark.parametrize("vd, level", [(0.05, 1.15), (-0.05, 0.55), (0.0, 1.4), (0.5, 0.3)])
-def test_tanh_slew_and_cubic_output(tmp_path, osdi, vd, level):
+def test_tanh_slew_and_curved_output(tmp_path, osdi, vd, level):
     card = DC_CARD
     x = level - card["vmid"]
     out1 = card["v1q"] - card["r1"] * card["isl"] * math.tanh(card["gm1"] * vd / card["isl"])
-    expected = card["gm6"] * (out1 - card["v1q"]) + (x + card["a3"] * x**3) / card["r2"]
+    expected = card["gm6"] * (out1 - card["v1q"]) + (x + card["a2"] * x**2 + card["a3"] * x**3) / card["r2"]
     current, supply = held_output(tmp_path, osdi, card, vd, level)
     assert current == pytest.approx(expected, rel=1e-6, abs=1e-12)
     assert supply == pytest.approx(card["iq"], rel=1e-6)
@@ -140,3 +140,13 @@ def test_doubled_cubic_term_is_seen(tmp_path, osdi):
     double, _ = held_output(tmp_path, osdi, dict(DC_CARD, a3=4.0), 0.0, 1.4)
     x = 1.4 - DC_CARD["vmid"]
     assert double - single == pytest.approx(2.0 * x**3 / DC_CARD["r2"], rel=1e-6)
+
+
+# The x^2 term adds the same current on both sides of vmid, with the sign of a2
+@pytest.mark.parametrize("level", [1.4, 0.3])
+def test_quadratic_term_sign_and_scale(tmp_path, osdi, level):
+    flat, _ = held_output(tmp_path, osdi, dict(DC_CARD, a2=0.0), 0.0, level)
+    bowed, _ = held_output(tmp_path, osdi, dict(DC_CARD, a2=0.8), 0.0, level)
+    x = level - DC_CARD["vmid"]
+    assert bowed - flat == pytest.approx(0.8 * x**2 / DC_CARD["r2"], rel=1e-6)
+    assert bowed > flat

@@ -38,18 +38,40 @@ def inverse_transfer(vout, v1q=0.67, p1=-1 / 75, p2=2e-3, p3=-4e-3, vmid=0.85):
     return v1q + p1 * x + p2 * x**2 + p3 * x**3
 
 
-def test_cubic_term_and_operating_point():
-    vout = np.arange(0.25, 1.45 + 1e-9, 0.005)
-    v1q, a3 = modelfit.transfer_fit(vout, inverse_transfer(vout), 0.85, 0.3, 1.4)
+VOUT = np.arange(0.25, 1.45 + 1e-9, 0.005)
+
+
+def test_curve_terms_and_operating_point():
+    v1q, a2, a3 = modelfit.transfer_fit(VOUT, inverse_transfer(VOUT), 0.85, 0.3, 1.4)
     assert v1q == pytest.approx(0.67, abs=1e-9)
-    assert a3 == pytest.approx(-4e-3 / (-1 / 75), rel=1e-6)
+    assert a2 == pytest.approx(-0.15, rel=1e-6)
+    assert a3 == pytest.approx(0.3, rel=1e-6)
 
 
 def test_cubic_term_doubled_is_seen():
-    vout = np.arange(0.25, 1.45 + 1e-9, 0.005)
-    _, single = modelfit.transfer_fit(vout, inverse_transfer(vout), 0.85, 0.3, 1.4)
-    _, double = modelfit.transfer_fit(vout, inverse_transfer(vout, p3=-8e-3), 0.85, 0.3, 1.4)
+    _, _, single = modelfit.transfer_fit(VOUT, inverse_transfer(VOUT), 0.85, 0.3, 1.4)
+    _, _, double = modelfit.transfer_fit(VOUT, inverse_transfer(VOUT, p3=-8e-3), 0.85, 0.3, 1.4)
     assert double == pytest.approx(2 * single, rel=1e-6)
+
+
+# A stage whose out1 bows upward needs less current at both ends of the swing
+@pytest.mark.parametrize("p2, a2", [(2e-3, -0.15), (-2e-3, 0.15), (4e-3, -0.3), (0.0, 0.0)])
+def test_quadratic_term_sign_and_scale(p2, a2):
+    _, fitted, a3 = modelfit.transfer_fit(VOUT, inverse_transfer(VOUT, p2=p2), 0.85, 0.3, 1.4)
+    assert fitted == pytest.approx(a2, rel=1e-6, abs=1e-9)
+    assert a3 == pytest.approx(0.3, rel=1e-6)
+
+
+def test_quadratic_term_about_another_level():
+    # The same curve read about 1.0 V: its x^2 term picks up 3 p3 (0.15 V)
+    _, a2, _ = modelfit.transfer_fit(VOUT, inverse_transfer(VOUT), 1.0, 0.3, 1.4)
+    p1 = -1 / 75 + 2 * 2e-3 * 0.15 + 3 * -4e-3 * 0.15**2
+    assert a2 == pytest.approx((2e-3 + 3 * -4e-3 * 0.15) / p1, rel=1e-6)
+
+
+def test_garbled_transfer_record_fails():
+    with pytest.raises(FitError, match="not a number"):
+        modelfit.read_transfer(CASES / "model_transfer_garbled.dat")
 
 
 def test_non_inverting_transfer_fails():
@@ -181,6 +203,23 @@ def test_instance_joins_ports_by_name():
 # Figures and the command
 #------------------------------------------------------------------------------
 
+def test_sfdr_error():
+    assert modelfit.sfdr_error_db(82.0, 80.5) == pytest.approx(1.5)
+    assert modelfit.sfdr_error_db(80.5, 82.0) == pytest.approx(1.5)
+    for model_sfdr, transistor_sfdr in ((math.inf, 80.0), (80.0, math.nan), (-3.0, 80.0)):
+        with pytest.raises(FitError):
+            modelfit.sfdr_error_db(model_sfdr, transistor_sfdr)
+
+
+def test_card_carries_the_curve_terms():
+    values = dict(gm1=2e-4, r1=2.6e6, c1=5e-13, isl=2e-5, gm6=5e-3, r2=1.6e4, c2=2.5e-12, cf=9e-14,
+                  cc=1.1e-12, rz=190.0, a2=-0.172, a3=0.24, vmid=0.85, v1q=0.718, iq=2.8e-4)
+    fields = dict(word.split("=") for word in model.card(values).split()[3:])
+    assert float(fields["a2"]) == -0.172 and float(fields["a3"]) == 0.24
+    with pytest.raises(KeyError):
+        model.card({key: value for key, value in values.items() if key != "a2"})
+
+
 def test_ugf_error():
     assert modelfit.ugf_error_pct(33e6, 30e6) == pytest.approx(10.0)
     assert modelfit.ugf_error_pct(27e6, 30e6) == pytest.approx(10.0)
@@ -250,3 +289,30 @@ def test_transfer_with_two_sweeps_fails(tmp_path):
     path.write_text("".join(f"{v:g} 0.7 {v + 0.01:g} 1e-9\n" for v in np.linspace(0.25, 1.45, 10)))
     with pytest.raises(modelfit.FitError):
         modelfit.read_transfer(path)
+
+
+#------------------------------------------------------------------------------
+# The thd bench taken over
+#------------------------------------------------------------------------------
+
+THD = model.THD_DECK.read_text().splitlines()
+SWING = {"vpp": 1.1, "fin": 1e5, "vmid": 0.85}
+
+
+def test_transistor_channel_takes_the_model_swing():
+    deck = model.thd_deck(THD, {"capnull_core", "capnull_bias"}, "h.spice", "c.spice", SWING)
+    assert deck[1:4] == [".include h.spice", ".include c.spice", ".param vpp=1.1 fin=100000 vmid=0.85"]
+    assert sum(line.lower().startswith(".param") for line in deck) == 1
+    assert not any("capnull_core.spice" in line for line in deck)
+    assert any(line.endswith("spice/capnull.spice") for line in deck)
+    assert deck[deck.index(".control") + 1] == "set numdgt=10"
+
+
+def test_transistor_channel_with_a_foreign_parameter_fails():
+    lines = [line.replace("vmid=0.85", "vmid=0.85 vcm=0.4") if line.startswith(".param") else line
+             for line in THD]
+    with pytest.raises(model.BenchError, match="take over"):
+        model.thd_deck(lines, set(), "h.spice", "c.spice", SWING)
+    with pytest.raises(model.BenchError, match="one .param"):
+        model.thd_deck([line for line in THD if not line.startswith(".param")], set(), "h.spice",
+                       "c.spice", SWING)

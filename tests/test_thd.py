@@ -181,6 +181,13 @@ def test_no_frequency_fails(tmp_path):
 # SFDR
 #------------------------------------------------------------------------------
 
+def test_harmonic_level_of_a_planted_second():
+    t, v = record({2: (-80.0, 0.7), 3: (-95.0, 0.0)}, cycles=31, count=65536)
+    values, cycles = thd.coherent_record(t, v, FIN)
+    assert thd.harmonic_db(values, cycles, 2) == pytest.approx(-80.0, abs=0.01)
+    assert thd.harmonic_db(values, cycles, 3) == pytest.approx(-95.0, abs=0.01)
+
+
 def test_sfdr_of_a_planted_third():
     t, v = record({3: (-80.0, 0.3)}, cycles=31, count=65536)
     values, cycles = thd.coherent_record(t, v, FIN)
