@@ -35,6 +35,8 @@ SOURCE = ROOT / "model" / "capnull.va"
 
 FOLLOWER_LEVELS = (0.3, 0.7)
 OUTPUT_SPAN     = (0.3, 1.4)
+INPUT_SPAN      = (0.15, 0.70)
+RANGE_LEVELS    = 12                      # stage 1 levels over INPUT_SPAN
 CHANNEL_MID     = 0.85
 CHANNEL_RECORD  = dict(fin=1e5, cycles=31, points=65536)
 READ_AT         = 1e6                     # capacitances and the Cc branch, Hz
@@ -176,6 +178,18 @@ def stage1(context, vcm, v1_op):
     }
 
 
+def common_mode(context, vcm, v1_op):
+    """kcm of stage 1 about vcm, from its gm1 over the channel's input range."""
+    deck = build_deck("stage1_cm.sp", context["folder"], f"{vcm:g}", {"v1_op": v1_op},
+                      context["header"], context["netlist"])
+    folder = context["folder"]
+    run(deck, folder, ["stage1_range.dat"])
+    levels, gm = modelfit.read_range(folder / "stage1_range.dat")
+    if len(levels) != RANGE_LEVELS:
+        raise BenchError(f"stage 1 at {vcm} V: {len(levels)} input levels written, not {RANGE_LEVELS}")
+    return modelfit.common_mode_slope(levels, gm, vcm, *INPUT_SPAN)
+
+
 def comp(context, v1_op, level):
     deck = build_deck("comp.sp", context["folder"], f"{level:g}", {"v1_op": v1_op, "vout_op": level},
                       context["header"], context["netlist"])
@@ -214,6 +228,8 @@ def parameters(context, vcm, level, curve=False):
         "r1":   first["r1"],
         "c1":   first["c1"] + output["cin2"] + compensation["cs1"] + wire["c1"],
         "isl":  first["isl"],
+        "kcm":  common_mode(context, vcm, output["v1q"]),
+        "vicm": vcm,
         "gm6":  output["gm6"],
         "r2":   output["r2"],
         "c2":   output["c2"] + compensation["cs2"] + wire["c2"],
@@ -236,8 +252,8 @@ def card_values(values):
 
 def card(values):
     fields = " ".join(f"{key}={values[key]:.8g}" for key in
-                      ("gm1", "r1", "c1", "isl", "gm6", "r2", "c2", "cf", "cc", "rz", "a2", "a3", "vmid",
-                       "v1q", "iq"))
+                      ("gm1", "r1", "c1", "isl", "kcm", "vicm", "gm6", "r2", "c2", "cf", "cc", "rz", "a2",
+                       "a3", "vmid", "v1q", "iq"))
     return f".model capnull_model capnull {fields}"
 
 
@@ -354,11 +370,17 @@ def follower(context, vcm, model=None, start=None):
     run(path, context["folder"], ["loop.dat"])
 
     # Only the unity crossing is compared, so a loop with no phase margin to
-    # speak of still gives its figure.
+    # speak of still gives its figure. Its phase margin is None there.
     try:
-        return margin.unity_gain_frequency(*margin.load(context["folder"] / "loop.dat"))
+        frequency, gain = margin.load(context["folder"] / "loop.dat")
+        ugf = margin.unity_gain_frequency(frequency, gain)
     except margin.MarginError as error:
         raise BenchError(f"{path.name}: {error}")
+    try:
+        phase_margin, _ = margin.margins(frequency, gain)
+    except margin.MarginError:
+        phase_margin = None
+    return ugf, phase_margin
 
 
 def spectra(folder, prefix, fin, points):
@@ -441,11 +463,12 @@ def transistor_sfdr(context):
 # Main
 #------------------------------------------------------------------------------
 
-UNITS = {"gm1": ("gm1_us", 1e6), "r1": ("r1_mohm", 1e-6), "c1": ("c1_ff", 1e15),
-         "isl": ("isl_ua", 1e6), "gm6": ("gm6_ms", 1e3), "r2": ("r2_kohm", 1e-3),
-         "c2": ("c2_ff", 1e15), "cf": ("cf_ff", 1e15), "cc": ("cc_pf", 1e12),
-         "rz": ("rz_ohm", 1), "a2": ("a2_per_v", 1), "a3": ("a3_per_v2", 1), "v1q": ("v1q_v", 1),
-         "iq": ("iq_ma", 1e3)}
+UNITS = {"gm1":  ("gm1_us", 1e6),       "r1":   ("r1_mohm", 1e-6),     "c1":   ("c1_ff", 1e15),
+         "isl":  ("isl_ua", 1e6),       "kcm":  ("kcm_per_v", 1),
+         "gm6":  ("gm6_ms", 1e3),       "r2":   ("r2_kohm", 1e-3),     "c2":   ("c2_ff", 1e15),
+         "cf":   ("cf_ff", 1e15),       "cc":   ("cc_pf", 1e12),       "rz":   ("rz_ohm", 1),
+         "a2":   ("a2_per_v", 1),       "a3":   ("a3_per_v2", 1),      "v1q":  ("v1q_v", 1),
+         "iq":   ("iq_ma", 1e3)}
 
 
 def context_from_environment():
@@ -485,10 +508,13 @@ def main():
         # Follower unity-gain frequency, model against transistors
         followers = {}
         errors = []
+        unstable = []
         for vcm in FOLLOWER_LEVELS:
             values = parameters(context, vcm, vcm)
-            model_ugf = follower(context, vcm, values)
-            transistor_ugf = follower(context, vcm, start=guess(vcm, values))
+            model_ugf, _ = follower(context, vcm, values)
+            transistor_ugf, phase_margin = follower(context, vcm, start=guess(vcm, values))
+            if phase_margin is None or phase_margin <= 0:
+                unstable.append(f"{vcm:g} V")
             errors.append(modelfit.ugf_error_pct(model_ugf, transistor_ugf))
             followers[f"{vcm:g}"] = dict(card_values(values), ugf_model=model_ugf, ugf_transistors=transistor_ugf)
             tag = f"{vcm:g}".replace(".", "v")
@@ -498,19 +524,28 @@ def main():
         # Channel at mid-scale, full swing, model against transistors
         values = parameters(context, CHANNEL_MID / 2, CHANNEL_MID, curve=True)
         model_spectra = channel_sfdr(context, values)
-        transistor_spectra = transistor_sfdr(context)
         sfdr_model = min(figure[0] for figure in model_spectra.values())
-        sfdr_transistors = min(figure[0] for figure in transistor_spectra.values())
-        sfdr_error = modelfit.sfdr_error_db(sfdr_model, sfdr_transistors)
+        channel = dict(sfdr_model_db=sfdr_model,
+                       hd2_model_dbc=max(figure[1] for figure in model_spectra.values()))
+
+        # A transistor loop with a right-half-plane pole oscillates in the
+        # channel, and its record runs many times longer. The comparison is
+        # left out and its figures are not printed, so model_sfdr_error fails
+        # as not measured while model_ugf keeps its figure.
+        if unstable:
+            print(f"model.py: the transistor follower has no phase margin at {', '.join(unstable)}, "
+                  f"so the channel comparison of SFDR is not run", file=sys.stderr)
+        else:
+            transistor_spectra = transistor_sfdr(context)
+            sfdr_transistors = min(figure[0] for figure in transistor_spectra.values())
+            channel.update(sfdr_transistors_db=sfdr_transistors,
+                           sfdr_error_db=modelfit.sfdr_error_db(sfdr_model, sfdr_transistors),
+                           hd2_transistors_dbc=max(figure[1] for figure in transistor_spectra.values()))
     except (BenchError, FitError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
 
     # Channel card at the top level, the follower cards below it
-    channel = dict(sfdr_model_db=sfdr_model, sfdr_transistors_db=sfdr_transistors,
-                   sfdr_error_db=sfdr_error,
-                   hd2_model_dbc=max(figure[1] for figure in model_spectra.values()),
-                   hd2_transistors_dbc=max(figure[1] for figure in transistor_spectra.values()))
     report = dict(corner=context["corner"], **card_values(values), sfdr_db=sfdr_model,
                   ugf_error_pct=max(errors), followers=followers, channel=channel)
     (context["folder"] / "model_params.json").write_text(json.dumps(report, indent=2) + "\n")

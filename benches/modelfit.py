@@ -115,6 +115,45 @@ def out1_at(vout, out1, level):
 
 
 #------------------------------------------------------------------------------
+# Stage 1 over the input range
+#------------------------------------------------------------------------------
+
+def read_range(path):
+    """Levels and gm1 of the stage over its input range."""
+    data = columns.read(path, 2, FitError)
+    if len(data) < 8:
+        raise FitError(f"{path}: too few points ({len(data)})")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise FitError(f"{path}: the input levels must rise")
+    return data[:, 0], data[:, 1]
+
+
+def _span(vcm, centre, low, high):
+    """The levels of a sweep from low to high, which must hold centre."""
+    vcm = np.asarray(vcm, dtype=float)
+    if not low <= centre <= high:
+        raise FitError(f"the level {centre} V lies outside the fit span {low} to {high} V")
+    inside = (vcm >= low - 1e-9) & (vcm <= high + 1e-9)
+    if np.count_nonzero(inside) < 8:
+        raise FitError(f"fewer than 8 points between {low} and {high} V")
+    if vcm[inside].min() > low + 0.01 or vcm[inside].max() < high - 0.01:
+        raise FitError(f"the sweep does not span {low} to {high} V")
+    return inside
+
+
+def common_mode_slope(vcm, gm, centre, low, high):
+    """kcm, the slope of a line through gm1 over low to high, over gm1 at centre."""
+    gm = np.asarray(gm, dtype=float)
+    if len(gm) != len(vcm):
+        raise FitError("levels and gm1 differ in length")
+    inside = _span(vcm, centre, low, high)
+    if np.any(gm[inside] <= 0):
+        raise FitError("gm1 is not positive over the whole sweep (wrong sign or no bias)")
+    slope, value = np.polyfit(np.asarray(vcm, dtype=float)[inside] - centre, gm[inside], 1)
+    return slope / value
+
+
+#------------------------------------------------------------------------------
 # Small-signal parameters
 #------------------------------------------------------------------------------
 # Conductances are read at the sweep's first point and capacitances at a
@@ -277,7 +316,8 @@ def ugf_error_pct(model, transistors):
 
 
 def sfdr_error_db(model, transistors):
+    """|model - transistors|. An oscillating channel gives a negative SFDR, which stands."""
     for name, value in (("model", model), ("transistors", transistors)):
-        if not math.isfinite(value) or value <= 0:
-            raise FitError(f"SFDR of the {name} ({value:g} dB) is not a finite positive figure")
+        if not math.isfinite(value):
+            raise FitError(f"SFDR of the {name} ({value:g} dB) is not a finite figure")
     return abs(model - transistors)

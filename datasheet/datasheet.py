@@ -35,7 +35,8 @@ NOT_MEASURED  = "not measured"
 
 # Rows whose figure compares two sources
 SOURCE_NOTES = {
-    "model_ugf": "model against extracted",
+    "model_ugf":        "model against extracted",
+    "model_sfdr_error": "model against schematic",
 }
 
 PORTS = {
@@ -62,7 +63,8 @@ PORTS = {
 
 UNITS = {
     "gm1": "S", "gm6": "S", "r1": "Ohm", "r2": "Ohm", "rz": "Ohm", "c1": "F", "c2": "F",
-    "cc": "F", "cf": "F", "isl": "A", "iq": "A", "vmid": "V", "v1q": "V", "a3": "1/V^2",
+    "cc": "F", "cf": "F", "isl": "A", "iq": "A", "vmid": "V", "v1q": "V", "a2": "1/V", "a3": "1/V^2",
+    "kcm": "1/V", "vicm": "V",
 }
 
 
@@ -382,7 +384,7 @@ def read_model_parameters(folder):
         numbers = {}
         for name, value in parameters.items():
             # The follower cards and the bench's figures are not parameters
-            if name in ("corner", "followers", "sfdr_db", "ugf_error_pct"):
+            if name in ("corner", "followers", "channel", "sfdr_db", "ugf_error_pct"):
                 continue
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise DatasheetError(f"{path}: {name} is not a number")
@@ -745,9 +747,10 @@ class Sheet:
     def model_curves(self):
         self.text("### 6.4 Model Linearity")
         self.text("The model's sweeps are written by `make sweeps`, whose runs are too long for the "
-                  "sign-off. The table gives one line for each corner. Note that the model carries "
-                  "only the distortion of stage 2's cubic term and of the tanh of stage 1, so its "
-                  "THD lies well below the transistors' and does not stand in for the THD row.")
+                  "sign-off. The table gives one line for each corner. The model's distortion "
+                  "comes from stage 2's curve (a2, a3), gm1's change with the input common mode "
+                  "(kcm) and the tanh of stage 1. The model_sfdr_error row compares its SFDR with "
+                  "the transistors', and the THD row stays on the transistors.")
         self.text(table(["Corner", "Vpp (V)", "fin (Hz)", "Points", "THD (dB)", "SFDR (dB)", "Gain",
                          "Gain error (%)", "INL (mV)", "Status"],
                         [[row["corner"], number(row["vpp_v"]), number(row["fin_hz"]),

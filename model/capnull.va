@@ -19,6 +19,8 @@ module capnull(vdd, vss, inp, inn, vout);
     parameter real r1   = 20e6    from (0:inf);     // stage 1 output resistance
     parameter real c1   = 0.5e-12 from (0:inf);     // all of out1 but Cc and cf
     parameter real isl  = 30e-6   from (0:inf);     // tail current, slew limit
+    parameter real kcm  = 0       from (-inf:inf);  // gm1 change per volt of input CM, 1/V
+    parameter real vicm = 0.425;                    // input CM at which gm1 is taken
     parameter real gm6  = 5e-3    from (0:inf);     // stage 2 transconductance
     parameter real r2   = 20e3    from (0:inf);     // stage 2 output resistance
     parameter real c2   = 0.3e-12 from [0:inf);     // vout, without the load
@@ -31,7 +33,7 @@ module capnull(vdd, vss, inp, inn, vout);
     parameter real v1q  = 0.6;                      // out1 at the operating point
     parameter real iq   = 0.4e-3  from [0:inf);     // quiescent supply current
 
-    real x;
+    real x, gm;
 
     analog begin
 
@@ -39,9 +41,11 @@ module capnull(vdd, vss, inp, inn, vout);
         // Stage 1
         //----------------------------------------------------------------------
         // The pair steers at most the tail current, so tanh limits the slew
-        // to isl/cc. A rising inp pulls out1 down.
+        // to isl/cc. A rising inp pulls out1 down. gm1 follows the input
+        // common mode while the tail current does not.
 
-        I(out1, vss) <+ isl * tanh(gm1 * V(inp, inn) / isl);
+        gm = gm1 * (1 + kcm * ((V(inp, vss) + V(inn, vss)) / 2 - vicm));
+        I(out1, vss) <+ isl * tanh(gm * V(inp, inn) / isl);
         I(out1, vss) <+ (V(out1, vss) - v1q) / r1;
         I(out1, vss) <+ c1 * ddt(V(out1, vss));
 

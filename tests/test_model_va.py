@@ -12,7 +12,8 @@ import pytest
 SOURCE = pathlib.Path(__file__).parent.parent / "model" / "capnull.va"
 
 CARD = dict(gm1=2.2e-4, r1=2.6e6, c1=0.55e-12, isl=30e-6, gm6=5.7e-3, r2=13e3, c2=0.4e-12,
-            cf=90e-15, cc=1.0e-12, rz=185.0, a2=-0.17, a3=0.3, vmid=0.85, v1q=0.67, iq=0.4e-3)
+            cf=90e-15, cc=1.0e-12, rz=185.0, a2=-0.17, a3=0.3, vmid=0.85, v1q=0.67, iq=0.4e-3,
+            kcm=-0.08, vicm=0.4)
 LOAD = 2.5e-12
 
 
@@ -108,14 +109,14 @@ def test_halved_cc_moves_the_response(tmp_path, osdi):
 # Large signal
 #------------------------------------------------------------------------------
 
-DC_CARD = dict(CARD, gm1=1e-4, isl=1e-5, r1=1e4, gm6=1e-3, r2=1e4, a2=-0.5, a3=2.0, v1q=0.6)
+DC_CARD = dict(CARD, gm1=1e-4, isl=1e-5, r1=1e4, gm6=1e-3, r2=1e4, a2=-0.5, a3=2.0, v1q=0.6, kcm=0.0)
 
 
-def held_output(tmp_path, osdi, card, vd, level):
+def held_output(tmp_path, osdi, card, vd, level, common=0.4):
     body = "\n".join([
         "vsup vdd 0 1.8",
-        f"vinp inp 0 {0.4 + vd}",
-        "vinn inn 0 0.4",
+        f"vinp inp 0 {common + vd / 2}",
+        f"vinn inn 0 {common - vd / 2}",
         "ncore vdd 0 inp inn vout capnull_model",
         f"vhold vout 0 {level}",
     ])
@@ -150,3 +151,18 @@ def test_quadratic_term_sign_and_scale(tmp_path, osdi, level):
     x = level - DC_CARD["vmid"]
     assert bowed - flat == pytest.approx(0.8 * x**2 / DC_CARD["r2"], rel=1e-6)
     assert bowed > flat
+
+
+# gm1 follows the input common mode, the tail current does not
+@pytest.mark.parametrize("common", [0.15, 0.4, 0.7])
+def test_gm1_over_the_input_common_mode(tmp_path, osdi, common):
+    card = dict(DC_CARD, kcm=-0.3, vicm=0.4)
+    vd = 0.02
+    current, _ = held_output(tmp_path, osdi, card, vd, card["vmid"], common)
+    gm = card["gm1"] * (1 - 0.3 * (common - 0.4))
+    out1 = card["v1q"] - card["r1"] * card["isl"] * math.tanh(gm * vd / card["isl"])
+    assert current == pytest.approx(card["gm6"] * (out1 - card["v1q"]), rel=1e-6)
+    if common != 0.4:
+        flat, _ = held_output(tmp_path, osdi, dict(card, kcm=0.0), vd, card["vmid"], common)
+        assert (abs(current) < abs(flat)) == (common > 0.4)
+

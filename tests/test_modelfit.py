@@ -96,6 +96,63 @@ def test_out1_at_a_level():
 
 
 #------------------------------------------------------------------------------
+# Stage 1 over the input range
+#------------------------------------------------------------------------------
+
+LEVELS = np.arange(0.15, 0.70 + 1e-9, 0.05)
+
+
+def transconductance(kcm, centre=0.425, gm=2e-4):
+    return gm * (1 + kcm * (LEVELS - centre)) + 4e-6 * (LEVELS - centre) ** 2
+
+
+def test_common_mode_slope_known_answer():
+    kcm = modelfit.common_mode_slope(LEVELS, transconductance(-0.082), 0.425, 0.15, 0.70)
+    assert kcm == pytest.approx(-0.082, abs=1e-4)
+
+
+def test_common_mode_slope_about_another_level():
+    # gm1 falls by 8.2% per volt of 0.425 V, so about 0.3 V it is 1.01 times higher
+    kcm = modelfit.common_mode_slope(LEVELS, transconductance(-0.082), 0.3, 0.15, 0.70)
+    assert kcm == pytest.approx(-0.082 / (1 + 0.082 * 0.125), abs=1e-4)
+
+
+def test_common_mode_slope_of_a_flat_stage():
+    kcm = modelfit.common_mode_slope(LEVELS, transconductance(0.0), 0.425, 0.15, 0.70)
+    assert kcm == pytest.approx(0.0, abs=1e-4)
+
+
+def test_common_mode_slope_of_the_wrong_sign_fails():
+    with pytest.raises(FitError, match="sign"):
+        modelfit.common_mode_slope(LEVELS, -transconductance(-0.082), 0.425, 0.15, 0.70)
+
+
+def test_common_mode_sweep_short_of_the_span_fails():
+    with pytest.raises(FitError, match="span"):
+        modelfit.common_mode_slope(LEVELS[:9], transconductance(-0.082)[:9], 0.425, 0.15, 0.70)
+    with pytest.raises(FitError, match="length"):
+        modelfit.common_mode_slope(LEVELS, transconductance(-0.082)[:-1], 0.425, 0.15, 0.70)
+    with pytest.raises(FitError, match="outside"):
+        modelfit.common_mode_slope(LEVELS, transconductance(-0.082), 0.8, 0.15, 0.70)
+
+
+def test_range_record(tmp_path):
+    path = tmp_path / "range.dat"
+    path.write_text("".join(f"{level:.2f} 2.6e-4\n" for level in LEVELS))
+    levels, gm = modelfit.read_range(path)
+    assert np.allclose(levels, LEVELS) and np.all(gm == 2.6e-4)
+
+
+def test_range_record_garbled_or_out_of_order_fails(tmp_path):
+    with pytest.raises(FitError, match="not a number"):
+        modelfit.read_range(CASES / "model_range_garbled.dat")
+    path = tmp_path / "range.dat"
+    path.write_text("".join(f"{level:.2f} 2.6e-4\n" for level in LEVELS[::-1]))
+    with pytest.raises(FitError, match="rise"):
+        modelfit.read_range(path)
+
+
+#------------------------------------------------------------------------------
 # Small signal
 #------------------------------------------------------------------------------
 
@@ -206,16 +263,18 @@ def test_instance_joins_ports_by_name():
 def test_sfdr_error():
     assert modelfit.sfdr_error_db(82.0, 80.5) == pytest.approx(1.5)
     assert modelfit.sfdr_error_db(80.5, 82.0) == pytest.approx(1.5)
-    for model_sfdr, transistor_sfdr in ((math.inf, 80.0), (80.0, math.nan), (-3.0, 80.0)):
+    assert modelfit.sfdr_error_db(82.0, -9.6) == pytest.approx(91.6)
+    for model_sfdr, transistor_sfdr in ((math.inf, 80.0), (80.0, math.nan)):
         with pytest.raises(FitError):
             modelfit.sfdr_error_db(model_sfdr, transistor_sfdr)
 
 
 def test_card_carries_the_curve_terms():
-    values = dict(gm1=2e-4, r1=2.6e6, c1=5e-13, isl=2e-5, gm6=5e-3, r2=1.6e4, c2=2.5e-12, cf=9e-14,
+    values = dict(gm1=2e-4, r1=2.6e6, c1=5e-13, isl=2e-5, kcm=-0.082, vicm=0.425, gm6=5e-3, r2=1.6e4, c2=2.5e-12, cf=9e-14,
                   cc=1.1e-12, rz=190.0, a2=-0.172, a3=0.24, vmid=0.85, v1q=0.718, iq=2.8e-4)
     fields = dict(word.split("=") for word in model.card(values).split()[3:])
     assert float(fields["a2"]) == -0.172 and float(fields["a3"]) == 0.24
+    assert float(fields["kcm"]) == -0.082 and float(fields["vicm"]) == 0.425
     with pytest.raises(KeyError):
         model.card({key: value for key, value in values.items() if key != "a2"})
 

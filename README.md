@@ -175,7 +175,12 @@ model for the Verilog-A model.
 | Supply current at mid-scale | <= 1 mA | 0.428 mA | (typical only) | schematic | met |
 | Input noise, 10 Hz to 1 MHz, .noise estimate (stretch) | <= 60 uVrms | 47.5 uVrms | 56.6 uVrms (ss_1v7_105) | schematic | met |
 | Model UGF error against the extracted transistors | <= 15% | 2.08% | 2.76% (ff_1v9_m40) | model | met |
-| Model SFDR, 0.3 to 1.4 V out (stretch) | >= 70 dB | 102.1 dB | 97.2 dB (ss_1v7_105) | model | met |
+| Model SFDR, 0.3 to 1.4 V out (stretch) | >= 70 dB | 87.50 dB | 82.02 dB (ss_1v7_m40) | model | met |
+
+The model SFDR row above and model_sfdr_error below do not come from that run. They come from
+the model bench after the model gained a2 and kcm, run at each corner by `signoff sim
+signoff/capnull.toml model --corner NAME -j 2` (model, against the channel with the core and
+bias extracted and the divider, capnull_enable and capnull_ready as schematics).
 
 The project's own rows are in the table below, from the same run. The wake rows come from the
 wake bench at vin 0.15 and 0.70 V, after a 20 us disable and a 50 ns one at every corner and
@@ -208,6 +213,7 @@ after disables of 20 us, 50 ns, 5 ns and 1 ns.
 | Rz times gm6 at the trip, 30 samples at ss_1v7_m40 (interlock_rz) | <= 1.25 | 1.66 to 3.13, every run measured | schematic stage 2 and compensation | missed, pending |
 | Follower phase margin at the trip supply, ss_1v7_m40 (trip_pm) | >= 45 deg | 62.3 to 65.4 deg | extracted | met |
 | Follower phase margin, 30 samples at ff_1v9_m40 (pm_mismatch) | >= 55 deg | 55.76 deg at least | extracted | met |
+| Model SFDR against the transistors', 1.1 Vpp at 100 kHz (model_sfdr_error) | <= 3 dB | 1.50 dB (ss_1v7_m40) to 8.14 dB (ff_1v9_105) | model against schematic | missed at ff_1v9_105, pending |
 
 For comparison, a fixed res_high_po Rz sized to 1/gm6 at tt gives Rz times gm6 of 0.942 to
 1.040 in the same run. The constant-gm bias sets gm6 through its own res_high_po Rs, so the
@@ -217,7 +223,8 @@ instead. doc/crossings.md gives the crossings of the corner ranges. Three rows m
 signoff/pending with every other open item. The planted faults are each caught in the same
 run: the mis-scaled replica by rz_tracking (1.377 to 1.943), the ungated start-up branch by
 disabled_current (43.0 to 113.6 uA), the removed interlock reset by hold_disabled (up to 118.5
-mV), Cc on the mirror's diode side by model_ugf (26.4 to 36.5%), the removed cascode park by
+mV), Cc on the mirror's diode side by model_ugf (26.4 to 36.5%, and 26.4% at ff_1v9_m40 with the
+bench's SFDR comparison in place), the removed cascode park by
 wake_overshoot (up to 1597 mV), and the replica's gate strap by LVS of the core.
 
 ## 6 Model
@@ -229,21 +236,26 @@ functions.
 
 | Part | Equation |
 |---|---|
-| Stage 1 | i1 = isl tanh(gm1 vd / isl) out of out1, into r1 and c1 about v1q |
+| Stage 1 | i1 = isl tanh(gm1 (1 + kcm (vic - vicm)) vd / isl) out of out1, with vic = (v(inp) + v(inn)) / 2, into r1 and c1 about v1q |
 | Compensation | cc in series with rz from vout to out1, and cf from out1 to vout |
-| Stage 2 | i2 = gm6 (v(out1) - v1q) + (x + a3 x^3) / r2 out of vout, with x = v(vout) - vmid, and c2 |
+| Stage 2 | i2 = gm6 (v(out1) - v1q) + (x + a2 x^2 + a3 x^3) / r2 out of vout, with x = v(vout) - vmid, and c2 |
 | Supply | iq from vdd to vss |
 
 The slew rate is isl / cc, the DC gain gm1 r1 gm6 r2, and the zero residue is set by rz against
 1/gm6. The model bench (benches/model.py, the command bench `model` of signoff/capnull.toml)
 measures every parameter on one block alone at the corner of the run: stage 2 with a servo on
 out1 that holds its output (gm6, r2, c2, cf, the input capacitance, v1q and the DC transfer
-whose cubic gives a3), stage 1 with out1 held at v1q (gm1, r1, c1, and isl from the tail
-steered to each side), and the compensation between held out1 and vout (cc and rz from its
-transfer admittance, and its shunt capacitances). The wiring capacitance of the drawn core at
-out1 and vout is read from its extracted netlist and added. The same run then takes the
-follower loop gain of the model and of the extracted transistors, each into 2.5 pF, at 0.3 and
-0.7 V, and the model's 64k-point spectrum in the channel from 0.3 to 1.4 V output.
+whose cubic gives a2 and a3), stage 1 with out1 held at v1q (gm1, r1, c1, isl from the tail
+steered to each side, and kcm from gm1 at twelve input levels over 0.15 to 0.70 V), and the
+compensation between held out1 and vout (cc and rz from its transfer admittance, and its shunt
+capacitances). The wiring capacitance of the drawn core at out1 and vout is read from its
+extracted netlist and added. The same run then takes the follower loop gain of the model and
+of the extracted transistors, each into 2.5 pF, at 0.3 and 0.7 V. Last, it takes the SFDR of
+the model in the channel (64k points) and of the channel on transistors (the thd bench's own
+deck and 4096-point record), both at 1.1 Vpp from 0.3 to 1.4 V and 100 kHz, and prints both and
+their difference, which the row model_sfdr_error judges. Where the transistor follower has no
+phase margin, as under the Cc fault, the channel oscillates, so that comparison is not run and
+the row fails as not measured.
 
 The transistor follower starts its operating point from nodesets taken from the block
 benches (its output, out1 at stage 2's balance, and the bias lines), since the bias has a state
@@ -252,16 +264,51 @@ points at which its servo is off balance, up to a twentieth of the sweep, and sa
 
 In the sign-off run of the clean-clone CI on 2026-12-25, the model's follower UGF lies within
 2.0 to 3.1% of the extracted transistors' at every corner and both levels (23.5 to 41.4 MHz for
-the transistors), and its SFDR is 97.2 dB at worst (ss_1v7_105). The planted fault that returns
-Cc to the mirror's diode side of stage 1 changes no block, so the model's parameters hardly
-move, while the transistors' follower gains a right-half-plane pole. The error then rises to
-26.2 to 36.7% in the same run.
+the transistors). The planted fault that returns Cc to the mirror's diode side of stage 1
+changes no block, so the model's parameters hardly move, while the transistors' follower gains
+a right-half-plane pole. The error then rises to 26.2 to 36.7% in the same run.
 
-The model carries only the distortion of stage 2's cubic term and the tanh, so `make sweeps`
-(rerun on 2026-12-25 after the enable circuits) gives a THD of -98.2 dB at worst at 1.0 Vpp and
-100 kHz (ss_1v7_105) and an INL within 0.0022 mV over the output range. The transistors' THD
-row (-77.7 dB at worst, at ss_1v7_m40, in the same sign-off run, schematic divider) stays the
-figure for distortion.
+The transistors' distortion at full swing is second order. Stage 2's curve alone (a2 of -0.17
+to -0.29 1/V) is suppressed by the loop gain to -93 to -100 dBc, and most of the second
+harmonic comes from gm1 following the input common mode (kcm of -0.050 to -0.082 1/V), which
+modulates the differential input that the loop needs at 100 kHz. The table gives the SFDRs at
+1.1 Vpp and 100 kHz from the per-corner runs named in section 5 (model, against the channel
+with the core and bias extracted and the divider, capnull_enable and capnull_ready as
+schematics). Each is the worse of vout and the sampling capacitor, and every spur is the
+second harmonic.
+
+| Corner | a2 (1/V) | kcm (1/V) | Model | Transistors | Error |
+|---|---|---|---|---|---|
+| tt_1v8_27 | -0.222 | -0.0633 | 87.50 dB | 85.95 dB | 1.56 dB |
+| ss_1v7_m40 | -0.172 | -0.0817 | 82.02 dB | 80.52 dB | 1.50 dB |
+| ss_1v7_105 | -0.237 | -0.0500 | 87.74 dB | 85.36 dB | 2.38 dB |
+| ff_1v9_m40 | -0.193 | -0.0609 | 90.34 dB | 88.39 dB | 1.96 dB |
+| ff_1v9_105 | -0.285 | -0.0572 | 92.45 dB | 84.31 dB | 8.14 dB |
+
+ff_1v9_105 misses the 3 dB row. There the transistors' second harmonic comes from the input
+current through the 10 kOhm source, because inp's capacitance falls from 136 to 104 fF over the
+input range as the replica xm1r leaves triode. With the input capacitances in the model that
+corner met the row, but the four others missed it, since vout also couples into the shared pb
+line and moves stage 1, a path that the model has no port for. At the four corners that meet
+the row, those two omissions roughly cancel. doc/attempts/ (Model SFDR, Attempts 1 to 3) gives
+the figures, and signoff/pending lists the row.
+
+`make sweeps` (rerun on 2026-12-26 with a2 and kcm in the model) gives the model's figures at
+1.0 Vpp and 100 kHz below, beside the transistors' from the thd bench at the same swing
+(`signoff sim signoff/capnull.toml thd --corner NAME -j 2` at each corner on the same design,
+core and bias extracted, divider, capnull_enable and capnull_ready as schematics). The
+transistors' SFDR is read from that bench's records. The model's INL stays within 0.0069 mV
+over the output range.
+
+| Corner | Model THD | Model SFDR | Transistors' THD | Transistors' SFDR |
+|---|---|---|---|---|
+| tt_1v8_27 | -88.21 dB | 88.33 dB | -86.57 dB | 86.67 dB |
+| ss_1v7_m40 | -82.82 dB | 82.85 dB | -81.25 dB | 81.28 dB |
+| ss_1v7_105 | -88.20 dB | 88.58 dB | -85.80 dB | 86.08 dB |
+| ff_1v9_m40 | -91.08 dB | 91.18 dB | -89.08 dB | 89.14 dB |
+| ff_1v9_105 | -92.83 dB | 93.29 dB | -84.27 dB | 84.91 dB |
+
+The transistors' THD row stays the figure for distortion.
 
 ## 7 Tools
 
@@ -275,7 +322,8 @@ cores, against an aim of 20 min. The wake rows add about 10 min to the 13 min th
 before them, most of it in the rewake bench's 40 points, its two mismatch rows and the rerun of
 wake_overshoot under the cascode-park fault. signoff/capnull_core.toml ended SIGNOFF PASS, and
 signoff/capnull.toml ended SIGNOFF OPEN, its one failing row (interlock_rz) standing in
-signoff/pending.
+signoff/pending. The row model_sfdr_error came later and misses at ff_1v9_105, so it stands in
+signoff/pending too.
 
 ## 8 Use
 
@@ -312,7 +360,7 @@ capacitor's top plate, and the thd and settling rows take the worse of the two.
 
 `make model` compiles model/capnull.va into build/model/ and runs the model bench at one
 corner, which prints the model's parameters, the follower UGF of the model and of the extracted
-transistors, and the model's SFDR. `make sweeps` runs the model bench at every corner and then,
+transistors, and the SFDR of the model and of the channel on transistors at 1.1 Vpp. `make sweeps` runs the model bench at every corner and then,
 on each corner's card, the 64k-point spectrum at 1.0 Vpp and 100 kHz and the DC transfer from
 0.15 to 0.70 V in. It writes doc/sweeps/summary.csv (THD, SFDR, gain, gain error and INL, or
 the failure, of each corner), doc/sweeps/linearity.csv and the plots beside them. `make
