@@ -83,8 +83,9 @@ def transfer_fit(vout, out1, vmid, low, high):
     """Cubic through the stage's inverse transfer about vmid.
 
     The fit is out1 = v1q + p1 x + p2 x^2 + p3 x^3 with x = vout - vmid, over
-    low to high. It returns v1q and a3 = p3/p1, the cubic term of the output
-    current (x + a3 x^3)/r2. The even term is fitted but not kept.
+    low to high. With the output held, gm6 (out1 - v1q) cancels the output
+    current (x + a2 x^2 + a3 x^3)/r2, so a2 = p2/p1 and a3 = p3/p1. It returns
+    v1q, a2 and a3.
     """
     vout = np.asarray(vout, dtype=float)
     out1 = np.asarray(out1, dtype=float)
@@ -99,7 +100,7 @@ def transfer_fit(vout, out1, vmid, low, high):
     p3, p2, p1, v1q = np.polyfit(x, out1[inside], 3)
     if p1 >= 0:
         raise FitError("out1 does not fall as vout rises (stage 2 must invert)")
-    return v1q, p3 / p1
+    return v1q, p2 / p1, p3 / p1
 
 
 def out1_at(vout, out1, level):
@@ -111,6 +112,45 @@ def out1_at(vout, out1, level):
     if not vout[0] <= level <= vout[-1]:
         raise FitError(f"{level} V lies outside the transfer")
     return float(np.interp(level, vout, out1))
+
+
+#------------------------------------------------------------------------------
+# Stage 1 over the input range
+#------------------------------------------------------------------------------
+
+def read_range(path):
+    """Levels and gm1 of the stage over its input range."""
+    data = columns.read(path, 2, FitError)
+    if len(data) < 8:
+        raise FitError(f"{path}: too few points ({len(data)})")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise FitError(f"{path}: the input levels must rise")
+    return data[:, 0], data[:, 1]
+
+
+def _span(vcm, centre, low, high):
+    """The levels of a sweep from low to high, which must hold centre."""
+    vcm = np.asarray(vcm, dtype=float)
+    if not low <= centre <= high:
+        raise FitError(f"the level {centre} V lies outside the fit span {low} to {high} V")
+    inside = (vcm >= low - 1e-9) & (vcm <= high + 1e-9)
+    if np.count_nonzero(inside) < 8:
+        raise FitError(f"fewer than 8 points between {low} and {high} V")
+    if vcm[inside].min() > low + 0.01 or vcm[inside].max() < high - 0.01:
+        raise FitError(f"the sweep does not span {low} to {high} V")
+    return inside
+
+
+def common_mode_slope(vcm, gm, centre, low, high):
+    """kcm, the slope of a line through gm1 over low to high, over gm1 at centre."""
+    gm = np.asarray(gm, dtype=float)
+    if len(gm) != len(vcm):
+        raise FitError("levels and gm1 differ in length")
+    inside = _span(vcm, centre, low, high)
+    if np.any(gm[inside] <= 0):
+        raise FitError("gm1 is not positive over the whole sweep (wrong sign or no bias)")
+    slope, value = np.polyfit(np.asarray(vcm, dtype=float)[inside] - centre, gm[inside], 1)
+    return slope / value
 
 
 #------------------------------------------------------------------------------
@@ -273,3 +313,11 @@ def ugf_error_pct(model, transistors):
     if model <= 0 or transistors <= 0:
         raise FitError(f"unity-gain frequencies {model:g} and {transistors:g} Hz must be positive")
     return 100.0 * abs(model - transistors) / transistors
+
+
+def sfdr_error_db(model, transistors):
+    """|model - transistors|. An oscillating channel gives a negative SFDR, which stands."""
+    for name, value in (("model", model), ("transistors", transistors)):
+        if not math.isfinite(value):
+            raise FitError(f"SFDR of the {name} ({value:g} dB) is not a finite figure")
+    return abs(model - transistors)
