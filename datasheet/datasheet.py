@@ -36,7 +36,7 @@ NOT_MEASURED  = "not measured"
 # Rows whose figure compares two sources
 SOURCE_NOTES = {
     "model_ugf":        "model against extracted",
-    "model_sfdr_error": "model against schematic",
+    "model_sfdr_error": "model against extracted",
 }
 
 PORTS = {
@@ -477,6 +477,25 @@ def read_model_followers(folder):
     return found
 
 
+def read_model_channel(folder):
+    """SFDR of the model and of the transistors in the channel, by corner. A
+    corner whose comparison was not run keeps None for the transistors."""
+    found = {}
+    for path in sorted(pathlib.Path(folder).glob("*/model_params.json")):
+        report = read_json(path, "model parameters")
+        channel = report.get("channel") if isinstance(report, dict) else None
+        if not isinstance(channel, dict) or "sfdr_model_db" not in channel:
+            raise DatasheetError(f"{path}: no channel SFDR of the model")
+        try:
+            model = float(channel["sfdr_model_db"])
+            transistors = channel.get("sfdr_transistors_db")
+            transistors = None if transistors is None else float(transistors)
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{path}: channel SFDR is not a number")
+        found[str(report.get("corner", path.parent.name))] = (model, transistors)
+    return found
+
+
 #------------------------------------------------------------------------------
 # Text
 #------------------------------------------------------------------------------
@@ -605,6 +624,7 @@ class Sheet:
             require(self.sweeps / name, "figure of make sweeps")
         self.parameters = read_model_parameters(self.model)
         self.followers = read_model_followers(self.model)
+        self.channel_sfdr = read_model_channel(self.model)
 
         for cell in LAYOUT_CELLS:
             require(ROOT / "doc" / f"{cell}_layout.png", "layout picture of make pictures")
@@ -760,6 +780,21 @@ class Sheet:
                              f"{100 * abs(model - transistors) / transistors:.2f}"])
         self.text(table(["Corner", "vcm (V)", "Model UGF (MHz)", "Transistor UGF (MHz)", "Error (%)"],
                         rows))
+
+        self.text("The same run takes the SFDR of the channel at 1.1 Vpp and 100 kHz from 0.3 to "
+                  "1.4 V out, once with the model and once with the extracted transistors, each the "
+                  "worse of vout and the capacitor. The table gives both, and the difference that "
+                  "the model_sfdr_error row judges.")
+        rows = []
+        for corner in corners:
+            if corner not in self.channel_sfdr:
+                continue
+            model, transistors = self.channel_sfdr[corner]
+            if transistors is None:
+                rows.append([corner, f"{model:.2f}", "not run", "not measured"])
+            else:
+                rows.append([corner, f"{model:.2f}", f"{transistors:.2f}", f"{abs(model - transistors):.2f}"])
+        self.text(table(["Corner", "Model SFDR (dB)", "Transistor SFDR (dB)", "Difference (dB)"], rows))
 
     def typical_curves(self, figures):
         self.text("## 7 Typical Curves")

@@ -1,6 +1,7 @@
 #==============================================================================
 # test_datasheet.py    Datasheet picks, source tags, spectrum and inputs
 #==============================================================================
+import json
 import pathlib
 import sys
 
@@ -283,3 +284,37 @@ def test_lef_without_size_fails():
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(DatasheetError):
         datasheet.read_lef(tmp_path / "capnull.lef")
+
+
+#------------------------------------------------------------------------------
+# Model against transistors in the channel
+#------------------------------------------------------------------------------
+
+def write_report(folder, corner, channel):
+    path = folder / corner / "model_params.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"corner": corner, "channel": channel}))
+
+
+def test_channel_sfdr_is_read(tmp_path):
+    write_report(tmp_path, "tt_1v8_27", {"sfdr_model_db": 87.5, "sfdr_transistors_db": 85.95})
+    write_report(tmp_path, "ff_1v9_105", {"sfdr_model_db": 92.45, "sfdr_transistors_db": 84.31})
+    found = datasheet.read_model_channel(tmp_path)
+    assert found == {"tt_1v8_27": (87.5, 85.95), "ff_1v9_105": (92.45, 84.31)}
+
+
+def test_channel_sfdr_without_transistors_keeps_none(tmp_path):
+    write_report(tmp_path, "ff_1v9_m40", {"sfdr_model_db": 90.3})
+    assert datasheet.read_model_channel(tmp_path) == {"ff_1v9_m40": (90.3, None)}
+
+
+def test_channel_sfdr_missing_fails(tmp_path):
+    write_report(tmp_path, "tt_1v8_27", {"hd2_model_dbc": -90.0})
+    with pytest.raises(DatasheetError, match="no channel SFDR"):
+        datasheet.read_model_channel(tmp_path)
+
+
+def test_channel_sfdr_not_a_number_fails(tmp_path):
+    write_report(tmp_path, "tt_1v8_27", {"sfdr_model_db": "high"})
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.read_model_channel(tmp_path)
