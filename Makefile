@@ -11,7 +11,7 @@ BENCHES := transfer dcgain loopgain looptrip channel_loop thd settle offset idd 
 BENCH   ?= $(BENCHES)
 PYTHON  ?= python3
 
-.PHONY: bench test pytest signoff pending layout pictures extract crossings model sweeps datasheet wakeup
+.PHONY: bench test pytest signoff pending layout pdn pictures extract crossings model sweeps datasheet wakeup
 
 #------------------------------------------------------------------------------
 # Benches, one corner
@@ -49,7 +49,7 @@ bench: layout
 # Tests and sign-off
 #------------------------------------------------------------------------------
 
-test: pytest signoff datasheet pending
+test: pytest signoff pdn datasheet pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -82,6 +82,17 @@ layout:
 	$(PYTHON_EXE) layout/capnull.py
 	@mkdir -p build/lvs
 	sed '/^cw_/d' spice/capnull.spice > build/lvs/capnull.spice
+
+# The macro's LEF under the kit flow's own power grid, one thread
+
+PLATFORM_DIR ?= /opt/orfs/flow/platforms/sky130hd
+
+pdn: layout
+	@test -d "$(PLATFORM_DIR)" || { echo "make pdn: no OpenROAD platform at $(PLATFORM_DIR)" >&2; exit 1; }
+	@mkdir -p build/pdn
+	PLATFORM_DIR=$(PLATFORM_DIR) openroad -exit -threads 1 -log build/pdn/pdn_check.log layout/pdn_check.tcl > /dev/null
+	@grep -q "pdn_check: VDD and VSS connected" build/pdn/pdn_check.log || { tail -5 build/pdn/pdn_check.log; exit 1; }
+	@echo "make pdn: VDD and VSS of the macro connect to the kit flow's grid"
 
 # Pictures of the drawn cells for the datasheet, rendered from their GDS
 

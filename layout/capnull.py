@@ -8,6 +8,7 @@ import os
 import klayout.db as db
 
 from devices import *
+from antenna import antenna_areas
 import capnull_bias
 import capnull_core
 import capnull_divider
@@ -23,8 +24,9 @@ import capnull_ready
 # flipped, vss on top, so their vdd meets the bias's. A band of tracks over
 # the enable carries rzok, pb and en on to the ready's pins. The divider sits
 # over stage 1, between the pair's risers and Cc, so fb stays short. The vss
-# ring (metal1 and metal2) sits inside the vdd ring (metal3), so every pin
-# leaves on metal4 over both.
+# ring (metal1 and metal2) sits inside the vdd ring (metal3), so every signal
+# pin leaves on metal4 over both. Both supplies also carry metal4, where a
+# chip's power grid meets a macro.
 
 RING      = 1.60              # width of each supply ring
 RING_GAP  = 1.00              # block to ring, and ring to ring
@@ -131,7 +133,8 @@ def rise(canvas, layer, point, top):
 
 
 def rings(canvas, inner):
-    """vss ring in metal1 and metal2 around inner, vdd ring in metal3 around it."""
+    """vss ring in metal1 and metal2 around inner, vdd ring in metal3 around it.
+    Sides are returned bottom, top, left, right."""
     vss_box = grow(inner, RING_GAP + RING)
     vdd_box = grow(vss_box, RING_GAP + RING)
     sides = {}
@@ -148,6 +151,28 @@ def rings(canvas, inner):
                 cuts(canvas, "via1", grow(side, -0.20), VIA1, VIA1_SPACE)
         sides[net] = frame
     return sides
+
+
+def power_stripes(canvas, sides, crossing):
+    """Metal4 over the vdd ring but its top, where the signal pins cross, and
+    over the vss ring's bottom and sides, so that a chip's metal5 straps in
+    either direction land on both. The vss ring's right side is cut where
+    the metal3 strap at crossing (y0, y1) passes over it. Returns the metal4
+    of each net."""
+    stripes = {"vdd": [], "vss": []}
+    bottom, _, left, right = sides["vdd"]
+    for side in (bottom, left, right):
+        cuts(canvas, "via3", grow(side, -0.20), VIA3, VIA3_SPACE)
+        stripes["vdd"].append(canvas.box("m4", side))
+    bottom, _, left, right = sides["vss"]
+    pieces = [bottom, left, db.DBox(right.left, right.bottom, right.right, crossing[0] - 1.00),
+              db.DBox(right.left, crossing[1] + 1.00, right.right, right.top)]
+    for side in pieces:
+        canvas.box("m3", side)
+        cuts(canvas, "via2", grow(side, -0.20), VIA2, VIA2_SPACE)
+        cuts(canvas, "via3", grow(side, -0.20), VIA3, VIA3_SPACE)
+        stripes["vss"].append(canvas.box("m4", side))
+    return stripes
 
 
 def straps(canvas, left, right, bottom, top, width=2.0, step=8.0):
@@ -213,7 +238,7 @@ def draw_macro(layout, top):
         straps(canvas, max(edge.left, bias_vdd.left), min(edge.right, bias_vdd.right), bias_vdd.bottom, edge.top)
     x = bias_vdd.right - 1.00
     via(canvas, x, bias_vdd.center().y, "m1", "m3", 1.00, 0.0)
-    wire(canvas, "m3", x, bias_vdd.center().y, sides["vdd"][3].center().x, bias_vdd.center().y, 1.00)
+    crossing = wire(canvas, "m3", x, bias_vdd.center().y, sides["vdd"][3].center().x, bias_vdd.center().y, 1.00)
     link = enable.edge_m1("top")[0]
     canvas.rect("m1", link.right - 1.00, link.bottom, ready.edge_m1("top")[0].left + 1.00, link.top)
 
@@ -251,9 +276,11 @@ def draw_macro(layout, top):
         pins[net] = [("m4", rise(canvas, *block.pin(port), outer.top))]
     for net in ("en", "ready"):
         pins[net] = [("m4", rise(canvas, "m3", db.DPoint(column[net], above), outer.top))]
-    pins["vdd"] = [("m3", side) for side in sides["vdd"]]
+    stripes = power_stripes(canvas, sides, (crossing.bottom, crossing.top))
+    pins["vdd"] = [("m4", stripe) for stripe in stripes["vdd"]] + [("m3", side) for side in sides["vdd"]]
     left = sides["vss"][2]
-    pins["vss"] = [("m2", canvas.rect("m2", 0.0, left.center().y - PIN, left.right, left.center().y + PIN))]
+    pins["vss"] = [("m4", stripe) for stripe in stripes["vss"]] + \
+                  [("m2", canvas.rect("m2", 0.0, left.center().y - PIN, left.right, left.center().y + PIN))]
     return pins
 
 
@@ -264,7 +291,7 @@ def draw_macro(layout, top):
 # uses is obstructed over the whole cell but for the pins, since the blocks'
 # wiring leaves no room for routing over them.
 
-def write_lef(path, top, pins):
+def write_lef(path, top, pins, antenna):
     layout = top.layout()
     box = top.dbbox()
     lines = ["VERSION 5.7 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", "",
@@ -274,7 +301,13 @@ def write_lef(path, top, pins):
     directions = {"vin": "INPUT", "en": "INPUT", "vout": "OUTPUT", "ready": "OUTPUT"}
     for net, shapes in pins.items():
         lines += [f"  PIN {net}", f"    DIRECTION {directions.get(net, 'INOUT')} ;",
-                  f"    USE {uses.get(net, 'SIGNAL')} ;", "    PORT"]
+                  f"    USE {uses.get(net, 'SIGNAL')} ;"]
+        gate, diffusion = antenna
+        if net not in uses and gate[net] > 0:
+            lines.append(f"    ANTENNAGATEAREA {gate[net]:.4f} ;")
+        if net not in uses and diffusion[net] > 0:
+            lines.append(f"    ANTENNADIFFAREA {diffusion[net]:.4f} ;")
+        lines.append("    PORT")
         for layer, rect in shapes:
             lines += [f"      LAYER {LEF_LAYERS[layer]} ;",
                       f"        RECT {rect.left:.3f} {rect.bottom:.3f} {rect.right:.3f} {rect.top:.3f} ;"]
@@ -322,7 +355,9 @@ def main():
     gds = os.path.join(args.out, "gds", "capnull.gds")
     lef = os.path.join(args.out, "lef", "capnull.lef")
     layout.write(gds)
-    write_lef(lef, top, pins)
+    antenna = antenna_areas(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice"),
+                            "capnull", list(pins))
+    write_lef(lef, top, pins, antenna)
     print(gds)
     print(lef)
 

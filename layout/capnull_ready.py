@@ -35,7 +35,7 @@ DEVICES = {
 }
 
 CAPACITORS = {
-    "cap": dict(w=10.5, l=10.5),
+    "cap": dict(w=10.0, l=10.0),
 }
 
 Mos.sizes = DEVICES

@@ -20,7 +20,7 @@ xsrc   delay pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ 1/16 of the 16/2 unit, wide enough to track it
 xclear delay rzokb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ holds the delay at zero until the trip
-xcap   delay vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5      $ 0.23 pF, flat over supply and temperature
+xcap   delay vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10          $ 0.21 pF, with the drawn wiring's 23 fF as before
 
 * ready falls with the pin's en at once, and the delay is cleared with it.
 xenp   enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1

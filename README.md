@@ -199,9 +199,11 @@ The divider's eight res_high_po units lie side by side in the order F G G F F G 
 G for Rg), so the centroids of Rf and Rg coincide, with a dummy unit at each end whose heads are
 both on vss. Each unit joins the next one of its own resistor at alternate ends, and fb is
 tapped where the fourth Rf unit meets the first Rg unit. Cf is placed left of the units with
-its top plate on vout. The kit's res_high_po has no voltage coefficient, so divider_gain reads
-2.0000 and guards the drawn unit count and size; the units' matching is held by gain_mismatch
-on the channel.
+its top plate on vout. Every unit of the string is equal and sees the same body, so
+divider_gain reads 2.0000 at every corner and guards the drawn unit count and order, while LVS
+holds each unit's width and length to the schematic. gain_mismatch holds the channel's gain
+under the units' mismatch, which at the drawn size leaves its 1.98 to 2.02 band about 6 sigma
+away (sigma 0.0033 of the gain, extracted).
 
 capnull_ready and capnull_enable put vdd along the top, vss along the bottom and every signal
 port on a track at the left edge. The ready delay's MIM sits right of the rows, and the delay
