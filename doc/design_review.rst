@@ -552,3 +552,85 @@ channel before the change; and noise at ss_1v7_105 up by 1.0 uV, to 57.59 uV. Th
 and the hold on the slow ramp behaved as before, within about 20 mV, but at sf_1v7_m40 rzok's
 edge is about 10 ns slower and the hold there reads 185 against 112 mV (the crossings rerun
 reads 207.5 mV, listed in signoff/pending).
+
+10 Review of the Macro
+======================
+
+The channel drawn as one macro, with the divider, capnull_ready and capnull_enable drawn and
+each block in its own configuration, was given to one fresh reviewer with the specification,
+the architecture and the change. The reviewer ran its own decks and configurations: the macro's
+loop against channel_loop on the blocks and on the schematic at ff_1v9_m40, the wire loads
+re-extracted, the extracted macro against the blocks with their wire load estimates on the
+ready delay and the track time, the LEF under the kit flow's own power grid in OpenROAD, and
+the wake and rewake benches under 30 mismatch samples at ss_1v7_105. Six faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure now
+   * - M1
+     - The LEF could not be joined to power by the kit flow's pdn.tcl: the metal4 obstruction
+       covered the metal3 vdd ring (PDN-0006), and vss had only a metal2 pin under it.
+     - Medium
+     - Metal4 over the vdd ring's bottom and sides and over the vss ring's bottom and sides,
+       with via stacks, as pins of both nets.
+     - ``make pdn`` (layout/pdn_check.tcl): the macro placed in a sky130hd floor plan under the
+       platform's pdn.tcl, and check_power_grid passes on VDD and VSS. Part of ``make test``.
+   * - M2
+     - hold_released under mismatch at ss_1v7_105, vin 0.70 V: 118.2 and 114.9 mV in 2 of 30
+       samples against 100 mV, at the interlock's release in the brown-out (nominal 53.5 mV,
+       sigma 30.4 mV). The row has no samples.
+     - Medium
+     - The out1 hold pfet widened from 8 to 12 um (two fingers, drawn in the core). Rerun on
+       the failing sample, vout 50 ns after the release reads 115.2 mV at 8 um, 13.1 mV at
+       10 um, 10.2 mV at 12 um and 9.7 mV at 16 um, so 8 um sat at the edge of a cliff.
+     - hold_released_mismatch, a new row with 30 samples at ss_1v7_105: 9.6 to 14.0 mV
+       (``signoff sim`` of the wake bench, every block extracted). pm_mismatch keeps
+       55.46 deg (55.48 deg before).
+   * - M3
+     - ready_delay_mismatch was run after a 1 ns disable, while later points exist (0.965 us
+       nominal after 1 ms, 0.961 us after 20 us), and after the 1 ms disable 30 samples reached
+       0.999 us, mean plus 3 sigma 1.004 us. The drawn blocks' wiring had added 22.8 fF to the
+       0.23 pF delay node.
+     - Medium
+     - The delay MIM at 10 x 10 um, which gives the wiring's capacitance back, and the row run
+       after the rewake bench's 20 us disable.
+     - ready_delay_mismatch: 0.881 to 0.935 us over 30 samples after the 20 us disable, and
+       ready_error_mismatch 0.443 mV at most over 30 samples at ss_1v7_m40 (``signoff sim``,
+       every block extracted). The 1 ms disable, 4 to 7 ns later nominally, is not sampled in
+       CI, since each of its runs takes about 110 s.
+   * - M4
+     - gain_mismatch leaves its band about 6 sigma away at the drawn size (sigma 0.0033), so a
+       divider of quarter-area units would pass it, and the README said that res_high_po has no
+       voltage coefficient (the model has one on the body).
+     - Low
+     - Wording: LVS holds each unit's width and length to the schematic, divider_gain the unit
+       count and order, gain_mismatch the gain under mismatch.
+     - README, layout section.
+   * - M5
+     - The README results and the datasheet came from runs before the divider, capnull_ready
+       and capnull_enable were drawn.
+     - Low
+     - Both regenerated from the final run.
+     - README and doc/datasheet.md.
+   * - M6
+     - The LEF gave no antenna data: vin reaches 32.4 um2 of gates and en 1.18 um2, with no
+       diffusion.
+     - Low
+     - ANTENNAGATEAREA and ANTENNADIFFAREA of every signal pin, summed from the channel's
+       schematic (layout/antenna.py), which LVS holds the drawing to.
+     - The lef check of signoff/capnull_macro.toml; tests/test_antenna.py.
+
+The reviewer also found sound: the macro's loop reads 75.67 to 76.15 deg at ff_1v9_m40 against
+75.49 to 75.96 deg for the extracted blocks with their wire load estimates (77.94 to 78.50 deg
+on the schematic), so neither the top-level wiring nor the divider's place over stage 1 costs
+margin; the bench moves exactly the pair's 20 inn gate fingers; the wire load estimates equal
+the macro's extraction rounded up (pb 14.3, rzok 11.5, en 8.7, ien 5.1, vout 3.6, ready 4.0,
+fb 1.2, vin 1.0 and nb 0.7 fF); the extracted macro and the blocks agree on the ready delay
+within 1.5 ns and on the track time within 0.2 ns; DRC and LVS of every configuration; every
+pin at an edge; the supply straps' vias carry about ten times the channel's current.

@@ -33,7 +33,7 @@ DEVICES = {
     "biaspdio":  dict(kind="pfet", w=1.0,   l=5.50, nf=1),
     "clamp":     dict(kind="pfet", w=2.0,   l=0.50, nf=1),
     "refswitch": dict(kind="nfet", w=4.0,   l=0.50, nf=1),
-    "hold":      dict(kind="pfet", w=8.0,   l=0.50, nf=2),     # one drain strip on out1
+    "hold":      dict(kind="pfet", w=12.0,  l=0.50, nf=2),     # one drain strip on out1
     "rzokp":     dict(kind="pfet", w=0.84,  l=0.50, nf=1),
     "rzokn":     dict(kind="nfet", w=0.42,  l=0.50, nf=1),
     "biasppark": dict(kind="nfet", w=1.0,   l=0.50, nf=1),

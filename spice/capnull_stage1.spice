@@ -112,7 +112,7 @@ xrefswitch tailgate rzok refswitch vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 * Output hold
 * While the tail is held off, out1 would fall and M7 would pull vout to the
 * supply. out1 is pulled up instead, so M6 holds vout low until the trip.
-xhold out1 rzok vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
-+     ad=2.32  as=2.32  pd=16.58 ps=16.58          $ slews vout down through Cc in 20 ns, leaks little hot
+xhold out1 rzok vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5
++     ad=3.48  as=3.48  pd=24.58 ps=24.58          $ vout under 0.1 V 50 ns after a release at 1.3 V, every sample
 
 .ends capnull_stage1
