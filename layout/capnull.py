@@ -279,8 +279,8 @@ def draw_macro(layout, top):
     stripes = power_stripes(canvas, sides, (crossing.bottom, crossing.top))
     pins["vdd"] = [("m4", stripe) for stripe in stripes["vdd"]] + [("m3", side) for side in sides["vdd"]]
     left = sides["vss"][2]
-    pins["vss"] = [("m4", stripe) for stripe in stripes["vss"]] + \
-                  [("m2", canvas.rect("m2", 0.0, left.center().y - PIN, left.right, left.center().y + PIN))]
+    pins["vss"] = [("m2", canvas.rect("m2", 0.0, left.center().y - PIN, left.right, left.center().y + PIN))] + \
+                  [("m4", stripe) for stripe in stripes["vss"]]
     return pins
 
 

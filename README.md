@@ -64,7 +64,8 @@ vout at vss against the load of stage 2, and stage 1's cascode biases are parked
 cascodes conduct (biasp at vss, biasn at vdd, their diodes switched out). At the trip the hold
 and the park let go together. The cascode biases then approach their levels from the side where
 the mirror already works, so the loop settles to 2 vin without passing it, while the delay of
-capnull_ready counts (a sixteenth of a bias unit into a 0.23 pF MIM capacitor, no counter).
+capnull_ready counts (a sixteenth of a bias unit into a 10 x 10 um MIM capacitor, about 0.23 pF
+with its drawn wiring, no counter).
 ready means that wake-up is complete, not that vout is settled at every later instant: an input
 step, a droop or the ADC's own kickback moves vout while ready stays high. ready falls at once
 with en or with the interlock, because both gate it directly.
@@ -90,13 +91,12 @@ table therefore holds for a supply that falls slowly below the release, as on th
 10 us edges, and a dip condition for ready is listed in signoff/pending as not built.
 
 The figure below shows a wake after a 20 us disable at ff_1v9_m40, the corner where the
-output rose to 1.902 V before the cascode park. It comes from `make wakeup` (one run of the wake
-bench with the core and bias extracted and the divider, capnull_enable and capnull_ready as
-schematics), on the final design. The interlock trips 0.161 us after en rises, vout leaves the
-held level as out1 comes down from vdd and rises to its final 1.400 V without passing it, and ready
-rises 0.372 us after en, with vout 0.379 mV from final.
+output rose to 1.902 V before the cascode park. It comes from `make wakeup` of 2026-12-26 (one
+run of the wake bench with every block extracted). The interlock trips 0.167 us after en rises,
+vout leaves the held level as out1 comes down from vdd and rises to its final 1.400 V without
+passing it, and ready rises 0.394 us after en.
 
-![Wake-up at ss_1v7_105](doc/datasheet/wake_up.png)
+![Wake-up at ff_1v9_m40](doc/datasheet/wake_up.png)
 
 ## 3 Blocks
 
@@ -153,17 +153,25 @@ pins, in um from the cell's lower left corner.
 | vout | metal4 | top | x = 103.58 |
 | ready | metal4 | top | x = 256.69 |
 | en | metal4 | top | x = 258.19 |
-| vdd | metal3 | the outer ring, at every edge | 1.6 wide |
-| vss | metal2 | left | y = 37.1, from the inner ring |
+| vdd | metal4 and metal3 | the outer ring, at the left, bottom and right edges in metal4 | 1.6 wide |
+| vss | metal2 and metal4 | metal2 at the left edge (y = 37.1), metal4 over the inner ring's bottom and sides | 1.6 wide |
 
-The macro is 345.33 by 74.20 um (25622 um2), 1.24 times the 20631 um2 of its blocks, and its
-extraction holds 2119 fF of wiring capacitance. `signoff run signoff/capnull_macro.toml` passes
+Both supplies carry metal4, where a chip's power grid meets a macro: the vdd ring's bottom and
+sides and the vss ring's bottom and sides, each joined to its ring by via stacks. `make pdn`
+(layout/pdn_check.tcl, part of `make test`) places the macro in a small sky130hd floor plan,
+builds the kit flow's own grid from its platform pdn.tcl and checks that every VDD and VSS
+shape connects. The LEF gives each signal pin's antenna areas, summed from the channel's
+schematic by layout/antenna.py (32.4 um2 of gate on vin, 1.18 um2 on en).
+
+The macro is 345.33 by 74.20 um (25622 um2), 1.24 times the 20622 um2 of its blocks, and its
+extraction holds 2176 fF of wiring capacitance. `signoff run signoff/capnull_macro.toml` passes
 DRC (KLayout and Magic), LVS, pex and the lef check, and reads the gain-of-2 loop's phase margin
 on the drawn macro (row channel_pm, benches/macro_loop.py). That bench copies the extracted
 netlist with the pair's 20 gate fingers on fb moved to a port of their own and injects between
-that port and fb, since the loop closes inside the one drawn cell. A divider tap drawn to the
-wrong unit (tests/faults/divider_tap.patch) is caught by the macro's LVS and by the divider's
-own.
+that port and fb, since the loop closes inside the one drawn cell. In the clean-clone CI of
+2026-12-26 it reads 75.66 deg at worst (ff_1v9_m40, vin 0.70 V), against 75.48 deg for the
+extracted blocks with the wire load estimates below. A divider tap drawn to the wrong unit
+(tests/faults/divider_tap.patch) is caught by the macro's LVS and by the divider's own.
 
 The wiring between the blocks in signoff/capnull.toml, where each block is extracted alone,
 comes from the macro: layout/wire_load.py takes each channel net's capacitance in the extracted
@@ -177,15 +185,15 @@ ready 4, fb 2, vin 1 and nb 1 fF).
 
 Every block is drawn by its own script in layout/ and signed off on its own configuration,
 which passes DRC (KLayout and Magic), LVS and pex and holds one row on the block alone at
-tt_1v8_27 and two extreme corners. The table gives each cell's size from those runs of
-2026-12-26.
+tt_1v8_27 and two extreme corners. The table gives each cell's size from those runs in the
+clean-clone CI of 2026-12-26.
 
 | Cell | Area | Wiring capacitance | Configuration and row |
 |---|---|---|---|
 | capnull_core | 14209 um2 | 1525 fF | signoff/capnull_core.toml, core_ugf (follower UGF into 2.5 pF) |
 | capnull_bias | 4035 um2 | 280 fF | signoff/capnull_bias.toml, bias_unit (unit current after a 10 us ramp, 3.2 to 8.2 uA) |
 | capnull_divider | 1129 um2 | 27 fF | signoff/capnull_divider.toml, divider_gain (vout over fb at DC, 1.995 to 2.005) |
-| capnull_ready | 945 um2 | 101 fF | signoff/capnull_ready.toml, trip_to_ready (rzok to ready, 0.27 to 0.66 us) |
+| capnull_ready | 936 um2 | 100 fF | signoff/capnull_ready.toml, trip_to_ready (rzok to ready, 0.27 to 0.66 us) |
 | capnull_enable | 313 um2 | 38 fF | signoff/capnull_enable.toml, disable_stretch (ien low after a 1 ns en pulse, 10 to 50 ns) |
 
 The core holds a two-dimensional common-centroid input pair (ABBA over BAAB) with dummies and
@@ -208,42 +216,37 @@ away (sigma 0.0033 of the gain, extracted).
 capnull_ready and capnull_enable put vdd along the top, vss along the bottom and every signal
 port on a track at the left edge. The ready delay's MIM sits right of the rows, and the delay
 net's metal4 track runs onto its top plate. The extraction puts 22.8 fF of wiring on the
-0.23 pF delay node, which moves ready at ss_1v7_105 from 0.884 us with the schematic to 0.950 us
-(rewake bench, every other block extracted).
+delay node, so the MIM is 10 x 10 um, which keeps the node's total at the 0.23 pF that the
+delay was sized for. ready then comes 0.907 us after en at worst and 0.937 us over 30 samples
+(ss_1v7_105, clean-clone CI of 2026-12-26).
 
 ![capnull_core layout](doc/capnull_core_layout.png)
 
 ## 5 Results
 
 Every figure below comes from `signoff run signoff/capnull.toml` in the clean-clone CI of
-2026-12-25 on the final design, with the core and the bias extracted from their layouts and the
-divider, capnull_enable and capnull_ready as schematics. The corners are tt_1v8_27,
-ss_1v7_m40, ss_1v7_105, ff_1v9_m40 and ff_1v9_105. Each row gives the typical figure and the
-worst over the corners, with its corner. The source column says what the bench simulates:
-extracted where it holds only the core and the bias, schematic where it also holds the divider,
-capnull_enable or capnull_ready (signoff then prints the row as met on the schematic), and
-model for the Verilog-A model.
+2026-12-26, with every block (core, bias, divider, capnull_ready and capnull_enable) extracted
+from its layout and the wiring between them from the macro's extraction. The corners are
+tt_1v8_27, ss_1v7_m40, ss_1v7_105, ff_1v9_m40 and ff_1v9_105. Each row gives the typical
+figure and the worst over the corners, with its corner. The source column says what the bench
+simulates: extracted, schematic where a bench holds a block from its schematic on purpose (the
+stage 2 and compensation benches of rz_track), and model for the Verilog-A model.
 
 | Row | Limit | tt_1v8_27 | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
-| Closed-loop gain, 0.15 to 0.70 V in | 1.98 to 2.02 | 1.9999 | 1.9998 (ff_1v9_105) | schematic | met |
-| Open-loop DC gain at 0.85 V out | >= 66 dB | 92.2 dB | 85.5 dB (ff_1v9_105) | schematic | met |
-| Phase margin, 2.5 pF follower, vcm 0.3 and 0.7 V | >= 55 deg | 62.3 deg | 57.5 deg (ff_1v9_m40) | extracted | met |
-| Unity-gain frequency, 2.5 pF follower | >= 20 MHz | 30.1 MHz | 23.6 MHz (ss_1v7_105) | extracted | met |
-| Phase margin of the gain-of-2 loop, vin 0.15 to 0.70 V | >= 55 deg | 80.1 deg | 75.6 deg (ff_1v9_m40) | schematic | met |
-| Start-up, 1 us and 100 us supply ramps | <= 10 us | 0.27 us | 0.42 us (ss_1v7_105, 1 us ramp) | schematic | met |
-| THD, 1.0 Vpp out at 100 kHz | <= -60 dB | -86.6 dB | -81.3 dB (ss_1v7_m40) | schematic | met |
-| Settling of a 0.5 V step to 0.1% | <= 250 ns | 91.0 ns | 122.8 ns (ss_1v7_105) | schematic | met |
+| Closed-loop gain, 0.15 to 0.70 V in | 1.98 to 2.02 | 1.9999 | 1.9998 (ff_1v9_105) | extracted | met |
+| Open-loop DC gain at 0.85 V out | >= 66 dB | 92.2 dB | 85.5 dB (ff_1v9_105) | extracted | met |
+| Phase margin, 2.5 pF follower, vcm 0.3 and 0.7 V | >= 55 deg | 62.1 deg | 57.3 deg (ff_1v9_m40) | extracted | met |
+| Unity-gain frequency, 2.5 pF follower | >= 20 MHz | 30.0 MHz | 23.5 MHz (ss_1v7_105) | extracted | met |
+| Phase margin of the gain-of-2 loop, vin 0.15 to 0.70 V | >= 55 deg | 80.0 deg | 75.5 deg (ff_1v9_m40) | extracted | met |
+| Start-up, 1 us and 100 us supply ramps | <= 10 us | 0.27 us | 0.43 us (ss_1v7_105, 1 us ramp) | extracted | met |
+| THD, 1.0 Vpp out at 100 kHz | <= -60 dB | -86.5 dB | -81.2 dB (ss_1v7_m40) | extracted | met |
+| Settling of a 0.5 V step to 0.1% | <= 250 ns | 92.8 ns | 124.9 ns (ss_1v7_105) | extracted | met |
 | Input offset, sigma of 100 fixed-seed samples | <= 3 mV | 2.47 mV | (typical only) | extracted | met |
-| Supply current at mid-scale | <= 1 mA | 0.428 mA | (typical only) | schematic | met |
-| Input noise, 10 Hz to 1 MHz, .noise estimate (stretch) | <= 60 uVrms | 47.5 uVrms | 56.6 uVrms (ss_1v7_105) | schematic | met |
-| Model UGF error against the extracted transistors | <= 15% | 2.08% | 2.76% (ff_1v9_m40) | model | met |
-| Model SFDR, 0.3 to 1.4 V out (stretch) | >= 70 dB | 87.50 dB | 82.02 dB (ss_1v7_m40) | model | met |
-
-The model SFDR row above and model_sfdr_error below do not come from that run. They come from
-the model bench after the model gained a2 and kcm, run at each corner by `signoff sim
-signoff/capnull.toml model --corner NAME -j 2` (model, against the channel with the core and
-bias extracted and the divider, capnull_enable and capnull_ready as schematics).
+| Supply current at mid-scale | <= 1 mA | 0.428 mA | (typical only) | extracted | met |
+| Input noise, 10 Hz to 1 MHz, .noise estimate (stretch) | <= 60 uVrms | 47.5 uVrms | 56.6 uVrms (ss_1v7_105) | extracted | met |
+| Model UGF error against the extracted transistors | <= 15% | 2.26% | 2.99% (ff_1v9_m40) | model | met |
+| Model SFDR, 0.3 to 1.4 V out (stretch) | >= 70 dB | 87.5 dB | 82.0 dB (ss_1v7_m40) | model | met |
 
 The project's own rows are in the table below, from the same run. The wake rows come from the
 wake bench at vin 0.15 and 0.70 V, after a 20 us disable and a 50 ns one at every corner and
@@ -252,43 +255,47 @@ after disables of 20 us, 50 ns, 5 ns and 1 ns.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Rz times gm6 at 0.3, 0.85 and 1.4 V out (rz_tracking) | 0.8 to 1.25 | 0.862 (ss_1v7_m40) to 1.204 (ff_1v9_105) | schematic stage 2 and compensation | met |
-| Start-up on the 100 us ramp, 30 samples at ss_1v7_m40 | <= 10 us | 0 us in every sample | schematic | met |
-| Ring through a 50 mV droop, 30 samples at ss_1v7_m40 | <= 10 mV | 2.26 to 2.79 mV | schematic | met |
-| Follower UGF, 30 samples at ss_1v7_105 and ss_1v7_m40 | >= 20 MHz | 22.07 MHz at least (ss_1v7_m40) | extracted | met |
-| Supply current while disabled (disabled_current) | <= 1 uA | 0.0123 uA (ff_1v9_105) | schematic | met |
-| The same after 1 ms, ff_1v9_105 (disabled_current_long) | <= 1 uA | 0.0055 uA | schematic | met |
-| The same at ff_1v9_105, 20 us and 1 ms (disabled_current_hot) | <= 0.1 uA | 0.0123 uA | schematic | met |
-| Wake-up, en to vout within 1 mV (wake_up, wake_up_long) | <= 1 us | 0.604 us (ss_1v7_105, 20 us disable) | schematic | met |
-| Output above final from en to ready (wake_overshoot) | <= 0.1 V | 17.4 mV (ff_1v9_m40, 1 ns disable) | schematic | met |
-| The same, 30 samples at ff_1v9_m40 (wake_overshoot_mismatch) | <= 0.1 V | 16.9 to 17.8 mV | schematic | met |
-| en to ready (ready_delay, ready_delay_wake, ready_delay_long) | <= 1 us | 0.884 us (ss_1v7_105, 20 us disable) | schematic | met |
-| The same, 30 samples at ss_1v7_105 (ready_delay_mismatch) | <= 1 us | 0.855 to 0.915 us | schematic | met |
-| vout while disabled (hold_disabled, hold_disabled_long) | <= 10 mV | 0.186 mV (ss_1v7_m40) | schematic | met |
-| vout while en is high and the interlock released (hold_released) | <= 0.1 V | 39.3 mV (ss_1v7_105, brown-out) | schematic | met |
-| vout from 0.8 V of supply to the trip (hold_released_ramp) | <= 0.1 V | 84.4 mV (ss_1v7_m40, 1 us ramp) | schematic | met |
-| vout error when ready rises (ready_error, ready_error_long, ready_error_rewake) | <= 1 mV | 0.393 mV (ff_1v9_m40) | schematic | met |
-| The same, 30 samples at ss_1v7_m40 (ready_error_mismatch) | <= 1 mV | 0.517 mV | schematic | met |
-| Input-referred supply rejection at 1 kHz (psrr_dc) | >= 50 dB | 53.08 dB (ff_1v9_105) | schematic | met |
-| Input-referred supply rejection at 1 MHz (psrr_1mhz) | >= 40 dB | 41.87 dB (ss_1v7_105) | schematic | met |
-| The same at 1 kHz, stretch (psrr_dc_stretch) | >= 60 dB | 53.08 dB (ff_1v9_105) | schematic | missed, pending |
-| Tail-on supply, 30 samples at ss_1v7_m40 (interlock_trip) | <= 1.60 V | 1.475 to 1.521 V | schematic | met |
+| Rz times gm6 at 0.3, 0.85 and 1.4 V out (rz_tracking) | 0.8 to 1.25 | up to 1.204 (ff_1v9_105) | schematic stage 2 and compensation | met |
+| Start-up on the 100 us ramp, 30 samples at ss_1v7_m40 | <= 10 us | 0 us in every sample | extracted | met |
+| Ring through a 50 mV droop, 30 samples at ss_1v7_m40 | <= 10 mV | 2.84 mV at most | extracted | met |
+| Follower UGF, 30 samples at ss_1v7_105 and ss_1v7_m40 | >= 20 MHz | 22.04 MHz at least (ss_1v7_m40) | extracted | met |
+| Follower phase margin, 30 samples at ff_1v9_m40 (pm_mismatch) | >= 55 deg | 55.46 deg at least | extracted | met |
+| Follower phase margin at the trip supply, ss_1v7_m40 (trip_pm) | >= 45 deg | 62.0 deg at least | extracted | met |
+| Closed-loop gain, 30 samples at tt_1v8_27 (gain_mismatch) | 1.98 to 2.02 | 1.9919 to 2.0053 | extracted | met |
+| ADC track time to 1 mV after switching from the other end of the range (track_time) | <= 250 ns | 82.5 ns (ss_1v7_m40, 1.4 V out) | extracted | met |
+| Model SFDR against the transistors', 1.1 Vpp at 100 kHz (model_sfdr_error) | <= 3 dB | 1.53 to 2.38 dB, 8.16 dB at ff_1v9_105 | model against extracted | missed, pending |
+| Supply current while disabled (disabled_current, _long, _hot) | <= 1 uA, <= 0.1 uA hot | 0.0123 uA (ff_1v9_105) | extracted | met |
+| Wake-up, en to vout within 1 mV (wake_up, wake_up_long) | <= 1 us | 0.616 us (ss_1v7_105) | extracted | met |
+| Output above final from en to ready (wake_overshoot) | <= 0.1 V | 17.6 mV (ff_1v9_m40) | extracted | met |
+| The same, 30 samples at ff_1v9_m40 (wake_overshoot_mismatch) | <= 0.1 V | 18.0 mV at most | extracted | met |
+| en to ready (ready_delay, ready_delay_wake, ready_delay_long) | <= 1 us | 0.907 us (ss_1v7_105) | extracted | met |
+| The same, 30 samples at ss_1v7_105 after a 20 us disable (ready_delay_mismatch) | <= 1 us | 0.937 us at most | extracted | met |
+| vout while disabled (hold_disabled, hold_disabled_long) | <= 10 mV | 0.174 mV (ff_1v9_m40) | extracted | met |
+| vout while en is high and the interlock released (hold_released) | <= 0.1 V | 15.0 mV (ff_1v9_105) | extracted | met |
+| The same, 30 samples at ss_1v7_105 (hold_released_mismatch) | <= 0.1 V | 14.0 mV at most | extracted | met |
+| vout from 0.8 V of supply to the trip (hold_released_ramp) | <= 0.1 V | 84.0 mV (ss_1v7_m40, 1 us ramp) | extracted | met |
+| vout error when ready rises (ready_error, ready_error_long, ready_error_rewake) | <= 1 mV | 0.369 mV (ff_1v9_m40) | extracted | met |
+| The same, 30 samples at ss_1v7_m40 (ready_error_mismatch) | <= 1 mV | 0.443 mV at most | extracted | met |
+| Input-referred supply rejection at 1 kHz (psrr_dc) | >= 50 dB | 53.08 dB (ff_1v9_105) | extracted | met |
+| Input-referred supply rejection at 1 MHz (psrr_1mhz) | >= 40 dB | 41.79 dB (ss_1v7_105) | extracted | met |
+| The same at 1 kHz, stretch (psrr_dc_stretch) | >= 60 dB | 53.08 dB (ff_1v9_105) | extracted | missed, pending |
+| Tail-on supply, 30 samples at ss_1v7_m40 (interlock_trip) | <= 1.60 V | 1.523 V at most | extracted | met |
 | Rz times gm6 at the trip, 30 samples at ss_1v7_m40 (interlock_rz) | <= 1.25 | 1.66 to 3.13, every run measured | schematic stage 2 and compensation | missed, pending |
-| Follower phase margin at the trip supply, ss_1v7_m40 (trip_pm) | >= 45 deg | 62.3 to 65.4 deg | extracted | met |
-| Follower phase margin, 30 samples at ff_1v9_m40 (pm_mismatch) | >= 55 deg | 55.76 deg at least | extracted | met |
-| Model SFDR against the transistors', 1.1 Vpp at 100 kHz (model_sfdr_error) | <= 3 dB | 1.50 dB (ss_1v7_m40) to 8.14 dB (ff_1v9_105) | model against schematic | missed at ff_1v9_105, pending |
+
+The drawn blocks' own rows and the macro's are in section 4. The macro's loop reads 75.66 deg
+at ff_1v9_m40 on the extracted macro, against 75.48 deg for the extracted blocks with their
+wire load estimates above.
 
 For comparison, a fixed res_high_po Rz sized to 1/gm6 at tt gives Rz times gm6 of 0.942 to
-1.040 in the same run. The constant-gm bias sets gm6 through its own res_high_po Rs, so the
-poly resistor tracks 1/gm6 closely in this channel. The MOS Rz follows M6 over the output range
-instead. doc/crossings.md gives the crossings of the corner ranges. Three rows miss there
-(psrr_dc at ff_1v7_105, and both hold rows at three crossings), and each stands in
-signoff/pending with every other open item. The planted faults are each caught in the same
-run: the mis-scaled replica by rz_tracking (1.377 to 1.943), the ungated start-up branch by
-disabled_current (43.0 to 113.6 uA), the removed interlock reset by hold_disabled (up to 118.5
-mV), Cc on the mirror's diode side by model_ugf (26.4 to 36.5%, and 26.4% at ff_1v9_m40 with the
-bench's SFDR comparison in place), the removed cascode park by
-wake_overshoot (up to 1597 mV), and the replica's gate strap by LVS of the core.
+1.040. The constant-gm bias sets gm6 through its own res_high_po Rs, so the poly resistor tracks
+1/gm6 closely in this channel. The MOS Rz follows M6 over the output range instead.
+doc/crossings.md gives the crossings of the corner ranges, run before the blocks were drawn.
+Three rows missed there (psrr_dc at ff_1v7_105, and both hold rows at three crossings), and
+each stands in signoff/pending with every other open item. The planted faults are each caught
+in the same run: the mis-scaled replica by rz_tracking, the ungated start-up branch by
+disabled_current, the removed interlock reset by hold_disabled, Cc on the mirror's diode side
+by model_ugf, the removed cascode park by wake_overshoot, the replica's gate strap by LVS of
+the core, and a divider tap drawn to the wrong unit by LVS of the divider and of the macro.
 
 ## 6 Model
 
@@ -325,28 +332,27 @@ benches (its output, out1 at stage 2's balance, and the bias lines), since the b
 with no current and a faulted loop may have no stable balance. Stage 2's DC sweep drops the
 points at which its servo is off balance, up to a twentieth of the sweep, and says so.
 
-In the sign-off run of the clean-clone CI on 2026-12-25, the model's follower UGF lies within
-2.0 to 3.1% of the extracted transistors' at every corner and both levels (23.5 to 41.4 MHz for
-the transistors). The planted fault that returns Cc to the mirror's diode side of stage 1
+In the sign-off run of the clean-clone CI on 2026-12-26, the model's follower UGF lies within
+3.0% of the extracted transistors' at every corner and both levels (model_ugf, 2.99% at worst
+at ff_1v9_m40). The planted fault that returns Cc to the mirror's diode side of stage 1
 changes no block, so the model's parameters hardly move, while the transistors' follower gains
-a right-half-plane pole. The error then rises to 26.2 to 36.7% in the same run.
+a right-half-plane pole, and model_ugf catches it in the same run.
 
 The transistors' distortion at full swing is second order. Stage 2's curve alone (a2 of -0.17
 to -0.29 1/V) is suppressed by the loop gain to -93 to -100 dBc, and most of the second
 harmonic comes from gm1 following the input common mode (kcm of -0.050 to -0.082 1/V), which
 modulates the differential input that the loop needs at 100 kHz. The table gives the SFDRs at
-1.1 Vpp and 100 kHz from the per-corner runs named in section 5 (model, against the channel
-with the core and bias extracted and the divider, capnull_enable and capnull_ready as
-schematics). Each is the worse of vout and the sampling capacitor, and every spur is the
-second harmonic.
+1.1 Vpp and 100 kHz from the model bench of the clean-clone CI of 2026-12-26 (model, against
+the channel with every block extracted). Each is the worse of vout and the sampling capacitor,
+and every spur is the second harmonic.
 
 | Corner | a2 (1/V) | kcm (1/V) | Model | Transistors | Error |
 |---|---|---|---|---|---|
-| tt_1v8_27 | -0.222 | -0.0633 | 87.50 dB | 85.95 dB | 1.56 dB |
-| ss_1v7_m40 | -0.172 | -0.0817 | 82.02 dB | 80.52 dB | 1.50 dB |
-| ss_1v7_105 | -0.237 | -0.0500 | 87.74 dB | 85.36 dB | 2.38 dB |
-| ff_1v9_m40 | -0.193 | -0.0609 | 90.34 dB | 88.39 dB | 1.96 dB |
-| ff_1v9_105 | -0.285 | -0.0572 | 92.45 dB | 84.31 dB | 8.14 dB |
+| tt_1v8_27 | -0.222 | -0.0633 | 87.51 dB | 85.91 dB | 1.60 dB |
+| ss_1v7_m40 | -0.172 | -0.0817 | 82.02 dB | 80.49 dB | 1.53 dB |
+| ss_1v7_105 | -0.237 | -0.0500 | 87.75 dB | 85.31 dB | 2.43 dB |
+| ff_1v9_m40 | -0.193 | -0.0609 | 90.35 dB | 88.35 dB | 2.00 dB |
+| ff_1v9_105 | -0.285 | -0.0572 | 92.46 dB | 84.30 dB | 8.16 dB |
 
 ff_1v9_105 misses the 3 dB row. There the transistors' second harmonic comes from the input
 current through the 10 kOhm source, because inp's capacitance falls from 136 to 104 fF over the
@@ -358,8 +364,10 @@ the figures, and signoff/pending lists the row.
 
 `make sweeps` (rerun on 2026-12-26 with a2 and kcm in the model) gives the model's figures at
 1.0 Vpp and 100 kHz below, beside the transistors' from the thd bench at the same swing
-(`signoff sim signoff/capnull.toml thd --corner NAME -j 2` at each corner on the same design,
-core and bias extracted, divider, capnull_enable and capnull_ready as schematics). The
+(`signoff sim signoff/capnull.toml thd --corner NAME -j 2` at each corner, core and bias
+extracted, divider, capnull_enable and capnull_ready as schematics, before those three were
+drawn; the thd row of the CI run on the drawn blocks reads -86.5 dB at tt_1v8_27 and -81.2 dB
+at ss_1v7_m40). The
 transistors' SFDR is read from that bench's records. The model's INL stays within 0.0069 mV
 over the output range.
 
@@ -376,17 +384,17 @@ The transistors' THD row stays the figure for distortion.
 ## 7 Tools
 
 The project needs ngspice 45, OpenVAF, the SKY130 PDK under PDK_ROOT, KLayout with its Python
-module (PYTHON_EXE names that Python), Magic and Netgen, Python 3 with NumPy and Matplotlib, and
-`signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and
+module (PYTHON_EXE names that Python), Magic and Netgen, OpenROAD with the kit flow's sky130hd
+platform (PLATFORM_DIR, /opt/orfs/flow/platforms/sky130hd by default), Python 3 with NumPy and
+Matplotlib, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending. .ci/run installs pytest, NumPy and Matplotlib, checks the tools and runs
-`make test`. On the final design it took 23 min 7 s on a clean clone with an empty HOME, on 8
-cores, against an aim of 20 min. The wake rows add about 10 min to the 13 min that CI took
-before them, most of it in the rewake bench's 40 points, its two mismatch rows and the rerun of
-wake_overshoot under the cascode-park fault. signoff/capnull_core.toml ended SIGNOFF PASS, and
-signoff/capnull.toml ended SIGNOFF OPEN, its one failing row (interlock_rz) standing in
-signoff/pending. The row model_sfdr_error came later and misses at ff_1v9_105, so it stands in
-signoff/pending too.
+`make test`. On the final design it took 27 min 0 s on a clean clone with an empty HOME, on 8
+cores (2026-12-26), against an aim of 15 min. The channel's configuration takes 26 min of it
+(its rows 940 s, its faults 603 s), and the six configurations of the drawn blocks and the
+macro about 1 min together. signoff/capnull.toml ended SIGNOFF OPEN, its two failing rows
+(interlock_rz and model_sfdr_error) standing in signoff/pending, and every other configuration
+ended SIGNOFF PASS.
 
 ## 8 Use
 
