@@ -35,7 +35,7 @@ xinvn rzok rdyb 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=1 nf=1
 +     ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 crzok rzok 0 85f
 
-xdut  vdd 0 en pb rzok ready capnull_ready
+xdut  vdd 0 en vdd pb rzok ready capnull_ready
 cready ready 0 50f                                             $ logic input
 
 .control

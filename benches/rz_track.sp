@@ -56,7 +56,7 @@ vholda  vouta 0     {vout}
 
 vdriveb out1b bias1 dc 0 ac 1
 xstageb vdd   0     out1b pb voutb capnull_stage2
-xcomp   vddc  0     vddc out1b voutb pb rzok capnull_comp
+xcomp   vddc  0     vddc vddc out1b voutb pb rzok capnull_comp
 vholdb  voutb 0     {vout}
 
 vdrivep out1p bias1 dc 0 ac 1

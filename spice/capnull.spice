@@ -6,8 +6,9 @@
 
 xenable vdd vss en ien                      capnull_enable
 xbias  vdd vss ien pb nb                     capnull_bias
-xcore  vdd vss ien vin fb pb nb vout rzok    capnull_core
-xready vdd vss en pb rzok ready              capnull_ready
+xcore  vdd vss ien vin fb pb nb vout rzok vok capnull_core
+xmon   vdd vss nb vok                        capnull_monitor
+xready vdd vss en vok pb rzok ready          capnull_ready
 xdiv   vout fb vss                           capnull_divider
 
 * Wire load estimates

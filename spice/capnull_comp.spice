@@ -2,7 +2,7 @@
 * capnull_comp.spice    Miller compensation with replica-biased Rz
 *==============================================================================
 
-.subckt capnull_comp vdd vss en out1 vout pb rzok
+.subckt capnull_comp vdd vss en vok out1 vout pb rzok
 
 * Miller capacitor
 xcc vout plate sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1   $ 1.0 pF
@@ -53,5 +53,10 @@ xinvn  rzok  rdyb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 nf=1
 * rzok stays latched, so the next wake runs stage 1 before the Rz gate is up.
 xrst   rdyb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 +   ad=0.29 as=0.29 pd=2.58 ps=2.58               $ en low resets the interlock
+
+* A supply below the monitor's threshold releases it as well, so a fast dip
+* is a brown-out: the hold takes vout and ready falls with rzok.
+xdip   rdyb vok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ weak, so ready falls with vok some ns before the hold acts
 
 .ends capnull_comp

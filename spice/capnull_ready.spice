@@ -2,7 +2,7 @@
 * capnull_ready.spice    Wake-up delay and ready output
 *==============================================================================
 
-.subckt capnull_ready vdd vss en pb rzok ready
+.subckt capnull_ready vdd vss en vok pb rzok ready
 
 *------------------------------------------------------------------------------
 * Delay
@@ -33,9 +33,11 @@ xenclr delay enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 *------------------------------------------------------------------------------
 * Output
 *------------------------------------------------------------------------------
-* The first inverter is long, since delay crosses its threshold slowly. en
-* and rzok gate the output directly, so ready falls with either at once, and
-* the delay node that rides up with a fast supply ramp cannot raise it.
+* The first inverter is long, since delay crosses its threshold slowly. en,
+* rzok and the supply monitor's vok gate the output directly, so ready falls
+* with any of them at once, and the delay node that rides up with a fast
+* supply ramp cannot raise it. vok reaches the gate a few ns before the
+* interlock, which it releases, so ready is low before the hold moves vout.
 *
 * xd2p and xop are off with the full supply across them while disabled. At
 * 0.15 um the pfet leaks about 90 nA per um at ff_1v9_105, and at 0.25 um
@@ -51,17 +53,21 @@ xd2p   late  early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
 xd2n   late  early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ least size
 xnap   readyb late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ nand of late, en and rzok
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ nand of late, en, rzok and vok
 xnbp   readyb en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ as xnap
 xncp   readyb rzok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ as xnap
-xnan   readyb late stack1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1
-+      ad=0.3654 as=0.3654 pd=3.1 ps=3.1                $ three in series
-xnbn   stack1 en   stack2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1
-+      ad=0.3654 as=0.3654 pd=3.1 ps=3.1                $ as xnan
-xncn   stack2 rzok vss    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1
-+      ad=0.3654 as=0.3654 pd=3.1 ps=3.1                $ as xnan
+xndp   readyb vok  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ as xnap
+xnan   readyb late stack1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94              $ four in series
+xnbn   stack1 en   stack2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94              $ as xnan
+xncn   stack2 rzok stack3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94              $ as xnan
+xndn   stack3 vok  vss    vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94              $ as xnan
 xop    ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 nf=1
 +      ad=0.986 as=0.986 pd=7.38 ps=7.38                $ 1 ns edges into 50 fF, long for leakage
 xon    ready readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
