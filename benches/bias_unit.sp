@@ -7,7 +7,7 @@
 * Supply and enable ramp together, so the start-up branch is shown at once
 vsup vdd 0 pwl(0 0 10u {vdd})
 ren  vdd en 1k
-xbias vdd 0 en pb nb capnull_bias
+xbias vdd 0 en pb nb vok capnull_bias
 
 * Unit copies as stage 1 and stage 2 see them, their drains held mid-supply
 xpu  pdrain pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

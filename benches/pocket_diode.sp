@@ -15,7 +15,7 @@
 
 vsupply vdd   0     {vdd}
 vsense  vdd   vdds  0
-xbias   vdd   0     vdd pb nb capnull_bias
+xbias   vdd   0     vdd pb nb vok capnull_bias
 hservo  sense 0     vhold 1e8
 rservo  sense out1  1g
 cservo  out1  0     1

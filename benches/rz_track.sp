@@ -31,7 +31,7 @@ xrz plate out1 vss sky130_fd_pr__res_high_po w=10.7 l=4.51    $ 1/gm6 at tt_1v8_
 vsupply vdd   0    dc {vdd} pwl(0 0 10u 0 {10u + tramp} {vdd})
 vsensea vdd   vdda 0
 vsensec vdd   vddc 0
-xbias   vdd   0    vdd pb nb capnull_bias
+xbias   vdd   0    vdd pb nb vok capnull_bias
 
 *------------------------------------------------------------------------------
 * out1 servo

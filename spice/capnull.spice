@@ -5,9 +5,8 @@
 .subckt capnull vdd vss en vin vout ready
 
 xenable vdd vss en ien                      capnull_enable
-xbias  vdd vss ien pb nb                     capnull_bias
+xbias  vdd vss ien pb nb vok                 capnull_bias
 xcore  vdd vss ien vin fb pb nb vout rzok vok capnull_core
-xmon   vdd vss nb vok                        capnull_monitor
 xready vdd vss en vok pb rzok ready          capnull_ready
 xdiv   vout fb vss                           capnull_divider
 

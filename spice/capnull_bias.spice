@@ -1,7 +1,7 @@
 *==============================================================================
 * capnull_bias.spice    Constant-gm bias with start-up
 *==============================================================================
-.subckt capnull_bias vdd vss en pb nb
+.subckt capnull_bias vdd vss en pb nb vok
 
 *------------------------------------------------------------------------------
 * Beta multiplier
@@ -72,5 +72,10 @@ xpboff pb  en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   a
 xnboff nb  enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ empties 1.3 pF of nb in a few ns
 xm6en m6s  enb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ start-up pull-up off while disabled
 xkickoff kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ start-up pull-downs off while disabled
+
+*------------------------------------------------------------------------------
+* Supply monitor
+*------------------------------------------------------------------------------
+xmon  vdd  vss  nb   vok  capnull_monitor
 
 .ends capnull_bias

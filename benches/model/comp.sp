@@ -8,11 +8,10 @@
 
 vsup  vdd  0 {vdd}
 vsupb vddb 0 {vdd}
-xbias vddb 0 vddb pb nb capnull_bias
+xbias vddb 0 vddb pb nb vok capnull_bias
 
 xcomp  @capnull_comp
 ven    en   0 {vdd}                                           $ enabled
-vvok   vok  0 {vdd}                                           $ supply above the monitor threshold
 vdrive out1 0 dc {v1_op} ac 1
 vhold  vout 0 dc {vout_op} ac 0
 

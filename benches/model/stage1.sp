@@ -15,7 +15,7 @@ vsupb vddb 0 {vdd}
 * Small signal at vcm
 *------------------------------------------------------------------------------
 
-xbias   vddb  0 vddb pb nb capnull_bias
+xbias   vddb  0 vddb pb nb vok capnull_bias
 vrzok   rzok  0 {vdd}                                         $ interlock released
 xstage1 @capnull_stage1
 vinp    inp   0 dc {vcm} ac 0.5
@@ -27,7 +27,7 @@ vhold   out1  0 dc {v1_op} ac 0
 *------------------------------------------------------------------------------
 
 vsupp    vddp   0 {vdd}
-xbiasp   vddb   0 vddb pbp nbp capnull_bias
+xbiasp   vddb   0 vddb pbp nbp vokp capnull_bias
 vrzokp   rzokp  0 {vdd}
 xsteerp  @capnull_stage1 p
 vinpp    inpp   0 {vcm + 0.2}
@@ -35,7 +35,7 @@ vinnp    innp   0 {vcm - 0.2}
 vholdp   out1p  0 {v1_op}
 
 vsupn    vddn   0 {vdd}
-xbiasn   vddb   0 vddb pbn nbn capnull_bias
+xbiasn   vddb   0 vddb pbn nbn vokn capnull_bias
 vrzokn   rzokn  0 {vdd}
 xsteern  @capnull_stage1 n
 vinpn    inpn   0 {vcm - 0.2}

@@ -9,7 +9,7 @@
 
 vsup  vdd  0 {vdd}
 vsupb vddb 0 {vdd}
-xbias vddb 0 vddb pb nb capnull_bias
+xbias vddb 0 vddb pb nb vok capnull_bias
 vrzok rzok 0 {vdd}                                             $ interlock released
 
 xstage1 @capnull_stage1

@@ -8,7 +8,7 @@
 
 vsup  vdd  0 {vdd}
 vsupb vddb 0 {vdd}
-xbias vddb 0 vddb pb nb capnull_bias
+xbias vddb 0 vddb pb nb vok capnull_bias
 
 *------------------------------------------------------------------------------
 * out1 servo
