@@ -60,7 +60,7 @@ The macro capnull is 345.33 by 74.19 um. Its pins sit on metal at the cell's edg
 | `en` | met4 | top | 258.19 | 73.19 | 1.00 x 2.00 | 1 |
 | `ready` | met4 | top | 256.69 | 73.19 | 1.00 x 2.00 | 1 |
 | `vdd` | met4 | left, bottom, right | 172.66 | 0.80 | 345.33 x 1.60 | 7 |
-| `vss` | met4 | inside | 172.67 | 3.40 | 340.13 x 1.60 | 5 |
+| `vss` | met2 | left | 2.10 | 37.10 | 4.20 x 2.00 | 5 |
 
 ## 4 Operating States
 
