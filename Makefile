@@ -11,7 +11,7 @@ BENCHES := transfer dcgain loopgain looptrip channel_loop thd settle offset idd 
 BENCH   ?= $(BENCHES)
 PYTHON  ?= python3
 
-.PHONY: bench test pytest signoff pending layout pdn pictures extract crossings model sweeps datasheet wakeup
+.PHONY: bench test pytest signoff pending layout pdn pictures extract crossings model sweeps datasheet wakeup dipfigure
 
 #------------------------------------------------------------------------------
 # Benches, one corner
@@ -176,3 +176,12 @@ datasheet:
 
 wakeup: layout
 	PYTHONPATH=datasheet $(PYTHON) datasheet/wake_figure.py
+
+#------------------------------------------------------------------------------
+# Dip figure
+#------------------------------------------------------------------------------
+# One dip bench run with its record switched on, at the corner whose supply
+# falls fastest, drawn into doc/datasheet/dip.png.
+
+dipfigure: layout
+	PYTHONPATH=datasheet $(PYTHON) datasheet/dip_figure.py

@@ -66,6 +66,15 @@ print @m.xdut.xbias.xm6en.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm6en.msky
 print @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[id] >> devices.txt
 print @m.xdut.xbias.xm8.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm8.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xbias.xm8.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xm8.msky130_fd_pr__pfet_01v8[id] >> devices.txt
 print @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[id] >> devices.txt
+print @m.xdut.xbias.xmon.xfoot.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmon.xfoot.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xbias.xmon.xfoot.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xmon.xfoot.msky130_fd_pr__nfet_01v8[id] >> devices.txt
+print @m.xdut.xbias.xmon.xhs.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmon.xhs.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xbias.xmon.xhs.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmon.xhs.msky130_fd_pr__pfet_01v8[id] >> devices.txt
+print @m.xdut.xbias.xmon.xnt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmon.xnt.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xbias.xmon.xnt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xmon.xnt.msky130_fd_pr__nfet_01v8[id] >> devices.txt
+print @m.xdut.xbias.xmon.xon.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmon.xon.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xbias.xmon.xon.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xmon.xon.msky130_fd_pr__nfet_01v8[id] >> devices.txt
+print @m.xdut.xbias.xmon.xop.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmon.xop.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xbias.xmon.xop.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmon.xop.msky130_fd_pr__pfet_01v8[id] >> devices.txt
+print @m.xdut.xbias.xmon.xpd.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmon.xpd.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xbias.xmon.xpd.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmon.xpd.msky130_fd_pr__pfet_01v8[id] >> devices.txt
+print @m.xdut.xbias.xmon.xph.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmon.xph.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xbias.xmon.xph.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmon.xph.msky130_fd_pr__pfet_01v8[id] >> devices.txt
+print @m.xdut.xbias.xmon.xpn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmon.xpn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xbias.xmon.xpn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xmon.xpn.msky130_fd_pr__nfet_01v8[id] >> devices.txt
+print @m.xdut.xbias.xmon.xpt.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmon.xpt.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xbias.xmon.xpt.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmon.xpt.msky130_fd_pr__pfet_01v8[id] >> devices.txt
 print @m.xdut.xbias.xnboff.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnboff.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xbias.xnboff.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xnboff.msky130_fd_pr__nfet_01v8[id] >> devices.txt
 print @m.xdut.xbias.xpboff.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpboff.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xbias.xpboff.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xpboff.msky130_fd_pr__pfet_01v8[id] >> devices.txt
 print @m.xdut.xcore.x1.xbiasndio.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.x1.xbiasndio.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xcore.x1.xbiasndio.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.x1.xbiasndio.msky130_fd_pr__nfet_01v8[id] >> devices.txt
@@ -104,6 +113,7 @@ print @m.xdut.xcore.x1.xtail.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.x1.xtai
 print @m.xdut.xcore.x2.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.x2.xm6.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xcore.x2.xm6.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.x2.xm6.msky130_fd_pr__nfet_01v8[id] >> devices.txt
 print @m.xdut.xcore.x2.xm7.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.x2.xm7.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xcore.x2.xm7.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.x2.xm7.msky130_fd_pr__pfet_01v8[id] >> devices.txt
 print @m.xdut.xcore.x3.xcrdy.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.x3.xcrdy.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xcore.x3.xcrdy.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.x3.xcrdy.msky130_fd_pr__pfet_01v8[id] >> devices.txt
+print @m.xdut.xcore.x3.xdip.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.x3.xdip.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xcore.x3.xdip.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.x3.xdip.msky130_fd_pr__pfet_01v8[id] >> devices.txt
 print @m.xdut.xcore.x3.xhsw.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.x3.xhsw.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xcore.x3.xhsw.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.x3.xhsw.msky130_fd_pr__nfet_01v8[id] >> devices.txt
 print @m.xdut.xcore.x3.xhyst.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.x3.xhyst.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xcore.x3.xhyst.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.x3.xhyst.msky130_fd_pr__nfet_01v8[id] >> devices.txt
 print @m.xdut.xcore.x3.xinvn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.x3.xinvn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xcore.x3.xinvn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.x3.xinvn.msky130_fd_pr__nfet_01v8[id] >> devices.txt
@@ -138,6 +148,8 @@ print @m.xdut.xready.xnbn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xready.xnbn.msky
 print @m.xdut.xready.xnbp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xready.xnbp.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xready.xnbp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xready.xnbp.msky130_fd_pr__pfet_01v8[id] >> devices.txt
 print @m.xdut.xready.xncn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xready.xncn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xready.xncn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xready.xncn.msky130_fd_pr__nfet_01v8[id] >> devices.txt
 print @m.xdut.xready.xncp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xready.xncp.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xready.xncp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xready.xncp.msky130_fd_pr__pfet_01v8[id] >> devices.txt
+print @m.xdut.xready.xndn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xready.xndn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xready.xndn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xready.xndn.msky130_fd_pr__nfet_01v8[id] >> devices.txt
+print @m.xdut.xready.xndp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xready.xndp.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xready.xndp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xready.xndp.msky130_fd_pr__pfet_01v8[id] >> devices.txt
 print @m.xdut.xready.xon.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xready.xon.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xready.xon.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xready.xon.msky130_fd_pr__nfet_01v8[id] >> devices.txt
 print @m.xdut.xready.xop.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xready.xop.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xready.xop.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xready.xop.msky130_fd_pr__pfet_01v8[id] >> devices.txt
 print @m.xdut.xready.xrzn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xready.xrzn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xready.xrzn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xready.xrzn.msky130_fd_pr__nfet_01v8[id] >> devices.txt

@@ -58,6 +58,7 @@ PORTS = {
         "nb":   ("input", "NMOS bias from capnull_bias"),
         "vout": ("output", "Amplifier output"),
         "rzok": ("output", "Rz-ready interlock, high once stage 1 may run"),
+        "vok":  ("input", "Supply monitor from capnull_bias, low releases the interlock"),
     },
 }
 
@@ -77,7 +78,7 @@ STATES = [
     ["Waking", "high", "bias starting, stage 1 held off", "released", "held low (0.1 V at most)", "low"],
     ["Settling", "high", "running", "tripped, delay counting", "moving to 2 vin", "low"],
     ["Enabled", "high", "running", "tripped, delay elapsed", "2 vin", "high"],
-    ["Brown-out", "high, vdd below the release", "stage 1 off", "released", "held low (0.1 V at most)", "low"],
+    ["Brown-out", "high, vdd below the monitor's threshold", "stage 1 off", "released", "held low (0.1 V at most)", "low"],
 ]
 
 UNITS = {
@@ -629,6 +630,7 @@ class Sheet:
         for cell in LAYOUT_CELLS:
             require(ROOT / "doc" / f"{cell}_layout.png", "layout picture of make pictures")
         require(ROOT / "doc" / "datasheet" / "wake_up.png", "wake-up figure of make wakeup")
+        require(ROOT / "doc" / "datasheet" / "dip.png", "dip figure of make dipfigure")
 
     def run_name(self, run):
         try:
@@ -699,9 +701,13 @@ class Sheet:
                   "channel to a full reset, so every wake is an ordinary one. The output hold lets go "
                   "at the interlock's trip, and ready rises one delay later, once vout has settled. "
                   "ready means wake-up complete: an input step, a supply droop or the ADC's own kick "
-                  "moves vout while ready stays high. Below the supply range the interlock holds "
-                  "stage 1 off and vout low. In a fast supply dip below the range ready can stay high "
-                  "while vout is off, which is an open item of the project.")
+                  "moves vout while ready stays high. A supply monitor in the bias block compares "
+                  "0.49 of the supply with a reference Vgs. Below its threshold, 1.51 to 1.53 V on a "
+                  "slow fall at the sign-off corners and earlier in a fast one, ready falls at once "
+                  "and the interlock releases, so stage 1 stops and vout is held low. Once the supply "
+                  "is back above the release, about 35 mV higher, the channel wakes as after en, and "
+                  "ready rises a full delay later. This is shown for dips to 1.3 and 1.45 V with "
+                  "100 ns edges (section 7.5).")
 
     def characteristics(self):
         self.text("## 5 Electrical Characteristics")
@@ -802,6 +808,7 @@ class Sheet:
         self.thd_curve(figures)
         self.step_curve(figures)
         self.wake_curve()
+        self.dip_curve()
         self.model_curves()
         self.layout_pictures()
 
@@ -892,7 +899,7 @@ class Sheet:
                          f"{where_text(where)}, {self.source('settling')}.")
 
     def model_curves(self):
-        self.text("### 7.5 Model Linearity")
+        self.text("### 7.6 Model Linearity")
         self.text("The model's sweeps are written by `make sweeps`, whose runs are too long for the "
                   "sign-off. The table gives one line for each corner. The model's distortion "
                   "comes from stage 2's curve (a2, a3), gm1's change with the input common mode "
@@ -924,8 +931,22 @@ class Sheet:
                     "(datasheet/wake_figure.py, one wake bench run under signoff sim with its record "
                     "switched on), with the blocks that signoff/capnull.toml lists drawn as extracted.")
 
+    def dip_curve(self):
+        value, where = self.worst_where("ready_dip")
+        self.text("### 7.5 Supply Dip")
+        self.text(f"In a supply dip below the range ready falls before vout leaves its value. The "
+                  f"largest error of vout while ready is high is {number(value)} mV "
+                  f"({where_text(where)}), row ready_dip of {self.command(self.args.config)} of "
+                  f"{self.date}, {self.source('ready_dip')}. The figure shows a dip at the corner "
+                  f"whose supply falls fastest.")
+        self.figure(ROOT / "doc" / "datasheet" / "dip.png",
+                    "Supply, ready and vout through a dip from 1.9 to 1.3 V with 100 ns edges, "
+                    "ff_1v9_m40, vin 0.15 V. Run `make dipfigure` (datasheet/dip_figure.py, one dip "
+                    "bench run under signoff sim with its record switched on), with the blocks that "
+                    "signoff/capnull.toml lists drawn as extracted.")
+
     def layout_pictures(self):
-        self.text("### 7.6 Layout")
+        self.text("### 7.7 Layout")
         self.text("The pictures show the macro and each drawn block as written by `make layout` and "
                   "rendered by `make pictures`. Each passes DRC and LVS in its own configuration.")
         for cell in LAYOUT_CELLS:

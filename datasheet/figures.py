@@ -198,3 +198,24 @@ def wake(path, time, en, ready, vout, rzok, marks, title):
     bottom.set_ylabel("vout (V)", fontsize=8)
     bottom.grid(True, linewidth=0.3)
     _save(figure, path)
+
+
+def dip(path, time, supply, ready, vout, marks, title):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(WIDTH_IN, HEIGHT_IN), sharex=True)
+    top.plot(time * 1e6, supply, label="vdd", linewidth=1.0)
+    top.plot(time * 1e6, ready, label="ready", linewidth=1.0, linestyle="--")
+    top.set_ylabel("supply, logic (V)", fontsize=8)
+    top.set_title(title, fontsize=9)
+    top.legend(fontsize=7)
+    top.grid(True, linewidth=0.3)
+
+    bottom.plot(time * 1e6, vout, label="vout", linewidth=1.0, color="#8a1c1c")
+    middle = 0.5 * (np.max(vout) + np.min(vout))
+    for label, when in marks:
+        for axes in (top, bottom):
+            axes.axvline(when * 1e6, linewidth=0.6, color="0.4", linestyle="--")
+        bottom.text(when * 1e6 + 0.02, middle, label, fontsize=7, color="0.3")
+    bottom.set_xlabel("time after the supply starts to fall (us)", fontsize=8)
+    bottom.set_ylabel("vout (V)", fontsize=8)
+    bottom.grid(True, linewidth=0.3)
+    _save(figure, path)

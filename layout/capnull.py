@@ -22,7 +22,7 @@ import capnull_ready
 # column of metal3 jogs joins the core's pins on its right edge to the bias's
 # on its left edge and to the enable over the bias. The enable and ready are
 # flipped, vss on top, so their vdd meets the bias's. A band of tracks over
-# the enable carries rzok, pb and en on to the ready's pins. The divider sits
+# the enable carries rzok, pb, en and the monitor's vok on to the ready's pins. The divider sits
 # over stage 1, between the pair's risers and Cc, so fb stays short. The vss
 # ring (metal1 and metal2) sits inside the vdd ring (metal3), so every signal
 # pin leaves on metal4 over both. Both supplies also carry metal4, where a
@@ -31,13 +31,13 @@ import capnull_ready
 RING      = 1.60              # width of each supply ring
 RING_GAP  = 1.00              # block to ring, and ring to ring
 JOG_PITCH = 1.00              # metal3 jogs of the column
-JOGS      = ["rzok", "pb", "ien", "nb", "en"]
+JOGS      = ["rzok", "pb", "ien", "nb", "en", "vok"]
 COLUMN    = (len(JOGS) + 1) * JOG_PITCH
 PIN       = 1.00              # metal4 pin width
 DIVIDER   = 2.00              # divider's ring to Cc's bottom plate
 OVER      = 0.60              # divider over stage 1's n-well
 STACK     = 1.50              # enable and ready over the bias
-GAP       = 7.00              # pin column between the enable and ready
+GAP       = 8.50              # pin column between the enable and ready
 GAP_PITCH = 1.50              # its posts, whose metal4 pins rise side by side
 BAND      = 0.60              # routing band over the enable
 
@@ -243,18 +243,19 @@ def draw_macro(layout, top):
     canvas.rect("m1", link.right - 1.00, link.bottom, ready.edge_m1("top")[0].left + 1.00, link.top)
 
     # jogs between the core, the bias and the enable
-    band = Channel(canvas, enable.box.top + BAND, ["rzok", "pb", "en"])
+    band = Channel(canvas, enable.box.top + BAND, ["rzok", "pb", "en", "vok"])
     jogs = {net: core.box.right + (index + 1) * JOG_PITCH for index, net in enumerate(JOGS)}
     for net, ends in (("rzok", [core.pin("rzok")]), ("pb", [core.pin("pb"), bias.pin("pb")]),
-                      ("en", [enable.pin("en")])):
+                      ("en", [enable.pin("en")]), ("vok", [core.pin("vok"), bias.pin("vok")])):
         band.post(net, jogs[net], [stub(canvas, pin, jogs[net]) for pin in ends])
     jog(canvas, jogs["ien"], [core.pin("en"), bias.pin("en"), enable.pin("ien")])
     jog(canvas, jogs["nb"], [core.pin("nb"), bias.pin("nb")])
 
     # ready's pins in the column beside it; en and ready go on to the top
     above = band.top + 1.00
-    column = {net: ready.box.left - (index + 1) * GAP_PITCH for index, net in enumerate(["pb", "rzok", "en", "ready"])}
-    for net in ("pb", "rzok"):
+    column = {net: ready.box.left - (index + 1) * GAP_PITCH
+              for index, net in enumerate(["pb", "rzok", "vok", "en", "ready"])}
+    for net in ("pb", "rzok", "vok"):
         band.post(net, column[net], [stub(canvas, ready.pin(net), column[net])])
     band.post("en", column["en"], [stub(canvas, ready.pin("en"), column["en"]), (above, "m3")])
     end = stub(canvas, ready.pin("ready"), column["ready"])

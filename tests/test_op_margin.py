@@ -80,7 +80,7 @@ def test_unknown_subcircuit_fails():
 def test_committed_deck_probes_every_device():
     names = ["capnull.spice", "capnull_core.spice", "capnull_bias.spice", "capnull_stage1.spice",
              "capnull_stage2.spice", "capnull_comp.spice", "capnull_divider.spice", "capnull_ready.spice",
-             "capnull_enable.spice"]
+             "capnull_enable.spice", "capnull_monitor.spice"]
     deck = (ROOT / "benches" / "op_margin.sp").read_text()
     texts = [deck] + [(ROOT / "spice" / name).read_text() for name in names]
     expected = op_margin.probe_lines(op_margin.channel_devices(*op_margin.read_netlist(texts)))

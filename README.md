@@ -49,7 +49,8 @@ table below.
 | ready | output, 1.8 V CMOS | High once wake-up is complete, for a load of up to 50 fF |
 
 The channel moves through the states below. The Rz-ready interlock trips once the replica of
-stage 2 carries half its current, so the Rz gate is up, and releases below a third of it.
+stage 2 carries half its current, so the Rz gate is up, and releases below a third of it or
+while the supply monitor reads the supply below its threshold.
 
 | State | en | Bias and stages | Interlock (rzok) | vout | ready |
 |---|---|---|---|---|---|
@@ -57,7 +58,7 @@ stage 2 carries half its current, so the Rz gate is up, and releases below a thi
 | Waking | high | bias starting, stage 1 held off | released, low | held low, at most 0.1 V | low |
 | Settling | high | running | tripped, delay counting | moving to 2 vin | low |
 | Enabled | high | running | tripped, delay elapsed | 2 vin | high |
-| Brown-out | high, vdd below the release | stage 1 off | released, low | held low, at most 0.1 V | low |
+| Brown-out | high, vdd below the monitor's threshold | stage 1 off | released, low | held low, at most 0.1 V | low |
 
 The hold follows the interlock itself. While rzok is low a pfet pulls out1 to vdd, so M6 holds
 vout at vss against the load of stage 2, and stage 1's cascode biases are parked where the
@@ -68,7 +69,7 @@ capnull_ready counts (a sixteenth of a bias unit into a 10 x 10 um MIM capacitor
 with its drawn wiring, no counter).
 ready means that wake-up is complete, not that vout is settled at every later instant: an input
 step, a droop or the ADC's own kickback moves vout while ready stays high. ready falls at once
-with en or with the interlock, because both gate it directly.
+with en, with the interlock or with the supply monitor, because all three gate it directly.
 
 capnull_enable stretches every disable. Its internal enable follows en's fall at once and its
 rise only after a timing node has refilled, so even a 1 ns en-low pulse resets the bias and the
@@ -107,13 +108,14 @@ table gives the ports in their order.
 | Block | Ports | Function |
 |---|---|---|
 | capnull_enable | vdd vss en ien | Minimum disable time. ien falls with en at once, and a 1 ns en-low pulse holds it low for 19 to 33 ns |
-| capnull_bias | vdd vss en pb nb | Beta multiplier (K = 8, cascoded, 5 uA unit, its loop at two units) with a res_high_po Rs and a start-up branch that turns off. en (ien from capnull_enable) low holds pb at vdd, nb at vss and the start-up branch off |
+| capnull_bias | vdd vss en pb nb vok | Beta multiplier (K = 8, cascoded, 5 uA unit, its loop at two units) with a res_high_po Rs and a start-up branch that turns off, and the supply monitor. en (ien from capnull_enable) low holds pb at vdd, nb at vss and the start-up branch off |
+| capnull_monitor | vdd vss nb vok | Supply monitor inside capnull_bias: 0.49 of the supply against an nfet Vgs at twice the bias unit's density, 1 pF lead capacitor, vok low below 1.51 to 1.53 V |
 | capnull_stage1 | vdd vss inp inn pb nb out1 rzok | PMOS pair (4 x 40/0.15 a side), NMOS fold and cascodes, wide-swing PMOS cascode mirror, tail held off, out1 pulled up and the cascode biases parked until rzok |
 | capnull_stage2 | vdd vss out1 pb vout | M6 (160/0.3) at gm/Id near 20, PMOS load of 58 bias units (290 uA) |
-| capnull_comp | vdd vss en out1 vout pb rzok | Cc = 1.0 pF MIM in series with a triode Mz of 31 fingers, gate from a replica of stage 2, and the Rz-ready interlock, reset while en is low |
-| capnull_ready | vdd vss en pb rzok ready | Wake-up delay from the trip (1/16 of a bias unit into a 0.23 pF MIM capacitor) and the ready output, gated by en and rzok |
+| capnull_comp | vdd vss en vok out1 vout pb rzok | Cc = 1.0 pF MIM in series with a triode Mz of 31 fingers, gate from a replica of stage 2, and the Rz-ready interlock, reset while en or vok is low |
+| capnull_ready | vdd vss en vok pb rzok ready | Wake-up delay from the trip (1/16 of a bias unit into a 0.23 pF MIM capacitor) and the ready output, gated by en, vok and rzok |
 | capnull_divider | vout fb vss | Rf = Rg = 50 kOhm, four 12.5 kOhm units each, 0.2 pF lead capacitor across Rf |
-| capnull_core | vdd vss en inp inn pb nb vout rzok | Stage 1, stage 2 and the compensation, drawn as one cell |
+| capnull_core | vdd vss en inp inn pb nb vout rzok vok | Stage 1, stage 2 and the compensation, drawn as one cell |
 | capnull | vdd vss en vin vout ready | The channel |
 
 Mz and its replica Ma sit in isolated p-wells, with each body tied to its own source, so the
@@ -476,9 +478,22 @@ input-referred rejection, 20 log10(2 |vdd| / |vout|), at 1 kHz and 1 MHz.
 make wakeup
 ```
 
-The dip deck (benches/dip.sp) takes the supply down to vlow in 100 ns, holds it for 1 us and
-brings it back, with en tied to the supply, and prints the largest error of vout while ready is
-high. It runs at the crossings, outside CI, since ready has no dip condition yet.
+The dip bench (benches/dip.sp) takes the supply from the corner's level down to 1.3 or 1.45 V
+in 100 ns, holds it for 1 us and brings it back in 100 ns, with en tied to the supply, at vin
+0.15 and 0.70 V. It prints the largest error of vout against its value before the dip while
+ready is high, to 4 us after the return, and the highest vout over its final value from the
+start of the dip until ready rises again. A run whose vout does not return to its value fails.
+`make dipfigure` runs it once with its record switched on at ff_1v9_m40, whose supply falls
+fastest, and datasheet/dip_figure.py draws the supply, ready and vout into
+doc/datasheet/dip.png. The steady bench (benches/steady.sp) closes the ADC's switch onto a
+2 pF left at the other end of the range, then steps the input across its full range and droops
+the supply by 50 mV, and prints ready's lowest level over the supply of the moment. The bias's
+own monitor_trip bench ramps the supply slowly down and up on the drawn bias alone and prints
+the supply at which vok falls and rises again.
+
+```
+make dipfigure
+```
 
 The track bench (benches/track.sp) settles the channel, then opens a bootstrapped switch that
 held the 2 pF at the other end of the range (1.4 V before 0.3 V out, 0 V before 1.4 V out)
