@@ -3,7 +3,7 @@
 * dip.sp    vout error while ready is high, and its peak after a dip
 *==============================================================================
 .param vdd=1.8 vin=0.7 vlow=1.3 trace=0
-.param tdip=6u tedge=100n tbottom=1u tup={tdip + 2*tedge + tbottom} tend={tup + 4u}
+.param tdip=4u tedge=100n tbottom=1u tup={tdip + 2*tedge + tbottom} tend={tup + 2.5u}
 .include spice/capnull_core.spice
 .include spice/capnull.spice
 .include benches/adc_load.spice

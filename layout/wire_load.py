@@ -9,10 +9,10 @@ import sys
 # Each block's ports on the channel's nets, as spice/capnull.spice wires them
 INSTANCES = {
     "capnull_enable":  {"en": "en", "ien": "ien"},
-    "capnull_bias":    {"en": "ien", "pb": "pb", "nb": "nb"},
+    "capnull_bias":    {"en": "ien", "pb": "pb", "nb": "nb", "vok": "vok"},
     "capnull_core":    {"en": "ien", "inp": "vin", "inn": "fb", "pb": "pb", "nb": "nb",
-                        "vout": "vout", "rzok": "rzok"},
-    "capnull_ready":   {"en": "en", "pb": "pb", "rzok": "rzok", "ready": "ready"},
+                        "vout": "vout", "rzok": "rzok", "vok": "vok"},
+    "capnull_ready":   {"en": "en", "vok": "vok", "pb": "pb", "rzok": "rzok", "ready": "ready"},
     "capnull_divider": {"vout": "vout", "fb": "fb"},
 }
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$")
