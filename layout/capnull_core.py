@@ -57,6 +57,7 @@ DEVICES = {
     "invp":      dict(kind="pfet", w=0.42,  l=1.00, nf=1),
     "invn":      dict(kind="nfet", w=1.26,  l=1.00, nf=1),
     "rst":       dict(kind="pfet", w=1.0,   l=0.15, nf=1),
+    "dip":       dict(kind="pfet", w=0.42,  l=0.50, nf=1),
 }
 
 # End dummies of the pair, one finger of a unit
@@ -93,7 +94,7 @@ assert CAP_GAP + VOUT_X - POST / 2 >= CAPM_M3_OTHER
 # Tracks from the bottom, metal2 and metal4 alternating. The pair's nets take
 # metal4, because the pair's metal2 buses run beside the channel's left end.
 TRACKS = ["nb", "folda", "biasn", "foldb", "foot", "out1", "rzok", "plate", "vout", "inp",
-          "rzgate", "tail", "mirror", "rdyb", "biasp", "tailgate", "pb", "en", "rzokb"]
+          "rzgate", "tail", "mirror", "rdyb", "biasp", "tailgate", "pb", "en", "rzokb", "vok"]
 
 
 def sink_pattern():
@@ -478,6 +479,12 @@ def draw_output(canvas, channel, x0, y0):
     channel.gate_post(rst, "en", gap(rst))
     channel.strip_post(rst, rst.strips_of("D")[0], "rdyb")
 
+    # supply dip release beside the reset, drains joined
+    dip = Mos(canvas, rst.diff.right + ROW_GAP, rst.diff.bottom, "dip", "DS", gate="bottom")
+    drop(canvas, dip.strips_of("S")[0], pmos_ring["top"].bottom)
+    link(canvas, rst.strips_of("D")[0], dip.strips_of("D")[0], dip.diff.bottom + 0.07, dip.diff.top - 0.07)
+    channel.gate_post(dip, "vok", gap(dip))
+
     return dict(nmos_ring=nmos_ring, pmos_ring=pmos_ring)
 
 
@@ -530,7 +537,7 @@ def draw_core(canvas):
     # Pins at the edge: the bias and ready nets leave on the right, the
     # inputs and the output on top
     bounds = canvas.cell.dbbox()
-    for net in ("nb", "rzok", "pb", "en"):
+    for net in ("nb", "rzok", "pb", "en", "vok"):
         layer, y = channel.tracks[net]
         channel.reach[net].append(bounds.right - TRACK[layer] / 2)
         ports[net] = (layer, db.DPoint(bounds.right - 0.30, y))

@@ -27,9 +27,11 @@ DEVICES = {
     "nap":   dict(kind="pfet", w=0.84, l=0.15, nf=1),
     "nbp":   dict(kind="pfet", w=0.84, l=0.15, nf=1),
     "ncp":   dict(kind="pfet", w=0.84, l=0.15, nf=1),
-    "nan":   dict(kind="nfet", w=1.26, l=0.15, nf=1),
-    "nbn":   dict(kind="nfet", w=1.26, l=0.15, nf=1),
-    "ncn":   dict(kind="nfet", w=1.26, l=0.15, nf=1),
+    "ndp":   dict(kind="pfet", w=0.84, l=0.15, nf=1),
+    "nan":   dict(kind="nfet", w=1.68, l=0.15, nf=1),
+    "nbn":   dict(kind="nfet", w=1.68, l=0.15, nf=1),
+    "ncn":   dict(kind="nfet", w=1.68, l=0.15, nf=1),
+    "ndn":   dict(kind="nfet", w=1.68, l=0.15, nf=1),
     "op":    dict(kind="pfet", w=3.4,  l=0.25, nf=1),
     "on":    dict(kind="nfet", w=1.0,  l=0.15, nf=1),
 }
@@ -50,15 +52,17 @@ CAP_GAP   = 1.50    # pmos ring to the capacitor
 CAP_DROP  = 2.00    # capacitor below the channel floor
 PORT_EDGE = 0.30    # port labels from the left edge
 
-TRACKS = ["readyb", "rzokb", "ready", "rzok", "en", "late", "early", "delay", "pb", "enb"]
-PORTS  = ["en", "pb", "rzok", "ready"]
+TRACKS = ["readyb", "rzokb", "ready", "rzok", "en", "late", "early", "delay", "pb", "enb", "vok"]
+PORTS  = ["en", "pb", "rzok", "ready", "vok"]
 
 NMOS = [("rzn", "rzn", None), ("clear", "clear", None), ("enn", "enn", None), ("enclr", "enclr", None),
-        ("d1n", "d1n", None), ("d2n", "d2n", None), ("ncn", "ncn", None), ("nbn", "nbn", None),
-        ("nan", "nan", None), ("on", "on", None)]
+        ("d1n", "d1n", None), ("d2n", "d2n", None)]
+NAND_SHIFT = 3.6    # keeps the nand's posts clear of the pmos posts above
+NAND = [("on", "on", None), ("nan", "nan", "DS"), ("nbn", "nbn", "DS"), ("ncn", "ncn", "DS"),
+        ("ndn", "ndn", "DS")]
 PMOS = [("rzp", "rzp", None), ("enp", "enp", None), ("src", "src", None), ("d1p", "d1p", None),
-        ("d2p", "d2p", None), ("nap", "nap", "SD"), ("nbp", "nbp", "DS"), ("ncp", "ncp", None),
-        ("op", "op", None)]
+        ("d2p", "d2p", None), ("nap", "nap", "SD"), ("nbp", "nbp", "DS"), ("ncp", "ncp", "SD"),
+        ("ndp", "ndp", "DS"), ("op", "op", None)]
 
 
 #------------------------------------------------------------------------------
@@ -66,12 +70,14 @@ PMOS = [("rzp", "rzp", None), ("enp", "enp", None), ("src", "src", None), ("d1p"
 #------------------------------------------------------------------------------
 
 def draw_ready(canvas, x0, y0):
-    finger = max(Mos.size_of(devices, pattern)[2] for _, devices, pattern in NMOS)
+    finger = max(Mos.size_of(devices, pattern)[2] for _, devices, pattern in NMOS + NAND)
     nmos_top = y0 + TAP + TAP_GAP + finger
     channel = Channel(canvas, nmos_top + GATE_REACH + TAP_GAP + TAP, TRACKS)
 
     # rows
-    n, nmos_right = nmos_row(canvas, NMOS, x0 + TAP + TAP_GAP, nmos_top)
+    n, x = nmos_row(canvas, NMOS, x0 + TAP + TAP_GAP, nmos_top)
+    nand, nmos_right = nmos_row(canvas, NAND, x + NAND_SHIFT, nmos_top)
+    n.update(nand)
     pmos_ring_bottom = channel.top + NWELL_MARGIN
     pmos_base = pmos_ring_bottom + TAP + TAP_GAP + GATE_REACH
     p, pmos_right = pmos_row(canvas, PMOS, x0 + NWELL_MARGIN + TAP + TAP_GAP, pmos_base)
@@ -89,10 +95,10 @@ def draw_ready(canvas, x0, y0):
     rail = pmos_ring["top"]
     canvas.rect("m1", rail.right, rail.bottom, cell_right, rail.top)
 
-    for name in ("rzn", "clear", "enn", "enclr", "d1n", "d2n", "ncn", "on"):
+    for name in ("rzn", "clear", "enn", "enclr", "d1n", "d2n", "ndn", "on"):
         for strip in n[name].strips_of("S"):
             drop(canvas, strip, nmos_ring["bottom"].top)
-    for name in ("rzp", "src", "enp", "d1p", "d2p", "nap", "nbp", "ncp", "op"):
+    for name in ("rzp", "src", "enp", "d1p", "d2p", "nap", "nbp", "ncp", "ndp", "op"):
         for strip in p[name].strips_of("S"):
             drop(canvas, strip, pmos_ring["top"].bottom)
 
@@ -118,22 +124,23 @@ def draw_ready(canvas, x0, y0):
         channel.gate_post(mos, gate, gap(mos))
         channel.strip_post(mos, mos.strips_of("D")[0], drain)
 
-    # nand, nfets in series from vss up
-    ncn, nbn, nan = n["ncn"], n["nbn"], n["nan"]
-    for mos, gate in ((ncn, "rzok"), (nbn, "en"), (nan, "late")):
+    # nand, nfets in series from readyb at the left down to vss
+    stack = [n["nan"], n["nbn"], n["ncn"], n["ndn"]]
+    for mos, gate in zip(stack, ("late", "en", "rzok", "vok")):
         channel.gate_post(mos, gate, gap(mos))
-    for lower, upper in ((ncn, nbn), (nbn, nan)):
-        link(canvas, lower.strips_of("D")[0], upper.strips_of("S")[0],
-             upper.diff.bottom + 0.07, upper.diff.top - 0.07)
-    channel.strip_post(nan, nan.strips_of("D")[0], "readyb")
+    for upper, lower in zip(stack, stack[1:]):
+        link(canvas, upper.strips_of("S")[0], lower.strips_of("D")[0],
+             lower.diff.bottom + 0.07, lower.diff.top - 0.07)
+    channel.strip_post(stack[0], stack[0].strips_of("D")[0], "readyb")
 
-    # nand pfets, two sharing a drain link
-    nap, nbp, ncp = p["nap"], p["nbp"], p["ncp"]
-    for mos, gate in ((nap, "late"), (nbp, "en"), (ncp, "rzok")):
+    # nand pfets, in pairs sharing a drain link
+    nap, nbp, ncp, ndp = p["nap"], p["nbp"], p["ncp"], p["ndp"]
+    for mos, gate in ((nap, "late"), (nbp, "en"), (ncp, "rzok"), (ndp, "vok")):
         channel.gate_post(mos, gate, gap(mos))
-    link(canvas, nap.strips_of("D")[0], nbp.strips_of("D")[0], nbp.diff.bottom + 0.07, nbp.diff.top - 0.07)
-    channel.strip_post(nap, nap.strips_of("D")[0], "readyb")
-    channel.strip_post(ncp, ncp.strips_of("D")[0], "readyb")
+    for left, right in ((nap, nbp), (ncp, ndp)):
+        link(canvas, left.strips_of("D")[0], right.strips_of("D")[0],
+             right.diff.bottom + 0.07, right.diff.top - 0.07)
+        channel.strip_post(left, left.strips_of("D")[0], "readyb")
 
     # output inverter
     for mos in (n["on"], p["op"]):
