@@ -5,6 +5,7 @@
 import klayout.db as db
 
 from devices import *
+import capnull_monitor
 
 #------------------------------------------------------------------------------
 # Device sizes
@@ -45,6 +46,7 @@ RESISTORS = {
     "rs": dict(w=0.69, l=18.17),
 }
 
+DEVICES.update(capnull_monitor.DEVICES)
 Mos.sizes = DEVICES
 
 #------------------------------------------------------------------------------
@@ -187,6 +189,17 @@ def draw_bias(canvas, x0, y0):
     channel.gate_post(p["enp"], "en", gap(p["enp"]))
     channel.strip_post(p["enp"], p["enp"].strips_of("D")[0], "enb")
 
+    # Supply monitor to the right. vok runs on metal4 one pitch over the
+    # channel's last track, which the pmos posts cross on metal3, so the
+    # bias keeps its height.
+    side = nmos_ring["right"]
+    monitor, monitor_side = capnull_monitor.draw_monitor(canvas, side.right + capnull_monitor.BLOCK_GAP, y0,
+                                                         channel.bottom, pmos_ring["top"])
+    canvas.rect("m1", side.left, side.bottom, monitor_side.right, side.top)
+    canvas.rect("psdm", side.left, side.bottom - TAP - SDM_DIFF, monitor_side.right, side.top + TAP + SDM_DIFF)
+    assert monitor.tracks["nb"] == channel.tracks["nb"] and monitor.tracks["vok"] == ("m4", channel.top)
+    channel.reach["nb"].append(min(monitor.reach["nb"]))
+
     # Pins on the left edge, where the core's tracks arrive
     ports = {
         "vss": ("m1", nmos_ring["bottom"].center()),
@@ -197,6 +210,8 @@ def draw_bias(canvas, x0, y0):
         layer, y = channel.tracks[net]
         channel.reach[net].append(bounds.left + TRACK[layer] / 2)
         ports[net] = (layer, db.DPoint(bounds.left + 0.30, y))
+    wire(canvas, "m4", bounds.left + TRACK["m4"] / 2, channel.top, min(monitor.reach["vok"]), channel.top, TRACK["m4"])
+    ports["vok"] = ("m4", db.DPoint(bounds.left + 0.30, channel.top))
     channel.draw()
     return ports
 
