@@ -12,7 +12,7 @@ vsrc src 0 dc {vout/2} ac 1
 rsrc src inp 10k
 vset set 0 {vout}                                              $ set point, read by .control
 xbias vdd 0 vdd pb nb vok capnull_bias
-xcore vdd 0 vdd inp inn pb nb vout rzok vok capnull_core
+xcore vdd 0 vdd inp inn pb nb vout rzok vdd capnull_core
 xdiv  vout fb 0 capnull_divider
 xadc  vdd 0 vout adc_load
 

@@ -18,7 +18,7 @@ vsup vdd 0 {vdd}
 vsrc src 0 dc {vcm}
 rsrc src inp 10k
 xbias vdd 0 vdd pb nb vok capnull_bias
-xcore vdd 0 vdd inp ld pb nb drv rzok vok capnull_core
+xcore vdd 0 vdd inp ld pb nb drv rzok vdd capnull_core
 xload ld 0 sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
 
 * Probe between the output and inn; both injections keep DC and loading

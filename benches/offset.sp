@@ -10,7 +10,7 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 vsrc src 0 dc 0.425
 rsrc src inp 10k                                               $ rail divider
 xbias vdd 0 vdd pb nb vok capnull_bias
-xcore vdd 0 vdd inp vout pb nb vout rzok vok capnull_core
+xcore vdd 0 vdd inp vout pb nb vout rzok vdd capnull_core
 xadc  vdd 0 vout adc_load
 
 .control

@@ -634,3 +634,98 @@ the macro's extraction rounded up (pb 14.3, rzok 11.5, en 8.7, ien 5.1, vout 3.6
 fb 1.2, vin 1.0 and nb 0.7 fF); the extracted macro and the blocks agree on the ready delay
 within 1.5 ns and on the track time within 0.2 ns; DRC and LVS of every configuration; every
 pin at an edge; the supply straps' vias carry about ten times the channel's current.
+
+11 Review of the Supply Monitor
+===============================
+
+ready in a supply dip below the range (design review R19, Q1 and Q3) needs a condition of its
+own. The slow ramp showed vout leaving 10 mV of its value at the same supply, 1.38 to 1.45 V,
+whether vin is 0.15 or 0.70 V, because stage 1's mirror-side cascode runs out of Vds there,
+not the output. A sense of vout's own headroom would therefore miss the dips at vin 0.15 V, and
+a supply monitor was chosen: 0.49 of the supply against the Vgs of an nfet at twice the bias
+unit's density, with a lead capacitor for fast falls. A low vok gates ready and releases the
+interlock. The monitor, before it was drawn, was given to one fresh reviewer with the
+specification, the architecture's modes section and the change. The reviewer ran about 400
+decks of its own on the schematic (slow ramps, dips of 0, 50 ns and 1 us at the bottom, the
+droop, a 1.9 to 1.7 V step, kicks, input steps, power-up, ripple, the start-up, wake and rewake
+benches), at the sign-off corners and the crossings, with 30 mismatch samples where the margin
+was least. Eight faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure now
+   * - M7
+     - A low vok did not always release the interlock: the 0.42/0.5 pfet on rdyb lost to the
+       sense. In a dip to 1.45 V with no time at the bottom, vin 0.70 V, ready was low for only
+       61 ns at ff_1v9_105 and came back with vok, undelayed, with vout 15.6 mV off (13.1 mV at
+       ss_1v7_105); at sf_1v7_m40, 29 of 30 samples never released it.
+     - High
+     - The pfet on rdyb at 1/0.15, as the reset, so the interlock releases and the ready delay
+       is cleared in every dip.
+     - ready_dip_short and dip_overshoot_short, the dips with no time at the bottom at every
+       corner; ready returns 0.34 to 0.65 us after the supply (``signoff sim`` of the dip
+       bench, every block extracted).
+   * - M8
+     - The threshold follows the resistor corner against the MOS corner. At ss_1v7_105_rclow
+       the monitor trips at 1.621 V and releases at 1.657 V nominal, and over 30 samples the
+       50 mV droop at 1.7 V dropped ready in 3; the release reached 1.687 V.
+     - High at that crossing; the sign-off corners keep 116 mV to the droop
+     - Not fixed: a reference that does not follow the resistor corner is not built.
+     - signoff/pending, monitor_crossings.
+   * - M9
+     - At sf_1v7_m40 and at the rchigh crossings the monitor trips at 1.42 to 1.49 V, where
+       vout leaves 10 mV at 1.454 V by itself: over 30 samples on a slow fall, 11 had vout more
+       than 10 mV off while ready was high (24.7 mV at most).
+     - High at those crossings
+     - Not fixed, as M8.
+     - signoff/pending, monitor_crossings.
+   * - M10
+     - The layouts did not yet hold the monitor, xdip or the fourth NAND input, and three
+       planted faults no longer applied.
+     - High for landing
+     - The monitor drawn inside the bias cell, xdip in the core, the NAND input in
+       capnull_ready, vok routed in the macro; the patches refreshed.
+     - DRC and LVS of every configuration; every fault applies and is caught (``make test``).
+   * - M11
+     - No row read the new function, and the dip deck scaled its error by ready (``>`` read as
+       a redirection in a ``let``).
+     - Medium
+     - Rows ready_dip, dip_overshoot, ready_steady and their short-dip pair; ``gt`` in the
+       deck.
+     - The dip and steady benches in signoff/capnull.toml; failure note on the dip bench's
+       redirect.
+   * - M12
+     - Stage 1 now turns on at the monitor's release, so interlock_trip reads 1.537 to 1.585 V
+       over 30 samples at ss_1v7_m40 against 1.60 V, and 1.620 V at fs_1v7_m40.
+     - Medium
+     - The rows keep their limit; the reasons and the README give the new trip.
+     - interlock_trip, met with 12 mV to spare in the sign-off run; crossings in
+       signoff/pending.
+   * - M13
+     - At 0.9 to 1.1 V of supply vok reads high, since the monitor loses its own bias there.
+       ready stays low only because the interlock has released.
+     - Low
+     - Written down.
+     - README, states section; signoff/pending, hold_low_supply.
+   * - M14
+     - No wire load on vok, op_margin's roles lacked the new devices, and the supply current
+       had risen by about 29 uA.
+     - Low
+     - cw_vok from the macro, the roles added, the README's figures from the sign-off run.
+     - spice/capnull.spice, benches/op_margin.py, README results.
+
+The reviewer also found sound, on the schematic: the static trip and release as stated; every
+dip at the five sign-off corners, with ready falling 11 to 41 ns before vout leaves 10 mV; dips
+of 50 and 200 ns at the bottom; 30 samples of the 1.3 V dip at ff_1v9_m40 (7.30 to 9.03 mV at
+ready's fall); the 50 mV droop at 1.7 V at the sign-off corners and five crossings, and over 30
+samples at ss_1v7_m40, ss_1v7_m40_rclow and fs_1v7_m40; a 1.9 to 1.7 V step in 100 ns; kicks
+and full-scale steps over 30 samples; power-up with en high at every corner, with one ready
+rise each; 20 mVpp ripple at 2 and 20 MHz through the threshold, with no chatter; and the wake
+and rewake rows. It did not run the drawn blocks, en toggled in a dip, edges other than 100 ns
+or supplies under 0.9 V.

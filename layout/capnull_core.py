@@ -57,7 +57,7 @@ DEVICES = {
     "invp":      dict(kind="pfet", w=0.42,  l=1.00, nf=1),
     "invn":      dict(kind="nfet", w=1.26,  l=1.00, nf=1),
     "rst":       dict(kind="pfet", w=1.0,   l=0.15, nf=1),
-    "dip":       dict(kind="pfet", w=0.42,  l=0.50, nf=1),
+    "dip":       dict(kind="pfet", w=1.0,   l=0.15, nf=1),
 }
 
 # End dummies of the pair, one finger of a unit

@@ -21,8 +21,8 @@ DEVICES = {
     "pn":   dict(kind="nfet", w=10.0, l=2.50, nf=2),
     "nt":   dict(kind="nfet", w=5.0,  l=2.50, nf=1),
     # output
-    "op":   dict(kind="pfet", w=0.84, l=0.50, nf=1),
-    "on":   dict(kind="nfet", w=0.42, l=0.50, nf=1),
+    "op":   dict(kind="pfet", w=0.42, l=0.50, nf=1),
+    "on":   dict(kind="nfet", w=1.68, l=0.50, nf=1),
     # divider foot
     "foot": dict(kind="nfet", w=40.0, l=0.50, nf=20),
 }
@@ -34,7 +34,7 @@ RESISTORS = {
 }
 
 CAPACITORS = {
-    "lead": dict(w=22.4, l=22.4),
+    "lead": dict(w=22.4, l=30),
 }
 
 #------------------------------------------------------------------------------

@@ -54,9 +54,11 @@ xinvn  rzok  rdyb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 nf=1
 xrst   rdyb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 +   ad=0.29 as=0.29 pd=2.58 ps=2.58               $ en low resets the interlock
 
-* A supply below the monitor's threshold releases it as well, so a fast dip
-* is a brown-out: the hold takes vout and ready falls with rzok.
-xdip   rdyb vok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
-+   ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ weak, so ready falls with vok some ns before the hold acts
+* A supply below the monitor's threshold releases it as well, so a dip is a
+* brown-out: the hold takes vout and the ready delay is cleared. ready itself
+* falls with vok a few ns before the hold moves vout. At 0.42/0.5 this pfet
+* lost to the sense at ff_1v9_105, and ready came back with vok, undelayed.
+xdip   rdyb vok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++   ad=0.29 as=0.29 pd=2.58 ps=2.58               $ as the reset, overrides the sense at every corner
 
 .ends capnull_comp

@@ -18,9 +18,10 @@
 *------------------------------------------------------------------------------
 * Eight units of one width, the upper four 4% longer, so the fraction 0.49
 * holds over process and temperature. The lead capacitor lets the tap follow
-* a fast fall of the supply more closely than 0.49, which makes up the
-* comparator's delay in a dip, while a 50 mV droop moves it little. The foot
-* switch opens the divider while the bias is off.
+* a fast fall of the supply more closely than 0.49, which makes up much of
+* the comparator's delay in a dip, while a 50 mV droop moves it little. At
+* 1.0 pF ready fell with vout 10.4 mV off in a dip at 5 V/us (tt_1v8_27).
+* The foot switch opens the divider while the bias is off.
 xr1 vdd r1  vss sky130_fd_pr__res_high_po w=0.69 l=53   $ 26 kOhm units, 9 uA at 1.8 V
 xr2 r1  r2  vss sky130_fd_pr__res_high_po w=0.69 l=53
 xr3 r2  r3  vss sky130_fd_pr__res_high_po w=0.69 l=53
@@ -31,7 +32,7 @@ xr7 r6  r7  vss sky130_fd_pr__res_high_po w=0.69 l=51
 xr8 r7  foot vss sky130_fd_pr__res_high_po w=0.69 l=51
 xfoot foot nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
 +     ad=5.8 as=5.8 pd=45.8 ps=45.8                   $ about 0.5 kOhm at nb, long to leak little
-xlead vdd tap sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1.0 pF, 50 ns with the divider
+xlead vdd tap sky130_fd_pr__cap_mim_m3_1 w=22.4 l=30    $ 1.34 pF, 70 ns with the divider
 
 *------------------------------------------------------------------------------
 * Comparator
@@ -58,9 +59,9 @@ xhs o   vok hys vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 *------------------------------------------------------------------------------
 * Output
 *------------------------------------------------------------------------------
-xop vok o vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
-+   ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ long to leak little
-xon vok o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-+   ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ as its pfet
+xop vok o vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++   ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ weak, so o trips the output near 0.5 V
+xon vok o vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5
++   ad=0.4872 as=0.4872 pd=3.94 ps=3.94              $ strong, long to leak little
 
 .ends capnull_monitor
