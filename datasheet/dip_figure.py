@@ -56,7 +56,8 @@ def main(argv):
     options = parser.parse_args(argv[1:])
 
     command = ["signoff", "sim", "signoff/capnull.toml", "dip", "--corner", options.corner,
-               "--at", f"vin={options.vin}", "--at", f"vlow={options.vlow}", "--at", "trace=1",
+               "--at", f"vin={options.vin}", "--at", f"vlow={options.vlow}", "--at", "tbottom=1e-6",
+               "--at", "trace=1",
                "--samples", "0", "--out", options.run] + (["--schematic"] if options.schematic else [])
     try:
         # The run leaves the dip rows of the other points unmeasured, so
