@@ -80,22 +80,45 @@ The hold is shown down to 1.2 V of supply, the depth of the wake bench's brown-o
 ss_1v7_m40 and 1.0 V it cannot pull vout under 0.1 V, and at three crossings of the corner
 ranges it lags the release, as signoff/pending lists.
 
-ready does not yet fall in a fast supply dip below the range, so in a dip it can say valid
-while vout is not. The dip deck (benches/dip.sp, outside CI, core and bias extracted, run before Rs and the
-interlock's inverter nfet took their final sizes) takes the
-supply from the corner's level down in 100 ns, holds it for 1 us and brings it back in 100 ns,
-at vin 0.70 V. At ss_1v7_m40 a dip to 1.3 V releases the interlock, but ready is still high
-while vout is 139.9 mV off on the falling edge. At ff_1v9_105 the same dip never releases it,
-and ready stays high with vout 224.7 mV off. A dip to 1.45 V releases neither, with vout 22.7 mV
-(ss_1v7_m40) and 49.4 mV (ff_1v9_105) off while ready is high. The brown-out row of the states
-table therefore holds for a supply that falls slowly below the release, as on the wake bench's
-10 us edges, and a dip condition for ready is listed in signoff/pending as not built.
+The supply monitor inside capnull_bias reads 0.49 of the supply, from a divider of eight
+res_high_po units, against the Vgs of an nfet at twice the bias unit's density at the unit's
+own current, which holds within 0.760 to 0.773 V over the sign-off corners. On a slow fall vok
+drops at 1.51 to 1.53 V and rises again 27 to 44 mV higher (monitor_trip and monitor_release of
+signoff/capnull_bias.toml, 1.512 to 1.532 V and 1.544 to 1.574 V on the extracted bias). A
+1.34 pF lead capacitor across the divider's upper half lets the tap follow a fast fall more
+closely, so in a dip with 100 ns edges vok falls earlier in supply, while a 50 mV droop at 1.7 V
+leaves it high. A low vok gates ready directly and lifts the interlock's rdyb, so ready falls
+first and the channel then enters the brown-out state with the ready delay cleared. Once the
+supply is back above the release the channel wakes as after en, and ready rises a full delay
+later.
+
+This is shown for dips from the corner's supply (1.7, 1.8 or 1.9 V) to 1.3 and 1.45 V with
+100 ns edges, 2 to 6 V/us, and 1 us or nothing at the bottom, at vin 0.15 and 0.70 V, by the
+dip bench at every corner with every block extracted. In the clean-clone CI of 2026-12-26 the
+largest error of vout while ready is high is 9.69 mV against 10 mV (ready_dip and
+ready_dip_short, ff_1v9_m40, vin 0.15 V, dip to 1.3 V), and vout peaks at most 9.8 mV over its
+final value before ready rises again (dip_overshoot and dip_overshoot_short, tt_1v8_27). ready
+stays at 0.9998 of the supply or more through the ADC's kick, a full-scale input step and the
+50 mV droop (ready_steady). The largest error comes at vin 0.15 V, where the falling supply
+itself moves vout by about 0.15 mV/ns through the amplifier's supply rejection, and ready
+falls 44 to 56 ns into the fastest dips. Faster edges, deeper dips and the crossings of the
+corner ranges are not shown: the monitor's threshold follows the resistor corner against the
+MOS corner, and at some crossings it trips too late or falls in the droop (signoff/pending).
+Between 0.9 and 1.1 V of supply the monitor loses its own bias and vok reads high again, and
+the interlock alone keeps ready low there.
 
 The figure below shows a wake after a 20 us disable at ff_1v9_m40, the corner where the
 output rose to 1.902 V before the cascode park. It comes from `make wakeup` of 2026-12-26 (one
 run of the wake bench with every block extracted). The interlock trips 0.167 us after en rises,
 vout leaves the held level as out1 comes down from vdd and rises to its final 1.400 V without
-passing it, and ready rises 0.394 us after en.
+passing it, and ready rises 0.382 us after en.
+
+The figure below shows a dip from 1.9 to 1.3 V at ff_1v9_m40 and vin 0.15 V, the corner whose
+supply falls fastest, from `make dipfigure` of 2026-12-26 (one run of the dip bench with every
+block extracted). ready falls 43.7 ns after the supply starts to fall, vout is held low through
+the dip, and ready rises 0.437 us after the supply is back.
+
+![Supply dip at ff_1v9_m40](doc/datasheet/dip.png)
 
 ![Wake-up at ff_1v9_m40](doc/datasheet/wake_up.png)
 
@@ -122,12 +145,14 @@ Mz and its replica Ma sit in isolated p-wells, with each body tied to its own so
 Rz gate fits under 1.7 V at ss_1v7_m40. Stage 1 stays off until the replica carries half its
 current, and the interlock has about 50 mV of hysteresis. The project row interlock_trip holds
 the supply at which the tail turns on to 1.60 V or less over 30 samples at ss_1v7_m40 on the
-100 us ramp (1.475 to 1.521 V in the sign-off run), and the crossings reach 1.557 V at
-fs_1v7_m40 (doc/crossings.md, section 9). Stage 1 does start before Rz is fully within its
-tracking band: interlock_rz asks for Rz times gm6 of at most 1.25 at the trip and reads 1.66 to
-3.13 in the same run, so it stands in signoff/pending after three recorded attempts and an
-analysis that puts it out of reach. trip_pm shows what that costs: the follower keeps 62.3 deg
-of phase margin or more with the supply at the trip.
+100 us ramp. Since the supply monitor holds the interlock released until its own release, the
+tail now turns on at 1.541 to 1.590 V there in the sign-off run, against 1.475 to 1.521 V
+before the monitor, and the crossings reached 1.620 V at fs_1v7_m40 on the schematic
+(signoff/pending). Stage 1 does start before Rz is fully within its
+tracking band: interlock_rz asks for Rz times gm6 of at most 1.25 at the trip and reads 1.57 to
+3.11 in the same run, so it stands in signoff/pending after three recorded attempts and an
+analysis that puts it out of reach. trip_pm shows what that costs: the follower keeps 62.0 deg
+of phase margin or more with the supply at the interlock's own trip.
 
 ## 4 Layout
 
@@ -137,8 +162,9 @@ The channel is delivered as one macro, capnull, drawn by layout/capnull.py from 
 own scripts. The core lies along the bottom with the bias to its right. A column of metal3 jogs
 between them joins the core's pins on its right edge to the bias's on its left edge and to
 capnull_enable, which sits over the bias beside capnull_ready. Both are flipped, vss on top, so
-their vdd meets the bias's, and a band of tracks over the enable carries rzok, pb and en on to
-the ready's pins. The divider sits over stage 1 between the pair's risers and Cc, so fb is a
+their vdd meets the bias's, and a band of tracks over the enable carries rzok, pb, en and the
+monitor's vok on to the ready's pins. vok joins the bias, the core and the ready through the
+same column and band. The divider sits over stage 1 between the pair's risers and Cc, so fb is a
 short metal3 run from the pair's inn riser, and vout reaches it in metal4 from Cc's top plate.
 A vss ring in metal1 and metal2 sits inside a vdd ring in metal3, and every signal pin leaves
 the top edge on metal4 over both.
@@ -153,10 +179,10 @@ pins, in um from the cell's lower left corner.
 |---|---|---|---|
 | vin | metal4 | top | x = 30.48 |
 | vout | metal4 | top | x = 103.58 |
-| ready | metal4 | top | x = 256.69 |
-| en | metal4 | top | x = 258.19 |
+| ready | metal4 | top | x = 257.69 |
+| en | metal4 | top | x = 259.19 |
 | vdd | metal4 and metal3 | the outer ring, at the left, bottom and right edges in metal4 | 1.6 wide |
-| vss | metal2 and metal4 | metal2 at the left edge (y = 37.1), metal4 over the inner ring's bottom and sides | 1.6 wide |
+| vss | metal2 and metal4 | metal2 at the left edge (y = 37.4), metal4 over the inner ring's bottom and sides | 1.6 wide |
 
 Both supplies carry metal4, where a chip's power grid meets a macro: the vdd ring's bottom and
 sides and the vss ring's bottom and sides, each joined to its ring by via stacks. `make pdn`
@@ -165,21 +191,22 @@ builds the kit flow's own grid from its platform pdn.tcl and checks that every V
 shape connects. The LEF gives each signal pin's antenna areas, summed from the channel's
 schematic by layout/antenna.py (32.4 um2 of gate on vin, 1.18 um2 on en).
 
-The macro is 345.33 by 74.20 um (25622 um2), 1.24 times the 20622 um2 of its blocks, and its
-extraction holds 2176 fF of wiring capacitance. `signoff run signoff/capnull_macro.toml` passes
+The macro is 388.54 by 74.80 um (29061 um2), 1.30 times the 22438 um2 of its blocks, and its
+extraction holds 2415 fF of wiring capacitance. The supply monitor added 42 by 38 um to the
+right of the bias. `signoff run signoff/capnull_macro.toml` passes
 DRC (KLayout and Magic), LVS, pex and the lef check, and reads the gain-of-2 loop's phase margin
 on the drawn macro (row channel_pm, benches/macro_loop.py). That bench copies the extracted
 netlist with the pair's 20 gate fingers on fb moved to a port of their own and injects between
 that port and fb, since the loop closes inside the one drawn cell. In the clean-clone CI of
-2026-12-26 it reads 75.66 deg at worst (ff_1v9_m40, vin 0.70 V), against 75.48 deg for the
+2026-12-26 it reads 75.63 deg at worst (ff_1v9_m40, vin 0.70 V), against 75.46 deg for the
 extracted blocks with the wire load estimates below. A divider tap drawn to the wrong unit
 (tests/faults/divider_tap.patch) is caught by the macro's LVS and by the divider's own.
 
 The wiring between the blocks in signoff/capnull.toml, where each block is extracted alone,
 comes from the macro: layout/wire_load.py takes each channel net's capacitance in the extracted
 macro less that of the blocks' own extractions, and spice/capnull.spice carries the result,
-rounded up to the whole fF, as its cw_ estimates (pb 15 fF, rzok 12, en 9, ien 6, vout 4,
-ready 4, fb 2, vin 1 and nb 1 fF).
+rounded up to the whole fF, as its cw_ estimates (pb 16 fF, rzok 12, vok 12, en 11, ien 6,
+ready 5, vout 4, fb 2, vin 1 and nb 1 fF).
 
 ![capnull macro layout](doc/capnull_layout.png)
 
@@ -192,10 +219,10 @@ clean-clone CI of 2026-12-26.
 
 | Cell | Area | Wiring capacitance | Configuration and row |
 |---|---|---|---|
-| capnull_core | 14209 um2 | 1525 fF | signoff/capnull_core.toml, core_ugf (follower UGF into 2.5 pF) |
-| capnull_bias | 4035 um2 | 280 fF | signoff/capnull_bias.toml, bias_unit (unit current after a 10 us ramp, 3.2 to 8.2 uA) |
+| capnull_core | 14343 um2 | 1537 fF | signoff/capnull_core.toml, core_ugf (follower UGF into 2.5 pF) |
+| capnull_bias | 5639 um2 | 470 fF | signoff/capnull_bias.toml, bias_unit (unit current after a 10 us ramp, 3.2 to 8.2 uA), monitor_trip (1.47 to 1.62 V) and monitor_release (1.65 V at most) on a slow ramp |
 | capnull_divider | 1129 um2 | 27 fF | signoff/capnull_divider.toml, divider_gain (vout over fb at DC, 1.995 to 2.005) |
-| capnull_ready | 936 um2 | 100 fF | signoff/capnull_ready.toml, trip_to_ready (rzok to ready, 0.27 to 0.66 us) |
+| capnull_ready | 1014 um2 | 112 fF | signoff/capnull_ready.toml, trip_to_ready (rzok to ready, 0.27 to 0.66 us) |
 | capnull_enable | 313 um2 | 38 fF | signoff/capnull_enable.toml, disable_stretch (ien low after a 1 ns en pulse, 10 to 50 ns) |
 
 The core holds a two-dimensional common-centroid input pair (ABBA over BAAB) with dummies and
@@ -203,7 +230,9 @@ its own guard ring, interdigitated fold sinks and mirror loads, guard rings arou
 PMOS groups, Mz and Ma in their own p-wells in deep n-well, and Cc with its top plate on vout.
 Its bias and ready nets leave on channel tracks at its right edge, and inp, inn and vout at its
 top. The bias draws every device of its two-unit beta multiplier as two fingers of the unit,
-with Rs straight in its own p-tap ring, and its pins on its left edge.
+with Rs straight in its own p-tap ring, and its pins on its left edge. The supply monitor sits
+to its right: the divider's units as two halves in series in vertical columns under the lead
+capacitor, the foot across their top ends and the comparator on the bias's channel tracks.
 
 The divider's eight res_high_po units lie side by side in the order F G G F F G G F (F for Rf,
 G for Rg), so the centroids of Rf and Rg coincide, with a dummy unit at each end whose heads are
@@ -219,7 +248,7 @@ capnull_ready and capnull_enable put vdd along the top, vss along the bottom and
 port on a track at the left edge. The ready delay's MIM sits right of the rows, and the delay
 net's metal4 track runs onto its top plate. The extraction puts 22.8 fF of wiring on the
 delay node, so the MIM is 10 x 10 um, which keeps the node's total at the 0.23 pF that the
-delay was sized for. ready then comes 0.907 us after en at worst and 0.937 us over 30 samples
+delay was sized for. ready then comes 0.898 us after en at worst and 0.923 us over 30 samples
 (ss_1v7_105, clean-clone CI of 2026-12-26).
 
 ![capnull_core layout](doc/capnull_core_layout.png)
@@ -238,16 +267,16 @@ stage 2 and compensation benches of rz_track), and model for the Verilog-A model
 |---|---|---|---|---|---|
 | Closed-loop gain, 0.15 to 0.70 V in | 1.98 to 2.02 | 1.9999 | 1.9998 (ff_1v9_105) | extracted | met |
 | Open-loop DC gain at 0.85 V out | >= 66 dB | 92.2 dB | 85.5 dB (ff_1v9_105) | extracted | met |
-| Phase margin, 2.5 pF follower, vcm 0.3 and 0.7 V | >= 55 deg | 62.1 deg | 57.3 deg (ff_1v9_m40) | extracted | met |
+| Phase margin, 2.5 pF follower, vcm 0.3 and 0.7 V | >= 55 deg | 62.0 deg | 57.2 deg (ff_1v9_m40) | extracted | met |
 | Unity-gain frequency, 2.5 pF follower | >= 20 MHz | 30.0 MHz | 23.5 MHz (ss_1v7_105) | extracted | met |
-| Phase margin of the gain-of-2 loop, vin 0.15 to 0.70 V | >= 55 deg | 80.0 deg | 75.5 deg (ff_1v9_m40) | extracted | met |
-| Start-up, 1 us and 100 us supply ramps | <= 10 us | 0.27 us | 0.43 us (ss_1v7_105, 1 us ramp) | extracted | met |
+| Phase margin of the gain-of-2 loop, vin 0.15 to 0.70 V | >= 55 deg | 79.9 deg | 75.5 deg (ff_1v9_m40) | extracted | met |
+| Start-up, 1 us and 100 us supply ramps | <= 10 us | 0.28 us | 2.17 us (ss_1v7_m40, 100 us ramp) | extracted | met |
 | THD, 1.0 Vpp out at 100 kHz | <= -60 dB | -86.5 dB | -81.2 dB (ss_1v7_m40) | extracted | met |
 | Settling of a 0.5 V step to 0.1% | <= 250 ns | 92.8 ns | 124.9 ns (ss_1v7_105) | extracted | met |
-| Input offset, sigma of 100 fixed-seed samples | <= 3 mV | 2.47 mV | (typical only) | extracted | met |
-| Supply current at mid-scale | <= 1 mA | 0.428 mA | (typical only) | extracted | met |
+| Input offset, sigma of 100 fixed-seed samples | <= 3 mV | 2.48 mV | (typical only) | extracted | met |
+| Supply current at mid-scale | <= 1 mA | 0.457 mA | (typical only) | extracted | met |
 | Input noise, 10 Hz to 1 MHz, .noise estimate (stretch) | <= 60 uVrms | 47.5 uVrms | 56.6 uVrms (ss_1v7_105) | extracted | met |
-| Model UGF error against the extracted transistors | <= 15% | 2.26% | 2.99% (ff_1v9_m40) | model | met |
+| Model UGF error against the extracted transistors | <= 15% | 2.26% | 3.05% (ff_1v9_m40) | model | met |
 | Model SFDR, 0.3 to 1.4 V out (stretch) | >= 70 dB | 87.5 dB | 82.0 dB (ss_1v7_m40) | model | met |
 
 The project's own rows are in the table below, from the same run. The wake rows come from the
@@ -258,34 +287,37 @@ after disables of 20 us, 50 ns, 5 ns and 1 ns.
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | Rz times gm6 at 0.3, 0.85 and 1.4 V out (rz_tracking) | 0.8 to 1.25 | up to 1.204 (ff_1v9_105) | schematic stage 2 and compensation | met |
-| Start-up on the 100 us ramp, 30 samples at ss_1v7_m40 | <= 10 us | 0 us in every sample | extracted | met |
-| Ring through a 50 mV droop, 30 samples at ss_1v7_m40 | <= 10 mV | 2.84 mV at most | extracted | met |
-| Follower UGF, 30 samples at ss_1v7_105 and ss_1v7_m40 | >= 20 MHz | 22.04 MHz at least (ss_1v7_m40) | extracted | met |
-| Follower phase margin, 30 samples at ff_1v9_m40 (pm_mismatch) | >= 55 deg | 55.46 deg at least | extracted | met |
+| Start-up on the 100 us ramp, 30 samples at ss_1v7_m40 | <= 10 us | 3.78 us at most | extracted | met |
+| Ring through a 50 mV droop, 30 samples at ss_1v7_m40 | <= 10 mV | 2.83 mV at most | extracted | met |
+| Follower UGF, 30 samples at ss_1v7_105 and ss_1v7_m40 | >= 20 MHz | 21.09 MHz at least (ss_1v7_m40) | extracted | met |
+| Follower phase margin, 30 samples at ff_1v9_m40 (pm_mismatch) | >= 55 deg | 55.81 deg at least | extracted | met |
 | Follower phase margin at the trip supply, ss_1v7_m40 (trip_pm) | >= 45 deg | 62.0 deg at least | extracted | met |
-| Closed-loop gain, 30 samples at tt_1v8_27 (gain_mismatch) | 1.98 to 2.02 | 1.9919 to 2.0053 | extracted | met |
-| ADC track time to 1 mV after switching from the other end of the range (track_time) | <= 250 ns | 82.5 ns (ss_1v7_m40, 1.4 V out) | extracted | met |
-| Model SFDR against the transistors', 1.1 Vpp at 100 kHz (model_sfdr_error) | <= 3 dB | 1.53 to 2.38 dB, 8.16 dB at ff_1v9_105 | model against extracted | missed, pending |
-| Supply current while disabled (disabled_current, _long, _hot) | <= 1 uA, <= 0.1 uA hot | 0.0123 uA (ff_1v9_105) | extracted | met |
-| Wake-up, en to vout within 1 mV (wake_up, wake_up_long) | <= 1 us | 0.616 us (ss_1v7_105) | extracted | met |
-| Output above final from en to ready (wake_overshoot) | <= 0.1 V | 17.6 mV (ff_1v9_m40) | extracted | met |
-| The same, 30 samples at ff_1v9_m40 (wake_overshoot_mismatch) | <= 0.1 V | 18.0 mV at most | extracted | met |
-| en to ready (ready_delay, ready_delay_wake, ready_delay_long) | <= 1 us | 0.907 us (ss_1v7_105) | extracted | met |
-| The same, 30 samples at ss_1v7_105 after a 20 us disable (ready_delay_mismatch) | <= 1 us | 0.937 us at most | extracted | met |
-| vout while disabled (hold_disabled, hold_disabled_long) | <= 10 mV | 0.174 mV (ff_1v9_m40) | extracted | met |
-| vout while en is high and the interlock released (hold_released) | <= 0.1 V | 15.0 mV (ff_1v9_105) | extracted | met |
-| The same, 30 samples at ss_1v7_105 (hold_released_mismatch) | <= 0.1 V | 14.0 mV at most | extracted | met |
-| vout from 0.8 V of supply to the trip (hold_released_ramp) | <= 0.1 V | 84.0 mV (ss_1v7_m40, 1 us ramp) | extracted | met |
+| Closed-loop gain, 30 samples at tt_1v8_27 (gain_mismatch) | 1.98 to 2.02 | 1.9940 to 2.0055 | extracted | met |
+| ADC track time to 1 mV after switching from the other end of the range (track_time) | <= 250 ns | 82.4 ns (ss_1v7_m40, 1.4 V out) | extracted | met |
+| Model SFDR against the transistors', 1.1 Vpp at 100 kHz (model_sfdr_error) | <= 3 dB | 1.54 to 2.44 dB, 8.14 dB at ff_1v9_105 | model against extracted | missed, pending |
+| Supply current while disabled (disabled_current, _long, _hot) | <= 1 uA, <= 0.1 uA hot | 0.0131 uA (ff_1v9_105) | extracted | met |
+| Wake-up, en to vout within 1 mV (wake_up, wake_up_long) | <= 1 us | 0.624 us (ss_1v7_105) | extracted | met |
+| Output above final from en to ready (wake_overshoot, wake_overshoot_cold) | <= 0.1 V | 17.5 mV (ff_1v9_m40) | extracted | met |
+| The same, 30 samples at ff_1v9_m40 (wake_overshoot_mismatch) | <= 0.1 V | 18.6 mV at most | extracted | met |
+| en to ready (ready_delay, ready_delay_wake, ready_delay_long) | <= 1 us | 0.898 us (ss_1v7_105) | extracted | met |
+| The same, 30 samples at ss_1v7_105 after a 20 us disable (ready_delay_mismatch) | <= 1 us | 0.923 us at most | extracted | met |
+| vout while disabled (hold_disabled, hold_disabled_long) | <= 10 mV | 0.115 mV (tt_1v8_27) | extracted | met |
+| vout while en is high and the interlock released (hold_released) | <= 0.1 V | 8.57 mV (ff_1v9_105) | extracted | met |
+| The same, 30 samples at ss_1v7_105 (hold_released_mismatch) | <= 0.1 V | 6.36 mV at most | extracted | met |
+| vout from 0.8 V of supply to the trip (hold_released_ramp) | <= 0.1 V | 84.1 mV (ss_1v7_m40, 1 us ramp) | extracted | met |
 | vout error when ready rises (ready_error, ready_error_long, ready_error_rewake) | <= 1 mV | 0.369 mV (ff_1v9_m40) | extracted | met |
-| The same, 30 samples at ss_1v7_m40 (ready_error_mismatch) | <= 1 mV | 0.443 mV at most | extracted | met |
-| Input-referred supply rejection at 1 kHz (psrr_dc) | >= 50 dB | 53.08 dB (ff_1v9_105) | extracted | met |
+| The same, 30 samples at ss_1v7_m40 (ready_error_mismatch) | <= 1 mV | 0.527 mV at most | extracted | met |
+| vout error while ready is high in a supply dip, 1 us or nothing at the bottom (ready_dip, ready_dip_short) | <= 10 mV | 9.69 mV (ff_1v9_m40, vin 0.15 V, dip to 1.3 V) | extracted | met |
+| vout over final from a dip until ready rises again (dip_overshoot, dip_overshoot_short) | <= 0.1 V | 9.80 mV (tt_1v8_27) | extracted | met |
+| ready's lowest level over the supply through the ADC kick, a full-scale step and a 50 mV droop (ready_steady) | >= 0.9 | 0.9998 (ss_1v7_105) | extracted | met |
+| Input-referred supply rejection at 1 kHz (psrr_dc) | >= 50 dB | 53.15 dB (ff_1v9_105) | extracted | met |
 | Input-referred supply rejection at 1 MHz (psrr_1mhz) | >= 40 dB | 41.79 dB (ss_1v7_105) | extracted | met |
-| The same at 1 kHz, stretch (psrr_dc_stretch) | >= 60 dB | 53.08 dB (ff_1v9_105) | extracted | missed, pending |
-| Tail-on supply, 30 samples at ss_1v7_m40 (interlock_trip) | <= 1.60 V | 1.523 V at most | extracted | met |
-| Rz times gm6 at the trip, 30 samples at ss_1v7_m40 (interlock_rz) | <= 1.25 | 1.66 to 3.13, every run measured | schematic stage 2 and compensation | missed, pending |
+| The same at 1 kHz, stretch (psrr_dc_stretch) | >= 60 dB | 53.15 dB (ff_1v9_105) | extracted | missed, pending |
+| Tail-on supply, 30 samples at ss_1v7_m40 (interlock_trip) | <= 1.60 V | 1.590 V at most | extracted | met |
+| Rz times gm6 at the trip, 30 samples at ss_1v7_m40 (interlock_rz) | <= 1.25 | 1.57 to 3.11, every run measured | schematic stage 2 and compensation | missed, pending |
 
-The drawn blocks' own rows and the macro's are in section 4. The macro's loop reads 75.66 deg
-at ff_1v9_m40 on the extracted macro, against 75.48 deg for the extracted blocks with their
+The drawn blocks' own rows and the macro's are in section 4. The macro's loop reads 75.63 deg
+at ff_1v9_m40 on the extracted macro, against 75.46 deg for the extracted blocks with their
 wire load estimates above.
 
 For comparison, a fixed res_high_po Rz sized to 1/gm6 at tt gives Rz times gm6 of 0.942 to
@@ -296,8 +328,11 @@ Three rows missed there (psrr_dc at ff_1v7_105, and both hold rows at three cros
 each stands in signoff/pending with every other open item. The planted faults are each caught
 in the same run: the mis-scaled replica by rz_tracking, the ungated start-up branch by
 disabled_current, the removed interlock reset by hold_disabled, Cc on the mirror's diode side
-by model_ugf, the removed cascode park by wake_overshoot, the replica's gate strap by LVS of
-the core, and a divider tap drawn to the wrong unit by LVS of the divider and of the macro.
+by function_typ (0.72 against 1.98 to 2.02), the removed cascode park by wake_overshoot_cold,
+ready's NAND reading en instead of vok by ready_dip (29.8 mV at ss_1v7_m40), the replica's gate
+strap by LVS of the core, and a divider tap drawn to the wrong unit by LVS of the divider and
+of the macro. Judged on model_ugf, as in the runs before, the Cc fault also fails, at 26 to 36%
+against 15% at every corner.
 
 ## 6 Model
 
@@ -335,10 +370,12 @@ with no current and a faulted loop may have no stable balance. Stage 2's DC swee
 points at which its servo is off balance, up to a twentieth of the sweep, and says so.
 
 In the sign-off run of the clean-clone CI on 2026-12-26, the model's follower UGF lies within
-3.0% of the extracted transistors' at every corner and both levels (model_ugf, 2.99% at worst
+3.1% of the extracted transistors' at every corner and both levels (model_ugf, 3.05% at worst
 at ff_1v9_m40). The planted fault that returns Cc to the mirror's diode side of stage 1
 changes no block, so the model's parameters hardly move, while the transistors' follower gains
-a right-half-plane pole, and model_ugf catches it in the same run.
+a right-half-plane pole, and model_ugf fails on it at every corner (26 to 36%). Sign-off judges
+that fault on function_typ, one transfer run, since the model bench on the faulted copy took
+539 s of CI.
 
 The transistors' distortion at full swing is second order. Stage 2's curve alone (a2 of -0.17
 to -0.29 1/V) is suppressed by the loop gain to -93 to -100 dBc, and most of the second
@@ -466,7 +503,10 @@ the two wakes. A wake whose en or ready edge is missing, or a disable in which r
 fall, fails the run.
 
 The loopgain, channel_loop, noise and psrr benches print rzok at their operating point and fail
-when the interlock is not tripped. loopgain still reaches that point through ngspice's
+when the interlock is not tripped. The benches that take the core alone (loopgain, looptrip,
+channel_loop, dcgain and offset) hold its vok at the supply, where the monitor sits at every
+operating point they read; looptrip therefore reads the follower at the interlock's own trip,
+below the monitor's release. loopgain still reaches that point through ngspice's
 transient fallback, which signoff notes. The looptrip bench ramps the supply as the startup
 bench does and measures the follower 10 mV above the supply at which rzok rises, its operating
 point started from the levels that the ramp reached there.

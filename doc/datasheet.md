@@ -50,17 +50,18 @@ The drawn core capnull_core has the ports below, in port order.
 | `nb` | input | NMOS bias from capnull_bias |
 | `vout` | output | Amplifier output |
 | `rzok` | output | Rz-ready interlock, high once stage 1 may run |
+| `vok` | input | Supply monitor from capnull_bias, low releases the interlock |
 
-The macro capnull is 345.33 by 74.19 um. Its pins sit on metal at the cell's edge, as its LEF abstract (build/lef/capnull.lef, written by layout/capnull.py) gives them. The table gives each pin's first shape, in um from the cell's lower left corner.
+The macro capnull is 388.54 by 74.80 um. Its pins sit on metal at the cell's edge, as its LEF abstract (build/lef/capnull.lef, written by layout/capnull.py) gives them. The table gives each pin's first shape, in um from the cell's lower left corner.
 
 | Pin | Layer | Edge | x (um) | y (um) | Size (um) | Shapes |
 |---|---|---|---|---|---|---|
-| `vin` | met4 | top | 30.48 | 73.19 | 1.00 x 2.00 | 1 |
-| `vout` | met4 | top | 103.58 | 73.19 | 1.00 x 2.00 | 1 |
-| `en` | met4 | top | 258.19 | 73.19 | 1.00 x 2.00 | 1 |
-| `ready` | met4 | top | 256.69 | 73.19 | 1.00 x 2.00 | 1 |
-| `vdd` | met4 | left, bottom, right | 172.66 | 0.80 | 345.33 x 1.60 | 7 |
-| `vss` | met2 | left | 2.10 | 37.10 | 4.20 x 2.00 | 5 |
+| `vin` | met4 | top | 30.48 | 73.80 | 1.00 x 2.00 | 1 |
+| `vout` | met4 | top | 103.58 | 73.80 | 1.00 x 2.00 | 1 |
+| `en` | met4 | top | 259.19 | 73.80 | 1.00 x 2.00 | 1 |
+| `ready` | met4 | top | 257.69 | 73.80 | 1.00 x 2.00 | 1 |
+| `vdd` | met4 | left, bottom, right | 194.27 | 0.80 | 388.54 x 1.60 | 7 |
+| `vss` | met2 | left | 2.10 | 37.40 | 4.20 x 2.00 | 5 |
 
 ## 4 Operating States
 
@@ -72,9 +73,9 @@ en starts and stops the channel, and ready tells the ADC that wake-up is complet
 | Waking | high | bias starting, stage 1 held off | released | held low (0.1 V at most) | low |
 | Settling | high | running | tripped, delay counting | moving to 2 vin | low |
 | Enabled | high | running | tripped, delay elapsed | 2 vin | high |
-| Brown-out | high, vdd below the release | stage 1 off | released | held low (0.1 V at most) | low |
+| Brown-out | high, vdd below the monitor's threshold | stage 1 off | released | held low (0.1 V at most) | low |
 
-A disable of any length, down to a 1 ns pulse on en, is stretched inside the channel to a full reset, so every wake is an ordinary one. The output hold lets go at the interlock's trip, and ready rises one delay later, once vout has settled. ready means wake-up complete: an input step, a supply droop or the ADC's own kick moves vout while ready stays high. Below the supply range the interlock holds stage 1 off and vout low. In a fast supply dip below the range ready can stay high while vout is off, which is an open item of the project.
+A disable of any length, down to a 1 ns pulse on en, is stretched inside the channel to a full reset, so every wake is an ordinary one. The output hold lets go at the interlock's trip, and ready rises one delay later, once vout has settled. ready means wake-up complete: an input step, a supply droop or the ADC's own kick moves vout while ready stays high. A supply monitor in the bias block compares 0.49 of the supply with a reference Vgs. Below its threshold, 1.51 to 1.53 V on a slow fall at the sign-off corners and earlier in a fast one, ready falls at once and the interlock releases, so stage 1 stops and vout is held low. Once the supply is back above the release, about 35 mV higher, the channel wakes as after en, and ready rises a full delay later. This is shown for dips to 1.3 and 1.45 V with 100 ns edges (section 7.5).
 
 ## 5 Electrical Characteristics
 
@@ -91,16 +92,16 @@ The table gives the rows that the specification sets.
 | Closed-loop gain over 0.15 to 0.70 V in, typical corner | at least 1.98, at most 2.02 |  | 1.9999 | 1.9999 | tt_1v8_27 | extracted | met |
 | Closed-loop gain over 0.15 to 0.70 V in | at least 1.98, at most 2.02 |  | 1.9999 | 1.9998 | ff_1v9_105 | extracted | met |
 | Open-loop DC gain at 0.85 V out, loaded by the divider and the sampling load | at least 66 | dB | 92.163 | 85.497 | ff_1v9_105 vout=0.85 | extracted | met |
-| Phase margin of the core as a unity-gain follower into 2.5 pF | at least 55 | deg | 62.066 | 57.252 | ff_1v9_m40 cload=2.5e-12 vcm=0.3 | extracted | met |
-| Unity-gain frequency of the core as a unity-gain follower into 2.5 pF | at least 20 | MHz | 30.016 | 23.545 | ss_1v7_105 cload=2.5e-12 vcm=0.7 | extracted | met |
-| Phase margin of the gain-of-2 loop with the divider and the sampling load | at least 55 | deg | 79.953 | 75.48 | ff_1v9_m40 vin=0.7 | extracted | met |
-| Supply at 90% to output within 1% of 0.85 V, fast and slow supply ramps | at most 10 | us | 0.27052 | 0.43241 | ss_1v7_105 tramp=1e-06 | extracted | met |
-| THD at 1.0 Vpp out and 100 kHz in the gain-of-2 channel | at most -60 | dB | -86.534 | -81.217 | ss_1v7_m40 fin=100000.0 vmid=0.85 vpp=1.0 | extracted | met |
-| Settling of a 0.5 V output step to 0.1%, worse of rising and falling | at most 250 | ns | 92.8 | 124.92 | ss_1v7_105 vmid=0.85 vstep=0.5 | extracted | met |
-| Input offset voltage, one sigma over fixed-seed mismatch samples, no trim | at most 3 | mV | 2.4714 | 2.4714 | tt_1v8_27, sigma of 100 samples | extracted | met |
-| Quiescent supply current of the whole channel at mid-scale | at most 1 | mA | 0.42766 | 0.42766 | tt_1v8_27 | extracted | met |
-| Input-referred noise from 10 Hz to 1 MHz, rms, a .noise estimate | at most 60 | uV | 47.521 | 56.623 | ss_1v7_105 | extracted | met (stretch) |
-| Verilog-A model against the transistors, follower unity-gain frequency error | at most 15 | % | 2.26 | 2.992 | ff_1v9_m40 | model against extracted | met |
+| Phase margin of the core as a unity-gain follower into 2.5 pF | at least 55 | deg | 62.026 | 57.221 | ff_1v9_m40 cload=2.5e-12 vcm=0.3 | extracted | met |
+| Unity-gain frequency of the core as a unity-gain follower into 2.5 pF | at least 20 | MHz | 30.017 | 23.546 | ss_1v7_105 cload=2.5e-12 vcm=0.7 | extracted | met |
+| Phase margin of the gain-of-2 loop with the divider and the sampling load | at least 55 | deg | 79.946 | 75.457 | ff_1v9_m40 vin=0.7 | extracted | met |
+| Supply at 90% to output within 1% of 0.85 V, fast and slow supply ramps | at most 10 | us | 0.27579 | 2.1696 | ss_1v7_m40 tramp=0.0001 | extracted | met |
+| THD at 1.0 Vpp out and 100 kHz in the gain-of-2 channel | at most -60 | dB | -86.528 | -81.209 | ss_1v7_m40 fin=100000.0 vmid=0.85 vpp=1.0 | extracted | met |
+| Settling of a 0.5 V output step to 0.1%, worse of rising and falling | at most 250 | ns | 92.79 | 124.92 | ss_1v7_105 vmid=0.85 vstep=0.5 | extracted | met |
+| Input offset voltage, one sigma over fixed-seed mismatch samples, no trim | at most 3 | mV | 2.4755 | 2.4755 | tt_1v8_27, sigma of 100 samples | extracted | met |
+| Quiescent supply current of the whole channel at mid-scale | at most 1 | mA | 0.45719 | 0.45719 | tt_1v8_27 | extracted | met |
+| Input-referred noise from 10 Hz to 1 MHz, rms, a .noise estimate | at most 60 | uV | 47.519 | 56.638 | ss_1v7_105 | extracted | met (stretch) |
+| Verilog-A model against the transistors, follower unity-gain frequency error | at most 15 | % | 2.259 | 3.05 | ff_1v9_m40 | model against extracted | met |
 | SFDR of the model with the output swinging 0.3 to 1.4 V, 64k-point spectrum | at least 70 | dB | 87.505 | 82.023 | ss_1v7_m40 | model | met (stretch) |
 
 ### 5.2 Rows of the Project
@@ -110,42 +111,48 @@ The table gives the project's own rows, with mismatch runs at the corners they n
 | Parameter | Limit | Unit | Typical (tt_1v8_27) | Worst | At | Source | Status |
 |---|---|---|---|---|---|---|---|
 | Rz times gm6 within 0.8 to 1.25 of its design value of 1, over the output range | at least 0.8, at most 1.25 |  | 1.1307 | 1.2044 | ff_1v9_105 vout=0.3 | schematic | met |
-| Start-up on the 100 us ramp in every mismatch sample | at most 10 | us | not run at tt_1v8_27 | 0 | ss_1v7_m40 tramp=0.0001 sample 1 | extracted | met |
-| Output ring through the supply droop in every mismatch sample | at most 10 | mV | not run at tt_1v8_27 | 2.8371 | ss_1v7_m40 tramp=0.0001 sample 29 | extracted | met |
-| Follower unity-gain frequency in every mismatch sample | at least 20 | MHz | not run at tt_1v8_27 | 22.044 | ss_1v7_m40 cload=2.5e-12 vcm=0.7 sample 14 | extracted | met |
-| Model SFDR against the transistors' in the channel, 1.1 Vpp at 100 kHz | at most 3 | dB | 1.598 | 8.157 | ff_1v9_105 | model against extracted | missed |
-| Supply current while disabled, over the last quarter of a 20 us disable | at most 1 | uA | 0.0061637 | 0.012276 | ff_1v9_105 tdis=2e-05 vin=0.7 | extracted | met |
-| en at 50% to vout within 1 mV of its final value, after a long disable and a short pulse | at most 1 | us | 0.42713 | 0.61608 | ss_1v7_105 tdis=2e-05 vin=0.7 | extracted | met |
-| Highest vout while disabled, after power-up with en low and through a disable | at most 10 | mV | 0.099532 | 0.17362 | ff_1v9_m40 tdis=2e-05 vin=0.15 | extracted | met |
-| Highest vout while en is high and the interlock released, waking and in a brown-out | at most 100 | mV | 7.6243 | 15.011 | ff_1v9_105 tdis=2e-05 vin=0.15 | extracted | met |
-| Highest vout from 0.8 V of supply to the trip, on the fast and slow supply ramps with en high | at most 100 | mV | 79.567 | 83.962 | ss_1v7_m40 tramp=1e-06 | extracted | met |
-| vout against its final value when ready rises | at most 1 | mV | 0.2501 | 0.3598 | ff_1v9_m40 tdis=5e-08 vin=0.15 | extracted | met |
-| vout against its final value when ready rises, in every mismatch sample | at most 1 | mV | not run at tt_1v8_27 | 0.443 | ss_1v7_m40 tdis=5e-08 vin=0.15 sample 10 | extracted | met |
-| Supply current while disabled, over the last quarter of a 1 ms disable | at most 1 | uA | not run at tt_1v8_27 | 0.0055305 | ff_1v9_105 tdis=0.001 vin=0.7 | extracted | met |
-| Supply current while disabled at the fast, hot corner, after a 20 us and a 1 ms disable | at most 0.1 | uA | not run at tt_1v8_27 | 0.012276 | ff_1v9_105 tdis=2e-05 vin=0.7 | extracted | met |
-| Highest vout through a 1 ms disable with a 50 ns en pulse in its middle | at most 10 | mV | not run at tt_1v8_27 | 0.073593 | ff_1v9_105 tdis=0.001 vin=0.7 | extracted | met |
-| Wake-up after a 1 ms disable | at most 1 | us | not run at tt_1v8_27 | 0.36 | ff_1v9_105 tdis=0.001 vin=0.7 | extracted | met |
-| vout against its final value when ready rises, after a 1 ms disable | at most 1 | mV | not run at tt_1v8_27 | 0.151 | ff_1v9_105 tdis=0.001 vin=0.7 | extracted | met |
-| Highest vout above its final value from en to ready, after power-up with en low and after a disable | at most 100 | mV | 14.507 | 17.643 | ff_1v9_m40 tdis=2e-05 vin=0.7 | extracted | met |
-| Highest vout above its final value from en to ready, in every mismatch sample | at most 100 | mV | not run at tt_1v8_27 | 18.019 | ff_1v9_m40 tdis=1e-09 vin=0.7 sample 5 | extracted | met |
-| en at 50% to ready at 50%, after power-up with en low and after a disable | at most 1 | us | 0.61183 | 0.90742 | ss_1v7_105 tdis=2e-05 vin=0.7 | extracted | met |
-| en at 50% to ready at 50% in every mismatch sample | at most 1 | us | not run at tt_1v8_27 | 0.93719 | ss_1v7_105 tdis=2e-05 vin=0.7 sample 25 | extracted | met |
-| vout against its final value when ready rises, after power-up with en low and after a disable | at most 1 | mV | 0.2615 | 0.3692 | ff_1v9_m40 tdis=5e-09 vin=0.15 | extracted | met |
-| en at 50% to ready at 50%, after the wake bench's disables | at most 1 | us | 0.61638 | 0.9054 | ss_1v7_105 tdis=2e-05 vin=0.7 | extracted | met |
-| en at 50% to ready at 50%, after a 1 ms disable | at most 1 | us | not run at tt_1v8_27 | 0.501 | ff_1v9_105 tdis=0.001 vin=0.7 | extracted | met |
-| Input-referred supply rejection at 1 kHz, flat to DC | at least 50 | dB | 55.262 | 53.076 | ff_1v9_105 | extracted | met |
-| Input-referred supply rejection at 1 MHz | at least 40 | dB | 43.864 | 41.786 | ss_1v7_105 | extracted | met |
-| Input-referred supply rejection at 1 kHz, stretch | at least 60 | dB | 55.262 | 53.076 | ff_1v9_105 | extracted | missed (stretch) |
-| Supply at which stage 1's tail turns on, 100 us ramp, every mismatch sample | at most 1.6 | V | not run at tt_1v8_27 | 1.5225 | ss_1v7_m40 tramp=0.0001 sample 25 | extracted | met |
-| Rz times gm6 when stage 1 turns on, 100 us ramp, every mismatch sample | at most 1.25 |  | not run at tt_1v8_27 | 3.1301 | ss_1v7_m40 tramp=0.0001 trip=1 vout=0.3 sample 17 | schematic | missed |
-| vout while en is high and the interlock released, in every mismatch sample | at most 100 | mV | not run at tt_1v8_27 | 13.992 | ss_1v7_105 tdis=2e-05 vin=0.7 sample 19 | extracted | met |
-| Follower phase margin into 2.5 pF in every mismatch sample | at least 55 | deg | not run at tt_1v8_27 | 55.463 | ff_1v9_m40 cload=2.5e-12 vcm=0.3 sample 30 | extracted | met |
-| Follower phase margin into 2.5 pF with the supply at the interlock's trip | at least 45 | deg | not run at tt_1v8_27 | 62.025 | ss_1v7_m40 cload=2.5e-12 tramp=0.0001 vcm=0.7 | extracted | met |
+| Start-up on the 100 us ramp in every mismatch sample | at most 10 | us | not run at tt_1v8_27 | 3.7823 | ss_1v7_m40 tramp=0.0001 sample 9 | extracted | met |
+| Output ring through the supply droop in every mismatch sample | at most 10 | mV | not run at tt_1v8_27 | 2.8347 | ss_1v7_m40 tramp=0.0001 sample 18 | extracted | met |
+| Follower unity-gain frequency in every mismatch sample | at least 20 | MHz | not run at tt_1v8_27 | 21.087 | ss_1v7_m40 cload=2.5e-12 vcm=0.7 sample 23 | extracted | met |
+| Model SFDR against the transistors' in the channel, 1.1 Vpp at 100 kHz | at most 3 | dB | 1.604 | 8.143 | ff_1v9_105 | model against extracted | missed |
+| Supply current while disabled, over the last quarter of a 20 us disable | at most 1 | uA | 0.0063156 | 0.013067 | ff_1v9_105 tdis=2e-05 vin=0.7 | extracted | met |
+| en at 50% to vout within 1 mV of its final value, after a long disable and a short pulse | at most 1 | us | 0.43177 | 0.62406 | ss_1v7_105 tdis=2e-05 vin=0.7 | extracted | met |
+| Highest vout while disabled, after power-up with en low and through a disable | at most 10 | mV | 0.11508 | 0.11508 | tt_1v8_27 tdis=2e-05 vin=0.7 | extracted | met |
+| Highest vout while en is high and the interlock released, waking and in a brown-out | at most 100 | mV | 5.705 | 8.5725 | ff_1v9_105 tdis=2e-05 vin=0.7 | extracted | met |
+| Highest vout from 0.8 V of supply to the trip, on the fast and slow supply ramps with en high | at most 100 | mV | 79.608 | 84.088 | ss_1v7_m40 tramp=1e-06 | extracted | met |
+| vout against its final value when ready rises | at most 1 | mV | 0.2669 | 0.369 | ff_1v9_m40 tdis=5e-08 vin=0.15 | extracted | met |
+| vout against its final value when ready rises, in every mismatch sample | at most 1 | mV | not run at tt_1v8_27 | 0.5269 | ss_1v7_m40 tdis=5e-08 vin=0.15 sample 26 | extracted | met |
+| Supply current while disabled, over the last quarter of a 1 ms disable | at most 1 | uA | not run at tt_1v8_27 | 0.006233 | ff_1v9_105 tdis=0.001 vin=0.7 | extracted | met |
+| Supply current while disabled at the fast, hot corner, after a 20 us and a 1 ms disable | at most 0.1 | uA | not run at tt_1v8_27 | 0.013067 | ff_1v9_105 tdis=2e-05 vin=0.7 | extracted | met |
+| Highest vout through a 1 ms disable with a 50 ns en pulse in its middle | at most 10 | mV | not run at tt_1v8_27 | 0.10439 | ff_1v9_105 tdis=0.001 vin=0.7 | extracted | met |
+| Wake-up after a 1 ms disable | at most 1 | us | not run at tt_1v8_27 | 0.365 | ff_1v9_105 tdis=0.001 vin=0.7 | extracted | met |
+| vout against its final value when ready rises, after a 1 ms disable | at most 1 | mV | not run at tt_1v8_27 | 0.184 | ff_1v9_105 tdis=0.001 vin=0.7 | extracted | met |
+| Highest vout above its final value from en to ready, after power-up with en low and after a disable | at most 100 | mV | 14.423 | 17.477 | ff_1v9_m40 tdis=1e-09 vin=0.7 | extracted | met |
+| Highest vout above its final value from en to ready after a 20 us disable, at the fast, cold corner | at most 100 | mV | not run at tt_1v8_27 | 17.312 | ff_1v9_m40 tdis=2e-05 vin=0.7 | extracted | met |
+| Highest vout above its final value from en to ready, in every mismatch sample | at most 100 | mV | not run at tt_1v8_27 | 18.573 | ff_1v9_m40 tdis=1e-09 vin=0.7 sample 15 | extracted | met |
+| en at 50% to ready at 50%, after power-up with en low and after a disable | at most 1 | us | 0.60192 | 0.89811 | ss_1v7_105 tdis=2e-05 vin=0.7 | extracted | met |
+| en at 50% to ready at 50% in every mismatch sample | at most 1 | us | not run at tt_1v8_27 | 0.92336 | ss_1v7_105 tdis=2e-05 vin=0.7 sample 4 | extracted | met |
+| vout against its final value when ready rises, after power-up with en low and after a disable | at most 1 | mV | 0.286 | 0.3797 | ff_1v9_m40 tdis=5e-08 vin=0.15 | extracted | met |
+| en at 50% to ready at 50%, after the wake bench's disables | at most 1 | us | 0.60459 | 0.89745 | ss_1v7_105 tdis=2e-05 vin=0.7 | extracted | met |
+| en at 50% to ready at 50%, after a 1 ms disable | at most 1 | us | not run at tt_1v8_27 | 0.493 | ff_1v9_105 tdis=0.001 vin=0.7 | extracted | met |
+| Largest error of vout against its value before a supply dip, taken while ready is high | at most 10 | mV | 9.6728 | 9.6947 | ff_1v9_m40 vin=0.15 vlow=1.3 | extracted | met |
+| Highest vout over its final value from the start of a supply dip until ready rises again | at most 100 | mV | 9.8009 | 9.8009 | tt_1v8_27 vin=0.15 vlow=1.3 | extracted | met |
+| Largest error of vout against its value before a supply dip with no time at the bottom, taken while ready is high | at most 10 | mV | 9.6728 | 9.6947 | ff_1v9_m40 tbottom=0 vin=0.15 vlow=1.3 | extracted | met |
+| Highest vout over its final value from the start of a supply dip with no time at the bottom until ready rises again | at most 100 | mV | 9.8008 | 9.8008 | tt_1v8_27 tbottom=0 vin=0.15 vlow=1.3 | extracted | met |
+| Lowest ready level over the supply, through the ADC kick from the other end of the range, a full-scale input step and a 50 mV droop | at least 0.9 |  | 0.99986 | 0.99984 | ss_1v7_105 vin=0.7 | extracted | met |
+| Input-referred supply rejection at 1 kHz, flat to DC | at least 50 | dB | 55.269 | 53.149 | ff_1v9_105 | extracted | met |
+| Input-referred supply rejection at 1 MHz | at least 40 | dB | 43.873 | 41.762 | ss_1v7_105 | extracted | met |
+| Input-referred supply rejection at 1 kHz, stretch | at least 60 | dB | 55.269 | 53.149 | ff_1v9_105 | extracted | missed (stretch) |
+| Supply at which stage 1's tail turns on, 100 us ramp, every mismatch sample | at most 1.6 | V | not run at tt_1v8_27 | 1.5905 | ss_1v7_m40 tramp=0.0001 sample 9 | extracted | met |
+| Rz times gm6 when stage 1 turns on, 100 us ramp, every mismatch sample | at most 1.25 |  | not run at tt_1v8_27 | 3.1108 | ss_1v7_m40 tramp=0.0001 trip=1 vout=0.3 sample 8 | schematic | missed |
+| vout while en is high and the interlock released, in every mismatch sample | at most 100 | mV | not run at tt_1v8_27 | 6.3602 | ss_1v7_105 tdis=2e-05 vin=0.7 sample 1 | extracted | met |
+| Follower phase margin into 2.5 pF in every mismatch sample | at least 55 | deg | not run at tt_1v8_27 | 55.806 | ff_1v9_m40 cload=2.5e-12 vcm=0.3 sample 25 | extracted | met |
+| Follower phase margin into 2.5 pF with the supply at the interlock's trip | at least 45 | deg | not run at tt_1v8_27 | 61.998 | ss_1v7_m40 cload=2.5e-12 tramp=0.0001 vcm=0.7 | extracted | met |
 | On-resistance of the benches' ADC track switch at 0.3 V | at most 0.25 | kOhm | 0.09938 | 0.14123 | ss_1v7_105 | schematic | met (stretch) |
 | On-resistance of the benches' ADC track switch at 0.85 V | at most 0.25 | kOhm | 0.1052 | 0.15117 | ss_1v7_105 | schematic | met (stretch) |
 | On-resistance of the benches' ADC track switch at 1.4 V | at most 0.25 | kOhm | 0.10922 | 0.15831 | ss_1v7_105 | schematic | met (stretch) |
-| Closed-loop gain over 0.15 to 0.70 V in, in every mismatch sample | at least 1.98, at most 2.02 |  | 1.9919 | 1.9919 | tt_1v8_27 sample 1 | extracted | met |
-| Sampling capacitor within 1 mV after the ADC's switch closes, charged to the other end of the range | at most 250 | ns | 56.978 | 82.461 | ss_1v7_m40 vin=0.7 | extracted | met |
+| Closed-loop gain over 0.15 to 0.70 V in, in every mismatch sample | at least 1.98, at most 2.02 |  | 1.994 | 1.994 | tt_1v8_27 sample 24 | extracted | met |
+| Sampling capacitor within 1 mV after the ADC's switch closes, charged to the other end of the range | at most 250 | ns | 56.872 | 82.351 | ss_1v7_m40 vin=0.7 | extracted | met |
 
 ### 5.3 Drawn Blocks
 
@@ -153,16 +160,18 @@ Each drawn block has its own configuration, which passes DRC, LVS and extraction
 
 | Parameter | Limit | Unit | Typical (tt_1v8_27) | Worst | At | Run | Status |
 |---|---|---|---|---|---|---|---|
-| capnull_core: Unity-gain frequency of the drawn core as a follower into 2.5 pF | at least 20 | MHz | 30.016 | 23.705 | ss_1v7_m40 cload=2.5e-12 vcm=0.7 | `signoff run signoff/capnull_core.toml` of 2026-12-26 | met |
+| capnull_core: Unity-gain frequency of the drawn core as a follower into 2.5 pF | at least 20 | MHz | 30.017 | 23.708 | ss_1v7_m40 cload=2.5e-12 vcm=0.7 | `signoff run signoff/capnull_core.toml` of 2026-12-26 | met |
 | capnull_bias: Unit current of the drawn bias after a 10 us supply ramp, read in a 16/2 pfet copy | at least 3.2, at most 8.2 | uA | 5.1287 | 3.6271 | ss_1v7_m40 | `signoff run signoff/capnull_bias.toml` of 2026-12-26 | met |
+| capnull_bias: Supply at which vok falls, on a 20 us fall from vdd to 1.4 V with en high | at least 1.47, at most 1.62 | V | 1.5117 | 1.5117 | tt_1v8_27 | `signoff run signoff/capnull_bias.toml` of 2026-12-26 | met |
+| capnull_bias: Supply at which vok rises again, on the 20 us rise back from 1.4 V | at most 1.65 | V | 1.544 | 1.5739 | ff_1v9_105 | `signoff run signoff/capnull_bias.toml` of 2026-12-26 | met |
 | capnull_divider: DC ratio vout/fb of the drawn divider at both ends of the output range | at least 1.995, at most 2.005 |  | 2 | 2 | tt_1v8_27 vout=0.3 | `signoff run signoff/capnull_divider.toml` of 2026-12-26 | met |
-| capnull_ready: rzok at 50% to ready at 50%, pb from a 16/2 diode at 5 uA. At most 0.66 us, since en to ready must stay within 1.0 us and the interlock trips up to 0.34 us after en. At least 0.27 us, the longest time after the trip for vout to come within 1 mV of final | at least 0.27, at most 0.66 | us | 0.55376 | 0.56405 | ff_1v9_105 | `signoff run signoff/capnull_ready.toml` of 2026-12-26 | met |
+| capnull_ready: rzok at 50% to ready at 50%, pb from a 16/2 diode at 5 uA. At most 0.66 us, since en to ready must stay within 1.0 us and the interlock trips up to 0.34 us after en. At least 0.27 us, the longest time after the trip for vout to come within 1 mV of final | at least 0.27, at most 0.66 | us | 0.55569 | 0.56582 | ff_1v9_105 | `signoff run signoff/capnull_ready.toml` of 2026-12-26 | met |
 | capnull_enable: ien low after a 1 ns en-low pulse. At least 10 ns, twice the 5 ns disable that reset the bias and the interlock. At most 50 ns, the room left by ready at 0.95 us after en within its 1.0 us | at least 10, at most 50 | ns | 23.918 | 19.361 | ff_1v9_105 | `signoff run signoff/capnull_enable.toml` of 2026-12-26 | met |
-| capnull_macro: Phase margin of the drawn macro's gain-of-2 loop with the sampling load | at least 55 | deg | 80.181 | 75.663 | ff_1v9_m40 vin=0.7 | `signoff run signoff/capnull_macro.toml` of 2026-12-26 | met |
+| capnull_macro: Phase margin of the drawn macro's gain-of-2 loop with the sampling load | at least 55 | deg | 80.161 | 75.633 | ff_1v9_m40 vin=0.7 | `signoff run signoff/capnull_macro.toml` of 2026-12-26 | met |
 
 ### 5.4 ADC Track Time
 
-When the ADC's bootstrapped switch closes onto its 2 pF left at the other end of the range by another channel (1.4 V before 0.3 V out, and 0 V before 1.4 V out), the capacitor is within 1 mV of its final value 82.461 ns later at worst (ss_1v7_m40 vin=0.7). The ADC should therefore track for at least that long after switching channels. Row track_time of `signoff run signoff/capnull.toml` of 2026-12-26, extracted.
+When the ADC's bootstrapped switch closes onto its 2 pF left at the other end of the range by another channel (1.4 V before 0.3 V out, and 0 V before 1.4 V out), the capacitor is within 1 mV of its final value 82.351 ns later at worst (ss_1v7_m40 vin=0.7). The ADC should therefore track for at least that long after switching channels. Row track_time of `signoff run signoff/capnull.toml` of 2026-12-26, extracted.
 
 ## 6 Model Parameters
 
@@ -170,12 +179,12 @@ The Verilog-A model takes its parameters from block simulations at each corner, 
 
 | Parameter | Unit | tt_1v8_27 | ss_1v7_m40 | ss_1v7_105 | ff_1v9_m40 | ff_1v9_105 |
 |---|---|---|---|---|---|---|
-| a2 | 1/V | -0.2223 | -0.172 | -0.2374 | -0.1928 | -0.285 |
-| a3 | 1/V^2 | 0.2849 | 0.2404 | 0.3949 | 0.2231 | 0.3571 |
-| c1 | F | 5.585e-13 | 5.645e-13 | 5.512e-13 | 5.704e-13 | 5.574e-13 |
-| c2 | F | 2.684e-12 | 2.497e-12 | 2.549e-12 | 2.902e-12 | 2.913e-12 |
+| a2 | 1/V | -0.2223 | -0.172 | -0.2374 | -0.1928 | -0.2845 |
+| a3 | 1/V^2 | 0.2849 | 0.2404 | 0.3949 | 0.2231 | 0.3539 |
+| c1 | F | 5.586e-13 | 5.647e-13 | 5.513e-13 | 5.705e-13 | 5.576e-13 |
+| c2 | F | 2.658e-12 | 2.473e-12 | 2.525e-12 | 2.875e-12 | 2.884e-12 |
 | cc | F | 9.901e-13 | 1.113e-12 | 1.113e-12 | 8.737e-13 | 8.737e-13 |
-| cf | F | 8.93e-14 | 8.797e-14 | 8.802e-14 | 9.062e-14 | 9.068e-14 |
+| cf | F | 8.936e-14 | 8.803e-14 | 8.808e-14 | 9.069e-14 | 9.074e-14 |
 | gm1 | S | 0.0002246 | 0.000197 | 0.0001933 | 0.000271 | 0.000261 |
 | gm6 | S | 0.00568 | 0.004886 | 0.004921 | 0.006556 | 0.006594 |
 | iq | A | 0.0003971 | 0.0002803 | 0.0004126 | 0.0003896 | 0.0005744 |
@@ -183,7 +192,7 @@ The Verilog-A model takes its parameters from block simulations at each corner, 
 | kcm | 1/V | -0.0633 | -0.0817 | -0.05005 | -0.06087 | -0.05722 |
 | r1 | Ohm | 2.735e+06 | 4.454e+06 | 3.141e+06 | 1.87e+06 | 1.174e+06 |
 | r2 | Ohm | 1.324e+04 | 1.616e+04 | 1.494e+04 | 1.132e+04 | 1.053e+04 |
-| rz | Ohm | 184.9 | 193 | 206.6 | 165.4 | 169.1 |
+| rz | Ohm | 184.9 | 193 | 206.6 | 163.6 | 169.1 |
 | v1q | V | 0.6731 | 0.7181 | 0.6461 | 0.7013 | 0.6333 |
 | vicm | V | 0.425 | 0.425 | 0.425 | 0.425 | 0.425 |
 | vmid | V | 0.85 | 0.85 | 0.85 | 0.85 | 0.85 |
@@ -192,40 +201,40 @@ The model bench also takes a card at each follower level, and compares the follo
 
 | Corner | vcm (V) | Model UGF (MHz) | Transistor UGF (MHz) | Error (%) |
 |---|---|---|---|---|
-| tt_1v8_27 | 0.3 | 31.04 | 30.35 | 2.26 |
-| tt_1v8_27 | 0.7 | 30.64 | 30.02 | 2.07 |
-| ss_1v7_m40 | 0.3 | 24.78 | 24.21 | 2.36 |
-| ss_1v7_m40 | 0.7 | 24.21 | 23.70 | 2.16 |
-| ss_1v7_105 | 0.3 | 24.07 | 23.63 | 1.85 |
-| ss_1v7_105 | 0.7 | 23.95 | 23.54 | 1.72 |
-| ff_1v9_m40 | 0.3 | 41.32 | 40.12 | 2.99 |
-| ff_1v9_m40 | 0.7 | 40.75 | 39.66 | 2.75 |
-| ff_1v9_105 | 0.3 | 39.60 | 38.55 | 2.72 |
-| ff_1v9_105 | 0.7 | 39.46 | 38.56 | 2.32 |
+| tt_1v8_27 | 0.3 | 31.04 | 30.36 | 2.26 |
+| tt_1v8_27 | 0.7 | 30.64 | 30.02 | 2.09 |
+| ss_1v7_m40 | 0.3 | 24.78 | 24.21 | 2.38 |
+| ss_1v7_m40 | 0.7 | 24.22 | 23.71 | 2.15 |
+| ss_1v7_105 | 0.3 | 24.08 | 23.64 | 1.85 |
+| ss_1v7_105 | 0.7 | 23.95 | 23.55 | 1.73 |
+| ff_1v9_m40 | 0.3 | 41.34 | 40.12 | 3.05 |
+| ff_1v9_m40 | 0.7 | 40.76 | 39.67 | 2.76 |
+| ff_1v9_105 | 0.3 | 39.61 | 38.55 | 2.75 |
+| ff_1v9_105 | 0.7 | 39.47 | 38.56 | 2.36 |
 
 The same run takes the SFDR of the channel at 1.1 Vpp and 100 kHz from 0.3 to 1.4 V out, once with the model and once with the extracted transistors, each the worse of vout and the capacitor. The table gives both, and the difference that the model_sfdr_error row judges.
 
 | Corner | Model SFDR (dB) | Transistor SFDR (dB) | Difference (dB) |
 |---|---|---|---|
-| tt_1v8_27 | 87.51 | 85.91 | 1.60 |
-| ss_1v7_m40 | 82.02 | 80.49 | 1.53 |
-| ss_1v7_105 | 87.75 | 85.31 | 2.43 |
-| ff_1v9_m40 | 90.35 | 88.35 | 2.00 |
-| ff_1v9_105 | 92.46 | 84.30 | 8.16 |
+| tt_1v8_27 | 87.51 | 85.90 | 1.60 |
+| ss_1v7_m40 | 82.02 | 80.48 | 1.54 |
+| ss_1v7_105 | 87.75 | 85.31 | 2.44 |
+| ff_1v9_m40 | 90.35 | 88.34 | 2.01 |
+| ff_1v9_105 | 92.45 | 84.31 | 8.14 |
 
 ## 7 Typical Curves
 
 ### 7.1 Follower Loop Gain
 
-The loop gain of the core as a unity-gain follower into 2.5 pF is shown at the corner and common-mode voltage of the lowest phase margin (57.252 deg).
+The loop gain of the core as a unity-gain follower into 2.5 pF is shown at the corner and common-mode voltage of the lowest phase margin (57.221 deg).
 
 ![Figure 2](datasheet/loop_gain.png)
 
-*Figure 2. Loop gain magnitude and phase, UGF 40.1 MHz and PM 57.3 deg. Run `signoff run signoff/capnull.toml` of 2026-12-26, bench loopgain at ff_1v9_m40 cload=2.5e-12 vcm=0.3, extracted.*
+*Figure 2. Loop gain magnitude and phase, UGF 40.1 MHz and PM 57.2 deg. Run `signoff run signoff/capnull.toml` of 2026-12-26, bench loopgain at ff_1v9_m40 cload=2.5e-12 vcm=0.3, extracted.*
 
 ### 7.2 Distortion
 
-The spectrum of vout is shown at the corner of the highest THD (-81.217 dB, the worse of vout and the capacitor). The record is coherent, 4 periods in 4096 points, so no window is applied.
+The spectrum of vout is shown at the corner of the highest THD (-81.209 dB, the worse of vout and the capacitor). The record is coherent, 4 periods in 4096 points, so no window is applied.
 
 ![Figure 3](datasheet/thd_spectrum.png)
 
@@ -247,7 +256,15 @@ The wake-up is shown at the corner of the highest output overshoot, after a 20 u
 
 *Figure 5. en, ready and vout from en rising, ff_1v9_m40, vin 0.70 V. Run `make wakeup` (datasheet/wake_figure.py, one wake bench run under signoff sim with its record switched on), with the blocks that signoff/capnull.toml lists drawn as extracted.*
 
-### 7.5 Model Linearity
+### 7.5 Supply Dip
+
+In a supply dip below the range ready falls before vout leaves its value. The largest error of vout while ready is high is 9.6947 mV (ff_1v9_m40 vin=0.15 vlow=1.3), row ready_dip of `signoff run signoff/capnull.toml` of 2026-12-26, extracted. The figure shows a dip at the corner whose supply falls fastest.
+
+![Figure 6](datasheet/dip.png)
+
+*Figure 6. Supply, ready and vout through a dip from 1.9 to 1.3 V with 100 ns edges, ff_1v9_m40, vin 0.15 V. Run `make dipfigure` (datasheet/dip_figure.py, one dip bench run under signoff sim with its record switched on), with the blocks that signoff/capnull.toml lists drawn as extracted.*
+
+### 7.6 Model Linearity
 
 The model's sweeps are written by `make sweeps`, whose runs are too long for the sign-off. The table gives one line for each corner. The model's distortion comes from stage 2's curve (a2, a3), gm1's change with the input common mode (kcm) and the tanh of stage 1. The model_sfdr_error row compares its SFDR with the transistors', and the THD row stays on the transistors.
 
@@ -259,57 +276,57 @@ The model's sweeps are written by `make sweeps`, whose runs are too long for the
 | ff_1v9_m40 | 1 | 1e+05 | 65536 | -91.08 | 91.18 | 1.9999 | -0.0063 | 0.0024 | met |
 | ff_1v9_105 | 1 | 1e+05 | 65536 | -92.83 | 93.29 | 1.9998 | -0.0111 | 0.0069 | met |
 
-![Figure 6](sweeps/linearity.png)
+![Figure 7](sweeps/linearity.png)
 
-*Figure 6. Linearity of the model over the output range. Run `make sweeps` (written by model/sweeps.py (make sweeps) on 2026-12-26, model cards from `signoff sim signoff/capnull.toml model --corner tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105`), model.*
+*Figure 7. Linearity of the model over the output range. Run `make sweeps` (written by model/sweeps.py (make sweeps) on 2026-12-26, model cards from `signoff sim signoff/capnull.toml model --corner tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105`), model.*
 
-![Figure 7](sweeps/spectrum_tt_1v8_27.png)
+![Figure 8](sweeps/spectrum_tt_1v8_27.png)
 
-*Figure 7. Spectrum of the model at tt_1v8_27, 1 Vpp, 1e+05 Hz, 65536 points. Run `make sweeps` (written by model/sweeps.py (make sweeps) on 2026-12-26, model cards from `signoff sim signoff/capnull.toml model --corner tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105`), model.*
+*Figure 8. Spectrum of the model at tt_1v8_27, 1 Vpp, 1e+05 Hz, 65536 points. Run `make sweeps` (written by model/sweeps.py (make sweeps) on 2026-12-26, model cards from `signoff sim signoff/capnull.toml model --corner tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105`), model.*
 
-![Figure 8](sweeps/spectrum_ss_1v7_m40.png)
+![Figure 9](sweeps/spectrum_ss_1v7_m40.png)
 
-*Figure 8. Spectrum of the model at ss_1v7_m40, 1 Vpp, 1e+05 Hz, 65536 points. Run `make sweeps` (written by model/sweeps.py (make sweeps) on 2026-12-26, model cards from `signoff sim signoff/capnull.toml model --corner tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105`), model.*
+*Figure 9. Spectrum of the model at ss_1v7_m40, 1 Vpp, 1e+05 Hz, 65536 points. Run `make sweeps` (written by model/sweeps.py (make sweeps) on 2026-12-26, model cards from `signoff sim signoff/capnull.toml model --corner tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105`), model.*
 
-![Figure 9](sweeps/spectrum_ss_1v7_105.png)
+![Figure 10](sweeps/spectrum_ss_1v7_105.png)
 
-*Figure 9. Spectrum of the model at ss_1v7_105, 1 Vpp, 1e+05 Hz, 65536 points. Run `make sweeps` (written by model/sweeps.py (make sweeps) on 2026-12-26, model cards from `signoff sim signoff/capnull.toml model --corner tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105`), model.*
+*Figure 10. Spectrum of the model at ss_1v7_105, 1 Vpp, 1e+05 Hz, 65536 points. Run `make sweeps` (written by model/sweeps.py (make sweeps) on 2026-12-26, model cards from `signoff sim signoff/capnull.toml model --corner tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105`), model.*
 
-![Figure 10](sweeps/spectrum_ff_1v9_m40.png)
+![Figure 11](sweeps/spectrum_ff_1v9_m40.png)
 
-*Figure 10. Spectrum of the model at ff_1v9_m40, 1 Vpp, 1e+05 Hz, 65536 points. Run `make sweeps` (written by model/sweeps.py (make sweeps) on 2026-12-26, model cards from `signoff sim signoff/capnull.toml model --corner tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105`), model.*
+*Figure 11. Spectrum of the model at ff_1v9_m40, 1 Vpp, 1e+05 Hz, 65536 points. Run `make sweeps` (written by model/sweeps.py (make sweeps) on 2026-12-26, model cards from `signoff sim signoff/capnull.toml model --corner tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105`), model.*
 
-![Figure 11](sweeps/spectrum_ff_1v9_105.png)
+![Figure 12](sweeps/spectrum_ff_1v9_105.png)
 
-*Figure 11. Spectrum of the model at ff_1v9_105, 1 Vpp, 1e+05 Hz, 65536 points. Run `make sweeps` (written by model/sweeps.py (make sweeps) on 2026-12-26, model cards from `signoff sim signoff/capnull.toml model --corner tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105`), model.*
+*Figure 12. Spectrum of the model at ff_1v9_105, 1 Vpp, 1e+05 Hz, 65536 points. Run `make sweeps` (written by model/sweeps.py (make sweeps) on 2026-12-26, model cards from `signoff sim signoff/capnull.toml model --corner tt_1v8_27,ss_1v7_m40,ss_1v7_105,ff_1v9_m40,ff_1v9_105`), model.*
 
-### 7.6 Layout
+### 7.7 Layout
 
 The pictures show the macro and each drawn block as written by `make layout` and rendered by `make pictures`. Each passes DRC and LVS in its own configuration.
 
-![Figure 12](capnull_layout.png)
+![Figure 13](capnull_layout.png)
 
-*Figure 12. Layout of capnull, rendered from build/gds/capnull.gds by layout/plot_layout.py. A picture of the layout, not of a simulation.*
+*Figure 13. Layout of capnull, rendered from build/gds/capnull.gds by layout/plot_layout.py. A picture of the layout, not of a simulation.*
 
-![Figure 13](capnull_core_layout.png)
+![Figure 14](capnull_core_layout.png)
 
-*Figure 13. Layout of capnull_core, rendered from build/gds/capnull_core.gds by layout/plot_layout.py. A picture of the layout, not of a simulation.*
+*Figure 14. Layout of capnull_core, rendered from build/gds/capnull_core.gds by layout/plot_layout.py. A picture of the layout, not of a simulation.*
 
-![Figure 14](capnull_bias_layout.png)
+![Figure 15](capnull_bias_layout.png)
 
-*Figure 14. Layout of capnull_bias, rendered from build/gds/capnull_bias.gds by layout/plot_layout.py. A picture of the layout, not of a simulation.*
+*Figure 15. Layout of capnull_bias, rendered from build/gds/capnull_bias.gds by layout/plot_layout.py. A picture of the layout, not of a simulation.*
 
-![Figure 15](capnull_divider_layout.png)
+![Figure 16](capnull_divider_layout.png)
 
-*Figure 15. Layout of capnull_divider, rendered from build/gds/capnull_divider.gds by layout/plot_layout.py. A picture of the layout, not of a simulation.*
+*Figure 16. Layout of capnull_divider, rendered from build/gds/capnull_divider.gds by layout/plot_layout.py. A picture of the layout, not of a simulation.*
 
-![Figure 16](capnull_ready_layout.png)
+![Figure 17](capnull_ready_layout.png)
 
-*Figure 16. Layout of capnull_ready, rendered from build/gds/capnull_ready.gds by layout/plot_layout.py. A picture of the layout, not of a simulation.*
+*Figure 17. Layout of capnull_ready, rendered from build/gds/capnull_ready.gds by layout/plot_layout.py. A picture of the layout, not of a simulation.*
 
-![Figure 17](capnull_enable_layout.png)
+![Figure 18](capnull_enable_layout.png)
 
-*Figure 17. Layout of capnull_enable, rendered from build/gds/capnull_enable.gds by layout/plot_layout.py. A picture of the layout, not of a simulation.*
+*Figure 18. Layout of capnull_enable, rendered from build/gds/capnull_enable.gds by layout/plot_layout.py. A picture of the layout, not of a simulation.*
 
 ## 8 Area
 
@@ -317,11 +334,11 @@ Area is reported and not bound by the specification. The table gives the area an
 
 | Cell | Area (um2) | Wiring capacitance (fF) | Run |
 |---|---|---|---|
-| capnull_bias | 4035 | 280 | signoff/capnull_core.toml of 2026-12-26 |
-| capnull_core | 14209 | 1525 | signoff/capnull_core.toml of 2026-12-26 |
+| capnull_bias | 5639 | 470 | signoff/capnull_core.toml of 2026-12-26 |
+| capnull_core | 14343 | 1537 | signoff/capnull_core.toml of 2026-12-26 |
 | capnull_divider | 1129 | 27 | signoff/capnull_divider.toml of 2026-12-26 |
-| capnull_ready | 936 | 100 | signoff/capnull_ready.toml of 2026-12-26 |
+| capnull_ready | 1014 | 112 | signoff/capnull_ready.toml of 2026-12-26 |
 | capnull_enable | 313 | 38 | signoff/capnull_enable.toml of 2026-12-26 |
-| capnull | 25622 | 2176 | signoff/capnull_macro.toml of 2026-12-26 |
+| capnull | 29061 | 2415 | signoff/capnull_macro.toml of 2026-12-26 |
 
-The macro takes 25622 um2, 1.24 times the 20622 um2 of its blocks, the rest being its supply rings, the routing between the blocks and the gaps that the wells need.
+The macro takes 29061 um2, 1.30 times the 22438 um2 of its blocks, the rest being its supply rings, the routing between the blocks and the gaps that the wells need.
