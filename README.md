@@ -101,9 +101,10 @@ final value before ready rises again (dip_overshoot and dip_overshoot_short, tt_
 stays at 0.9998 of the supply or more through the ADC's kick, a full-scale input step and the
 50 mV droop (ready_steady). The largest error comes at vin 0.15 V, where the falling supply
 itself moves vout by about 0.15 mV/ns through the amplifier's supply rejection, and ready
-falls 44 to 56 ns into the fastest dips. Faster edges, deeper dips and the crossings of the
+falls about 44 ns into the fastest dip. Faster edges, deeper dips and the crossings of the
 corner ranges are not shown: the monitor's threshold follows the resistor corner against the
-MOS corner, and at some crossings it trips too late or falls in the droop (signoff/pending).
+MOS corner, and at some crossings it trips too late or drops ready in the droop
+(signoff/pending).
 Between 0.9 and 1.1 V of supply the monitor loses its own bias and vok reads high again, and
 the interlock alone keeps ready low there.
 
@@ -113,14 +114,14 @@ run of the wake bench with every block extracted). The interlock trips 0.167 us 
 vout leaves the held level as out1 comes down from vdd and rises to its final 1.400 V without
 passing it, and ready rises 0.382 us after en.
 
+![Wake-up at ff_1v9_m40](doc/datasheet/wake_up.png)
+
 The figure below shows a dip from 1.9 to 1.3 V at ff_1v9_m40 and vin 0.15 V, the corner whose
 supply falls fastest, from `make dipfigure` of 2026-12-26 (one run of the dip bench with every
 block extracted). ready falls 43.7 ns after the supply starts to fall, vout is held low through
 the dip, and ready rises 0.437 us after the supply is back.
 
 ![Supply dip at ff_1v9_m40](doc/datasheet/dip.png)
-
-![Wake-up at ff_1v9_m40](doc/datasheet/wake_up.png)
 
 ## 3 Blocks
 
@@ -328,7 +329,7 @@ Three rows missed there (psrr_dc at ff_1v7_105, and both hold rows at three cros
 each stands in signoff/pending with every other open item. The planted faults are each caught
 in the same run: the mis-scaled replica by rz_tracking, the ungated start-up branch by
 disabled_current, the removed interlock reset by hold_disabled, Cc on the mirror's diode side
-by function_typ (0.72 against 1.98 to 2.02), the removed cascode park by wake_overshoot_cold,
+by function_typ (0.69 against 1.98 to 2.02), the removed cascode park by wake_overshoot_cold,
 ready's NAND reading en instead of vok by ready_dip (29.8 mV at ss_1v7_m40), the replica's gate
 strap by LVS of the core, and a divider tap drawn to the wrong unit by LVS of the divider and
 of the macro. Judged on model_ugf, as in the runs before, the Cc fault also fails, at 26 to 36%
@@ -428,11 +429,12 @@ platform (PLATFORM_DIR, /opt/orfs/flow/platforms/sky130hd by default), Python 3 
 Matplotlib, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending. .ci/run installs pytest, NumPy and Matplotlib, checks the tools and runs
-`make test`. On the final design it took 27 min 0 s on a clean clone with an empty HOME, on 8
-cores (2026-12-26), against an aim of 15 min. The channel's configuration takes 26 min of it
-(its rows 940 s, its faults 603 s), and the six configurations of the drawn blocks and the
-macro about 1 min together. signoff/capnull.toml ended SIGNOFF OPEN, its two failing rows
-(interlock_rz and model_sfdr_error) standing in signoff/pending, and every other configuration
+`make test`. On the final design it took 19 min 51 s on a clean clone with an empty HOME, on 8
+cores (2026-12-26), under the 20 min allowed with the supply dip's rows and against the earlier
+aim of 15 min. The channel's configuration takes about 19 min of it (its rows 962 s, its faults
+168 s), and the six configurations of the drawn blocks and the macro about 1.5 min together.
+signoff/capnull.toml ended SIGNOFF OPEN, its two failing rows (interlock_rz and
+model_sfdr_error) standing in signoff/pending, and every other configuration
 ended SIGNOFF PASS.
 
 ## 8 Use
