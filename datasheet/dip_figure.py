@@ -10,7 +10,6 @@ exit.
 
 import argparse
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -19,6 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import columns  # noqa: E402
+import bench_record  # noqa: E402
 
 BEFORE = 0.2e-6
 AFTER  = 0.5e-6
@@ -55,23 +55,11 @@ def main(argv):
     parser.add_argument("--schematic", action="store_true", help="simulate the schematics of the drawn blocks")
     options = parser.parse_args(argv[1:])
 
-    command = ["signoff", "sim", "signoff/capnull.toml", "dip", "--corner", options.corner,
-               "--at", f"vin={options.vin}", "--at", f"vlow={options.vlow}", "--at", "tbottom=1e-6",
-               "--at", "trace=1",
-               "--samples", "0", "--out", options.run] + (["--schematic"] if options.schematic else [])
     try:
-        # The run leaves the dip rows of the other points unmeasured, so
-        # signoff exits non-zero; the run itself must print its figures.
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        print(result.stdout, end="")
-        figures_line = [line for line in result.stdout.splitlines()
-                        if line.startswith(f"dip {options.corner} ") and "ready_dip_mv=" in line]
-        if len(figures_line) != 1:
-            raise DipError(f"{' '.join(command)} printed no dip figures:\n{result.stderr}")
-        traces = sorted(pathlib.Path(options.run).glob("spec/dip/*/dip_trace.dat"))
-        if len(traces) != 1:
-            raise DipError(f"{options.run}: expected one dip_trace.dat, found {len(traces)}")
-        time, supply, vout, ready = read_trace(traces[0])
+        settings = [("vin", options.vin), ("vlow", options.vlow), ("tbottom", "1e-6")]
+        path = bench_record.record("dip", options.corner, settings, options.run, options.schematic,
+                                   "ready_dip_mv", "dip_trace.dat", DipError)
+        time, supply, vout, ready = read_trace(path)
 
         # The supply's fall and return, then ready's fall and rise
         top = float(np.max(supply))

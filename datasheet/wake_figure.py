@@ -9,7 +9,6 @@ without a wake stops the script with a message and a non-zero exit.
 
 import argparse
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -18,6 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import columns  # noqa: E402
+import bench_record  # noqa: E402
 
 BEFORE = 0.2e-6
 AFTER  = 1.5e-6
@@ -55,22 +55,10 @@ def main(argv):
     parser.add_argument("--schematic", action="store_true", help="simulate the schematics of the drawn blocks")
     options = parser.parse_args(argv[1:])
 
-    command = ["signoff", "sim", "signoff/capnull.toml", "wake", "--corner", options.corner,
-               "--at", f"vin={options.vin}", "--at", f"tdis={options.tdis}", "--at", "trace=1",
-               "--samples", "0", "--out", options.run] + (["--schematic"] if options.schematic else [])
     try:
-        # The run leaves the wake rows of the other disables unmeasured, so
-        # signoff exits non-zero; the run itself must print its figures.
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        print(result.stdout, end="")
-        figures_line = [line for line in result.stdout.splitlines()
-                        if line.startswith(f"wake {options.corner} ") and "wake_us=" in line]
-        if len(figures_line) != 1:
-            raise WakeError(f"{' '.join(command)} printed no wake figures:\n{result.stderr}")
-        traces = sorted(pathlib.Path(options.run).glob("spec/wake/*/wake_trace.dat"))
-        if len(traces) != 1:
-            raise WakeError(f"{options.run}: expected one wake_trace.dat, found {len(traces)}")
-        time, en, ready, vout, rzok = read_trace(traces[0])
+        path = bench_record.record("wake", options.corner, [("vin", options.vin), ("tdis", options.tdis)],
+                                   options.run, options.schematic, "wake_us", "wake_trace.dat", WakeError)
+        time, en, ready, vout, rzok = read_trace(path)
 
         # Last en edge, then the trip and ready
         supply = float(np.max(en))
