@@ -643,7 +643,7 @@ own. The slow ramp showed vout leaving 10 mV of its value at the same supply, 1.
 whether vin is 0.15 or 0.70 V, because stage 1's mirror-side cascode runs out of Vds there,
 not the output. A sense of vout's own headroom would therefore miss the dips at vin 0.15 V, and
 a supply monitor was chosen: 0.49 of the supply against the Vgs of an nfet at twice the bias
-unit's density, with a lead capacitor for fast falls. A low vok gates ready and releases the
+unit's density, with a speed-up capacitor for fast falls. A low vok gates ready and releases the
 interlock. The monitor, before it was drawn, was given to one fresh reviewer with the
 specification, the architecture's modes section and the change. The reviewer ran about 400
 decks of its own on the schematic (slow ramps, dips of 0, 50 ns and 1 us at the bottom, the

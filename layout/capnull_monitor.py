@@ -34,7 +34,7 @@ RESISTORS = {
 }
 
 CAPACITORS = {
-    "lead": dict(w=22.4, l=30),
+    "speedup": dict(w=22.4, l=30),
 }
 
 #------------------------------------------------------------------------------
@@ -43,7 +43,7 @@ CAPACITORS = {
 # The comparator takes the bias's channel band, its nmos under the tracks and
 # its pmos over them, with its own nets on the track heights that the bias
 # leaves free this far right. The divider's halves stand in one column
-# block to the right, under the lead capacitor, and the foot lies across
+# block to the right, under the speed-up capacitor, and the foot lies across
 # their top ends below the vdd rail.
 #
 # The halves run as one serpentine from vdd at the right (column 16) to the
@@ -61,7 +61,7 @@ SUPPLY     = 16
 TAP_JOINT  = (9, 8)
 FOOT       = 1
 FOOT_BUS   = (0.30, 0.90)
-CAP_TOP    = 0.35    # lead capacitor below the top joints
+CAP_TOP    = 0.35    # speed-up capacitor below the top joints
 
 TRACKS = ["nb", "tap", "pl", None, "o", None, None, "vok"]
 
@@ -127,7 +127,7 @@ def draw_comparator(canvas, channel, x0, y0, ring_top):
 
 
 #------------------------------------------------------------------------------
-# Divider, foot and lead capacitor
+# Divider, foot and speed-up capacitor
 #------------------------------------------------------------------------------
 
 def draw_divider(canvas, channel, x0, y0, rail):
@@ -184,8 +184,8 @@ def draw_divider(canvas, channel, x0, y0, rail):
     wire(canvas, "m2", nb_x, nb_y, nb_x, gate.center().y)
     channel.reach["nb"].append(nb_x)
 
-    # lead capacitor over the columns, the tap joint onto its bottom plate
-    size = CAPACITORS["lead"]
+    # speed-up capacitor over the columns, the tap joint onto its bottom plate
+    size = CAPACITORS["speedup"]
     tap_x, tap_y = (axis[TAP_JOINT[0]] + axis[TAP_JOINT[1]]) / 2, joint_y(TAP_JOINT[0], "top")
     capm_top = tap_y - VIA2 / 2 - CAP_TOP
     capm, plate, top_plate = mim(canvas, size, (x0 + ring_right - size["w"]) / 2, capm_top - size["l"])

@@ -17,7 +17,7 @@
 * Supply divider
 *------------------------------------------------------------------------------
 * Eight units of one width, the upper four 4% longer, so the fraction 0.49
-* holds over process and temperature. The lead capacitor lets the tap follow
+* holds over process and temperature. The speed-up capacitor lets the tap follow
 * a fast fall of the supply more closely than 0.49, which makes up much of
 * the comparator's delay in a dip, while a 50 mV droop moves it little. At
 * 1.0 pF ready fell with vout 10.4 mV off in a dip at 5 V/us (tt_1v8_27).
@@ -32,7 +32,7 @@ xr7 r6  r7  vss sky130_fd_pr__res_high_po w=0.69 l=51
 xr8 r7  foot vss sky130_fd_pr__res_high_po w=0.69 l=51
 xfoot foot nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
 +     ad=5.8 as=5.8 pd=45.8 ps=45.8                   $ about 0.5 kOhm at nb, long to leak little
-xlead vdd tap sky130_fd_pr__cap_mim_m3_1 w=22.4 l=30    $ 1.34 pF, 70 ns with the divider
+xspeed vdd tap sky130_fd_pr__cap_mim_m3_1 w=22.4 l=30   $ 1.34 pF, 70 ns with the divider
 
 *------------------------------------------------------------------------------
 * Comparator

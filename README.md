@@ -82,10 +82,11 @@ ranges it lags the release, as signoff/pending lists.
 
 The supply monitor inside capnull_bias reads 0.49 of the supply, from a divider of eight
 res_high_po units, against the Vgs of an nfet at twice the bias unit's density at the unit's
-own current, which holds within 0.760 to 0.773 V over the sign-off corners. On a slow fall vok
+own current, which holds within 0.760 to 0.773 V over the sign-off corners (a deck of
+unit-current diodes on the extracted bias, outside CI, 2026-12-26). On a slow fall vok
 drops at 1.51 to 1.53 V and rises again 27 to 44 mV higher (monitor_trip and monitor_release of
 signoff/capnull_bias.toml, 1.512 to 1.532 V and 1.544 to 1.574 V on the extracted bias). A
-1.34 pF lead capacitor across the divider's upper half lets the tap follow a fast fall more
+1.34 pF speed-up capacitor across the divider's upper half lets the tap follow a fast fall more
 closely, so in a dip with 100 ns edges vok falls earlier in supply, while a 50 mV droop at 1.7 V
 leaves it high. A low vok gates ready directly and lifts the interlock's rdyb, so ready falls
 first and the channel then enters the brown-out state with the ready delay cleared. Once the
@@ -101,7 +102,8 @@ final value before ready rises again (dip_overshoot and dip_overshoot_short, tt_
 stays at 0.9998 of the supply or more through the ADC's kick, a full-scale input step and the
 50 mV droop (ready_steady). The largest error comes at vin 0.15 V, where the falling supply
 itself moves vout by about 0.15 mV/ns through the amplifier's supply rejection, and ready
-falls about 44 ns into the fastest dip. Faster edges, deeper dips and the crossings of the
+falls about 44 ns into the fastest dip (records of the dip bench at ff_1v9_m40 and tt_1v8_27,
+every block extracted, 2026-12-26). Faster edges, deeper dips and the crossings of the
 corner ranges are not shown: the monitor's threshold follows the resistor corner against the
 MOS corner, and at some crossings it trips too late or drops ready in the droop
 (signoff/pending).
@@ -133,7 +135,7 @@ table gives the ports in their order.
 |---|---|---|
 | capnull_enable | vdd vss en ien | Minimum disable time. ien falls with en at once, and a 1 ns en-low pulse holds it low for 19 to 33 ns |
 | capnull_bias | vdd vss en pb nb vok | Beta multiplier (K = 8, cascoded, 5 uA unit, its loop at two units) with a res_high_po Rs and a start-up branch that turns off, and the supply monitor. en (ien from capnull_enable) low holds pb at vdd, nb at vss and the start-up branch off |
-| capnull_monitor | vdd vss nb vok | Supply monitor inside capnull_bias: 0.49 of the supply against an nfet Vgs at twice the bias unit's density, 1 pF lead capacitor, vok low below 1.51 to 1.53 V |
+| capnull_monitor | vdd vss nb vok | Supply monitor inside capnull_bias: 0.49 of the supply against an nfet Vgs at twice the bias unit's density, 1 pF speed-up capacitor, vok low below 1.51 to 1.53 V |
 | capnull_stage1 | vdd vss inp inn pb nb out1 rzok | PMOS pair (4 x 40/0.15 a side), NMOS fold and cascodes, wide-swing PMOS cascode mirror, tail held off, out1 pulled up and the cascode biases parked until rzok |
 | capnull_stage2 | vdd vss out1 pb vout | M6 (160/0.3) at gm/Id near 20, PMOS load of 58 bias units (290 uA) |
 | capnull_comp | vdd vss en vok out1 vout pb rzok | Cc = 1.0 pF MIM in series with a triode Mz of 31 fingers, gate from a replica of stage 2, and the Rz-ready interlock, reset while en or vok is low |
@@ -232,7 +234,7 @@ PMOS groups, Mz and Ma in their own p-wells in deep n-well, and Cc with its top 
 Its bias and ready nets leave on channel tracks at its right edge, and inp, inn and vout at its
 top. The bias draws every device of its two-unit beta multiplier as two fingers of the unit,
 with Rs straight in its own p-tap ring, and its pins on its left edge. The supply monitor sits
-to its right: the divider's units as two halves in series in vertical columns under the lead
+to its right: the divider's units as two halves in series in vertical columns under the speed-up
 capacitor, the foot across their top ends and the comparator on the bias's channel tracks.
 
 The divider's eight res_high_po units lie side by side in the order F G G F F G G F (F for Rf,

@@ -2,7 +2,7 @@
 
 The monitor as first drawn compares 0.49 of the supply with the Vgs of an nfet at twice the
 bias unit's density (W = 5 um, L = 2.5 um at two units), against a copy of a local pfet diode,
-with a 1.0 pF lead capacitor (22.4 x 22.4 um) across the divider's upper half. Its output
+with a 1.0 pF speed-up capacitor (22.4 x 22.4 um) across the divider's upper half. Its output
 inverter is a 0.84/0.5 pfet over a 0.42/0.5 nfet.
 
 In the sign-off run of signoff/capnull.toml on 2026-12-26 with every block extracted, ready_dip

@@ -1,6 +1,6 @@
-# Ready in a Supply Dip, Attempt 3: a Larger Lead Capacitor
+# Ready in a Supply Dip, Attempt 3: a Larger Speed-up Capacitor
 
-On top of Attempt 2, the lead capacitor grew from 22.4 x 22.4 um to 22.4 x 30 um (1.0 to
+On top of Attempt 2, the speed-up capacitor grew from 22.4 x 22.4 um to 22.4 x 30 um (1.0 to
 1.34 pF), the most that the divider's column block holds without growing the bias cell. Its
 time constant with the divider rises from about 50 to 70 ns and its share of a fast fall from
 about 0.87 to 0.90, so the tap crosses the reference earlier in a fast dip. The static

@@ -1,6 +1,6 @@
-# Layout: tap via beside the lead capacitor
+# Layout: tap via beside the speed-up capacitor
 
-The tap track of the supply monitor (metal4) first reached the lead capacitor's bottom plate
+The tap track of the supply monitor (metal4) first reached the speed-up capacitor's bottom plate
 through a via3 placed 0.6 um left of the plate, with a metal3 stub from the via to the plate.
 Magic reported capm.11 (MiM cap spacing to unrelated metal3 < 1.34 um) 14 times inside the
 capacitor's left edge, from (125.2, 12.2) to (125.9, 15.5). The marks lie within 1.34 um of

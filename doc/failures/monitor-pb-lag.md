@@ -7,7 +7,7 @@ slews at about 0.6 V/us, so in a fall of 4 to 6 V/us the pfet on pb lost its Vsg
 current, exactly when the comparator needed it to lift o.
 
 Fix: the comparator's pfet mirrors a local diode on its own nb sink, which follows the supply
-within a few ns, at two units of current. The tap then crosses in 15 to 20 ns, and a 1 pF lead
+within a few ns, at two units of current. The tap then crosses in 15 to 20 ns, and a 1 pF speed-up
 capacitor across the divider's upper half makes up that delay in a fast fall.
 
 Runs: `signoff sim` of the dip deck at the five corners, vin 0.15 and 0.7 V, dips to 1.3 and
