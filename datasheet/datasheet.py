@@ -697,8 +697,9 @@ class Sheet:
         self.text("en starts and stops the channel, and ready tells the ADC that wake-up is complete. "
                   "The table gives the channel's states.")
         self.text(table(["State", "en", "Bias and stages", "Interlock", "vout", "ready"], STATES))
-        self.text("A disable of any length, down to a 1 ns pulse on en, is stretched inside the "
-                  "channel to a full reset, so every wake is an ordinary one. The output hold lets go "
+        self.text("A disable of 1 ns or longer on en is stretched inside the channel to a full "
+                  "reset, so every wake is an ordinary one. A shorter pulse still resets the "
+                  "channel, but ready can rise again briefly before it falls. The output hold lets go "
                   "at the interlock's trip, and ready rises one delay later, once vout has settled. "
                   "ready means wake-up complete: an input step, a supply droop or the ADC's own kick "
                   "moves vout while ready stays high. A supply monitor in the bias block compares "

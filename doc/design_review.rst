@@ -729,3 +729,22 @@ and full-scale steps over 30 samples; power-up with en high at every corner, wit
 rise each; 20 mVpp ripple at 2 and 20 MHz through the threshold, with no chatter; and the wake
 and rewake rows. It did not run the drawn blocks, en toggled in a dip, edges other than 100 ns
 or supplies under 0.9 V.
+
+12 Limits of Use
+================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Written in
+   * - L1
+     - An en-low pulse shorter than 1 ns can let ready rise again briefly: capnull_ready takes
+       en from the pin, rzok the stretched ien.
+     - Low
+     - Minimum en-low width of 1 ns stated.
+     - README, pin table; datasheet section 4.

@@ -43,7 +43,7 @@ table below.
 |---|---|---|
 | vdd | supply | 1.7 to 1.9 V |
 | vss | supply | Ground |
-| en | input, 1.8 V CMOS | High runs the channel. Low turns the bias, both stages and the start-up branch off and holds vout low. Every disable lasts at least 10 to 30 ns inside the channel |
+| en | input, 1.8 V CMOS | High runs the channel. Low turns the bias, both stages and the start-up branch off and holds vout low. Every disable lasts at least 10 to 30 ns inside the channel. An en-low pulse must last at least 1 ns. A shorter one can let ready rise again briefly, while vout is off, before it falls for the new wake |
 | vin | input | Divided rail, 0.15 to 0.70 V, from a source of about 10 kOhm |
 | vout | output | 2 vin into the ADC's track switch and 2 pF, 0.3 to 1.4 V |
 | ready | output, 1.8 V CMOS | High once wake-up is complete, for a load of up to 50 fF |
@@ -73,8 +73,10 @@ with en, with the interlock or with the supply monitor, because all three gate i
 
 capnull_enable stretches every disable. Its internal enable follows en's fall at once and its
 rise only after a timing node has refilled, so even a 1 ns en-low pulse resets the bias and the
-interlock completely and the channel goes through an ordinary wake. Without it, a pulse of 1 ns
-left the interlock tripped while nb fell by a third, and ready returned 1.65 us later.
+interlock completely and the channel goes through an ordinary wake. A shorter pulse still
+resets the channel, but ready can rise again briefly before it falls. Without the stretch, a
+pulse of 1 ns left the interlock tripped while nb fell by a third, and ready returned 1.65 us
+later.
 
 The hold is shown down to 1.2 V of supply, the depth of the wake bench's brown-out. At
 ss_1v7_m40 and 1.0 V it cannot pull vout under 0.1 V, and at three crossings of the corner

@@ -75,7 +75,7 @@ en starts and stops the channel, and ready tells the ADC that wake-up is complet
 | Enabled | high | running | tripped, delay elapsed | 2 vin | high |
 | Brown-out | high, vdd below the monitor's threshold | stage 1 off | released | held low (0.1 V at most) | low |
 
-A disable of any length, down to a 1 ns pulse on en, is stretched inside the channel to a full reset, so every wake is an ordinary one. The output hold lets go at the interlock's trip, and ready rises one delay later, once vout has settled. ready means wake-up complete: an input step, a supply droop or the ADC's own kick moves vout while ready stays high. A supply monitor in the bias block compares 0.49 of the supply with a reference Vgs. Below its threshold, 1.51 to 1.53 V on a slow fall at the sign-off corners and earlier in a fast one, ready falls at once and the interlock releases, so stage 1 stops and vout is held low. Once the supply is back above the release, about 35 mV higher, the channel wakes as after en, and ready rises a full delay later. This is shown for dips to 1.3 and 1.45 V with 100 ns edges (section 7.5).
+A disable of 1 ns or longer on en is stretched inside the channel to a full reset, so every wake is an ordinary one. A shorter pulse still resets the channel, but ready can rise again briefly before it falls. The output hold lets go at the interlock's trip, and ready rises one delay later, once vout has settled. ready means wake-up complete: an input step, a supply droop or the ADC's own kick moves vout while ready stays high. A supply monitor in the bias block compares 0.49 of the supply with a reference Vgs. Below its threshold, 1.51 to 1.53 V on a slow fall at the sign-off corners and earlier in a fast one, ready falls at once and the interlock releases, so stage 1 stops and vout is held low. Once the supply is back above the release, about 35 mV higher, the channel wakes as after en, and ready rises a full delay later. This is shown for dips to 1.3 and 1.45 V with 100 ns edges (section 7.5).
 
 ## 5 Electrical Characteristics
 
