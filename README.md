@@ -437,7 +437,9 @@ signoff/pending. .ci/run installs pytest, NumPy and Matplotlib, checks the tools
 (2026-12-26), took 19 min 45 s, 19 min 51 s and 20 min 20 s, so the 20 min allowed with the
 supply dip's rows is met only at the edge, and the earlier aim of 15 min is not. The channel's
 configuration takes about 19 min of it (its rows 948 to 999 s, its faults 163 to 175 s), and
-the six configurations of the drawn blocks and the macro about 1.5 min together.
+the six configurations of the drawn blocks and the macro about 1.5 min together. Two later
+runs with only documents changed took 20 min 0 s and 29 min 27 s; in the second the channel's
+rows took 1372 s and its faults 286 s, the same benches about 1.4 times slower.
 signoff/capnull.toml ended SIGNOFF OPEN, its two failing rows (interlock_rz and
 model_sfdr_error) standing in signoff/pending, and every other configuration
 ended SIGNOFF PASS.
